@@ -1,0 +1,137 @@
+"""converter bench, second part: the design's own figures that guard the review's fixes, read from
+the run's raw file (converter.raw) and the netlist that was simulated, after the deck has run.
+
+Prints, over the run from 20 ns on:
+- vnode_min_v, vnode_max_v: extremes of the twelve flying-capacitor plates (DR-5: >= -0.3 V;
+  <= 3.6 V);
+- vdev_max_v: the largest |Vgs|, |Vgd| or |Vds| of the 42 power switches (<= 3.3 V); the device
+  is named on stderr. The drivers' own devices are judged by the drv_rsbd bench (driver_vdev), as
+  the deck saves only the switches' nodes;
+- deadtime_min_ns: per cell, the shortest time from the last switch of one phase turning off to
+  the first switch of the other turning on, at the switch gates (DR-4: >= 0.3 ns); an overlap
+  counts as minus its length;
+- t_strobe_gate_ns: the longest time, over the firings, from the strobe (CLK rise) to the last
+  switch gate of the firing turning on (DR-1).
+A switch is on when its gate is 0.5 V beyond the lower (NMOS) or higher (PMOS) of its two
+terminals. The switches are found by what they connect (T or B to VIN, VOUT, VSS or the next B),
+and the phase each belongs to comes from model/avfi.py's switch table for the ratio run.
+"""
+import os
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(HERE, ".."))
+from spicepost import crossings, fail, flatten, read_netlist, read_raw, voltage  # noqa: E402
+from model.avfi import switch_table  # noqa: E402
+
+V_ON = 0.5          # gate beyond its source by this much: the switch conducts
+T_SKIP = 20e-9      # the operating point's first steps are left out
+RATIOS = {0: (2, 1), 1: (4, 3), 2: (3, 4)}
+PLATES = [f"xdut.{p}{i}{c}" for c in "ab" for i in (1, 2, 3) for p in "tb"]
+
+
+def switch_name(pol, a, b, plate_t, plate_b):
+    """Which of the seven switches a device is, from the nets its channel joins."""
+    port = {plate_t: "T", plate_b: "B"}
+    names = {port.get(n, n) for n in (a, b)}
+    table = {frozenset({"T", "vin"}): "tpp" if pol == "p" else "tpn",
+             frozenset({"T", "vout"}): "to", frozenset({"B", "vin"}): "bi",
+             frozenset({"B", "vout"}): "bo", frozenset({"B", "0"}): "bg"}
+    if frozenset(names) in table:
+        return table[frozenset(names)]
+    if "B" in names and any(n.startswith("xdut.b") for n in names - {"B"}) or names == {"B"}:
+        return "bl"
+    return None
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    rsel = int(float(os.environ.get("SIGNOFF_RSEL", "0")))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    vec = read_raw(os.path.join(folder, "converter.raw"))
+    time = vec["time"]
+    keep = time >= T_SKIP
+    subckts, top = read_netlist(folder)
+    devices = flatten(subckts, top)
+    if not devices:
+        fail("no MOS devices found in the netlist")
+
+    # --- plates
+    plates = [vec.get(p) for p in PLATES]
+    if any(p is None for p in plates):
+        fail("a flying-capacitor plate is missing from the raw file")
+    print(f"vnode_min_v = {min(p[keep].min() for p in plates):.4g}")
+    print(f"vnode_max_v = {max(p[keep].max() for p in plates):.4g}")
+
+    # --- switches of each cell, and when each is on
+    table = switch_table(*RATIOS[rsel])
+    on_events, deadtimes = [], []
+    worst = (0.0, "")
+    for copy in "ab":
+        for pos in (1, 2, 3):
+            cell = f"xdut.xstage.xc{pos}{copy}"
+            phase_of = {}
+            for sw in table[pos]["A"]:
+                phase_of[sw] = "A"
+            for sw in table[pos]["B"]:
+                phase_of[sw] = "B"
+            on = {"A": np.zeros(keep.sum(), bool), "B": np.zeros(keep.sum(), bool)}
+            for path, kind, pol, nodes, params in devices:
+                if not path.startswith(cell + ".") or path.count(".") != cell.count(".") + 1:
+                    continue
+                sw = switch_name(pol, nodes["d"], nodes["s"], f"xdut.t{pos}{copy}", f"xdut.b{pos}{copy}")
+                if sw is None:
+                    continue
+                v = {t: voltage(vec, nodes[t]) for t in "dgs"}
+                if any(x is None for x in v.values()):
+                    fail(f"{path}: a terminal's voltage is missing from the raw file")
+                vd, vg, vs = (np.broadcast_to(v[t], time.shape)[keep] for t in "dgs")
+                peak = max(np.abs(vg - vs).max(), np.abs(vg - vd).max(), np.abs(vd - vs).max())
+                if peak > worst[0]:
+                    worst = (peak, path)
+                if sw not in phase_of:
+                    continue
+                drive = (vg - np.minimum(vd, vs)) if pol == "n" else (np.maximum(vd, vs) - vg)
+                on[phase_of[sw]] |= drive > V_ON
+                on_events += list(crossings(time[keep], drive, V_ON, rising=True))
+            t = time[keep]
+            for first, second in (("A", "B"), ("B", "A")):
+                offs = crossings(t, on[first].astype(float), 0.5, rising=False)
+                ons = crossings(t, on[second].astype(float), 0.5, rising=True)
+                for t_on in ons:
+                    before = offs[offs <= t_on]
+                    if before.size:
+                        deadtimes.append(t_on - before[-1])
+            both = on["A"] & on["B"]
+            if both.any():
+                dt = np.diff(t)
+                deadtimes.append(-float(np.sum(dt[both[:-1]])))
+    if not worst[1]:
+        fail("no power switch found in the netlist")
+    print(f"vdev_max_v = {worst[0]:.4g}")
+    print(f"post: largest switch voltage at {worst[1]}", file=sys.stderr)
+    if not deadtimes:
+        fail("no phase change seen at the switch gates")
+    print(f"deadtime_min_ns = {1e9 * min(deadtimes):.4g}")
+
+    # --- strobe to the last gate of each firing
+    strobes = crossings(time, vec["clk"], vdd / 2, rising=True)
+    fires = crossings(time, vec["xdut.firep"], vdd / 2, rising=True)
+    events = np.sort(np.array(on_events))
+    delays = []
+    for ts in strobes:
+        if not np.any((fires > ts) & (fires < ts + 10e-9)):
+            continue
+        mine = events[(events > ts) & (events < ts + 19e-9)]
+        if mine.size:
+            delays.append(mine.max() - ts)
+    if not delays:
+        fail("no firing reached a switch gate")
+    print(f"t_strobe_gate_ns = {1e9 * max(delays):.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,68 @@
+* wakeup: enable to VOUT within 5 % at a resistive load, 4:3, VIN 1.7 V, 3 mA (params rsel, vin, iload)
+* Every capacitor at 0 V; EN rises at 0.1 us. t_settle_us is the last entry of VOUT into
+* 1.045-1.155 V, counted from EN. It stands only if VOUT stays in the band from that entry to the
+* end of the run and the run goes on >= 1 us after the precharge path is last turned off (second
+* review of the plan, case 3: a stage that never starts must not pass on precharge alone);
+* otherwise the figure is 1000 us, a failing value. vout_peak_v is the highest VOUT after EN
+* (case 1: precharge must not overdrive VOUT at high VIN).
+.param rsel = 1
+.param vin = 1.7
+.param iload = 3m
+.csparam p_vdd = {vdd}
+.include macro.inc
+vinsrc VIN 0 {vin}
+ven EN 0 pwl(0 0 0.1u 0 0.1001u {vdd})
+gload VOUT 0 VOUT 0 {iload/1.1}
+.ic v(VOUT)=0 v(xdut.vdrv)=0
++ v(xdut.t1a)=0 v(xdut.b1a)=0 v(xdut.t2a)=0 v(xdut.b2a)=0 v(xdut.t3a)=0 v(xdut.b3a)=0
++ v(xdut.t1b)=0 v(xdut.b1b)=0 v(xdut.t2b)=0 v(xdut.b2b)=0 v(xdut.t3b)=0 v(xdut.b3b)=0
+.control
+save v(VOUT) v(xdut.pre) v(PGOOD)
+tran 0.1n 2.6u 0 0.25n uic
+let tend = 2.6e-6
+let half = p_vdd/2
+meas tran vout_peak max v(VOUT) from=0.1u to=2.6u
+* last time VOUT crossed into the band, from below (1.045 V rising) or from above (1.155 V
+* falling); a crossing that never happens leaves its preset 0 (a failed .meas keeps the old value)
+let t_lo = 0
+let t_hi = 0
+meas tran t_lo when v(VOUT)=1.045 rise=last
+meas tran t_hi when v(VOUT)=1.155 fall=last
+let t_in = t_lo
+if t_hi > t_lo
+  let t_in = t_hi
+end
+* the precharge path's last turn-off, and whether it is still on at the end
+let t_pre_off = 0
+meas tran t_pre_off when v(xdut.pre)=$&half fall=last
+meas tran pre_end find v(xdut.pre) at=2.6u
+let t_settle = (t_in - 0.1e-6)*1e6
+* VOUT must stay in the band from t_in to the end
+meas tran v_after_max max v(VOUT) from=$&t_in to=2.6u
+meas tran v_after_min min v(VOUT) from=$&t_in to=2.6u
+if t_in = 0
+  echo "wakeup: VOUT never entered the band"
+  let t_settle = 1000
+end
+if v_after_max > 1.155
+  echo "wakeup: VOUT above the band after its last entry"
+  let t_settle = 1000
+end
+if v_after_min < 1.045
+  echo "wakeup: VOUT below the band after its last entry"
+  let t_settle = 1000
+end
+if pre_end > half
+  echo "wakeup: precharge still on at the end of the run"
+  let t_settle = 1000
+end
+if tend - t_pre_off < 1e-6
+  echo "wakeup: precharge ends less than 1 us before the run ends"
+  let t_settle = 1000
+end
+let t_pre_off_us = t_pre_off*1e6
+echo "t_settle_us = $&t_settle"
+echo "vout_peak_v = $&vout_peak"
+echo "t_pre_off_us = $&t_pre_off_us"
+.endc
+.end

@@ -1,0 +1,107 @@
+* scsupply: the libscrationalsupply macro (a parent, included by the decks).
+*
+* Pins: VIN (1.0-3.3 V), VOUT (1.1 V, 2 nF on chip), VDD (1.2 V always-on rail), VSS, CLK (50 MHz),
+* VREF (1.09 V bench reference), EN (high: run), RATIO1 RATIO0 (00 2:1, 01 4:3, 10 3:4, 11 parked),
+* PGOOD.
+*
+* Contents: avfi_stage (six cells and C_out), six clkgen, the regulation comparator (VOUT against
+* VREF), the in-band comparator (VOUT against 0.96 VREF = 1.046 V, for PGOOD), vdrv_pump, pdown,
+* and the logic rtl/scsupply_ctrl.sv (skip_ctrl and wake_seq) run by d_cosim in Icarus.
+* vin_guard is not built yet: its OVER input to the logic is tied low (signoff/pending).
+.subckt scsupply VIN VOUT VDD VSS CLK VREF EN RATIO1 RATIO0 PGOOD
+
+* ---- comparators, strobed only while EN is high (no clocking in power-down)
+xclkg clk_en CLK EN VDD VSS sg13g2_and2_1
+xcmp VOUT VREF clk_en VDD VSS fire firep comparator
+xcmplo VOUT vref_lo clk_en VDD VSS below below_p comparator
+* in-band threshold: 24/25 of VREF from 25 equal rhigh units (about 40 kohm each, 1 MOhm in all,
+* about 1 uA from the bench reference; equal units so the ratio holds at every corner)
+xrlo_top VREF vref_lo VSS rhigh w=0.5u l=13.5u
+xrlo0 vref_lo rlo1 VSS rhigh w=0.5u l=13.5u
+xrlo1 rlo1 rlo2 VSS rhigh w=0.5u l=13.5u
+xrlo2 rlo2 rlo3 VSS rhigh w=0.5u l=13.5u
+xrlo3 rlo3 rlo4 VSS rhigh w=0.5u l=13.5u
+xrlo4 rlo4 rlo5 VSS rhigh w=0.5u l=13.5u
+xrlo5 rlo5 rlo6 VSS rhigh w=0.5u l=13.5u
+xrlo6 rlo6 rlo7 VSS rhigh w=0.5u l=13.5u
+xrlo7 rlo7 rlo8 VSS rhigh w=0.5u l=13.5u
+xrlo8 rlo8 rlo9 VSS rhigh w=0.5u l=13.5u
+xrlo9 rlo9 rlo10 VSS rhigh w=0.5u l=13.5u
+xrlo10 rlo10 rlo11 VSS rhigh w=0.5u l=13.5u
+xrlo11 rlo11 rlo12 VSS rhigh w=0.5u l=13.5u
+xrlo12 rlo12 rlo13 VSS rhigh w=0.5u l=13.5u
+xrlo13 rlo13 rlo14 VSS rhigh w=0.5u l=13.5u
+xrlo14 rlo14 rlo15 VSS rhigh w=0.5u l=13.5u
+xrlo15 rlo15 rlo16 VSS rhigh w=0.5u l=13.5u
+xrlo16 rlo16 rlo17 VSS rhigh w=0.5u l=13.5u
+xrlo17 rlo17 rlo18 VSS rhigh w=0.5u l=13.5u
+xrlo18 rlo18 rlo19 VSS rhigh w=0.5u l=13.5u
+xrlo19 rlo19 rlo20 VSS rhigh w=0.5u l=13.5u
+xrlo20 rlo20 rlo21 VSS rhigh w=0.5u l=13.5u
+xrlo21 rlo21 rlo22 VSS rhigh w=0.5u l=13.5u
+xrlo22 rlo22 rlo23 VSS rhigh w=0.5u l=13.5u
+xrlo23 rlo23 VSS VSS rhigh w=0.5u l=13.5u
+
+* ---- logic: skip_ctrl and wake_seq (rtl/scsupply_ctrl.sv), compiled by `make rtl`
+* Bridges at VDD level; 10 ps in and 50 ps out stand for the gates of the FIREP -> TOG path.
+aadc [CLK EN RATIO1 RATIO0 VSS below fire firep] [d_clk d_en d_r1 d_r0 d_over d_below d_fire d_firep] ctrl_in
+.model ctrl_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+actrl [d_clk d_en d_r1 d_r0 d_over d_below d_fire d_firep]
++ [d_tog5 d_tog4 d_tog3 d_tog2 d_tog1 d_tog0 d_init5 d_init4
++ d_init3 d_init2 d_init1 d_init0 d_sela1_bl d_sela1_bg d_sela1_bo d_sela1_bi
++ d_sela1_to d_sela1_tpn d_sela1_tpp d_selb1_bl d_selb1_bg d_selb1_bo d_selb1_bi d_selb1_to
++ d_selb1_tpn d_selb1_tpp d_sela2_bl d_sela2_bg d_sela2_bo d_sela2_bi d_sela2_to d_sela2_tpn
++ d_sela2_tpp d_selb2_bl d_selb2_bg d_selb2_bo d_selb2_bi d_selb2_to d_selb2_tpn d_selb2_tpp
++ d_sela3_bl d_sela3_bg d_sela3_bo d_sela3_bi d_sela3_to d_sela3_tpn d_sela3_tpp d_selb3_bl
++ d_selb3_bg d_selb3_bo d_selb3_bi d_selb3_to d_selb3_tpn d_selb3_tpp d_rst_n d_pre
++ d_dis1 d_dis2 d_pump_en d_pgood_i d_r34] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/scsupply_ctrl.vvp"] delay=20p
+adac [d_tog5 d_tog4 d_tog3 d_tog2 d_tog1 d_tog0 d_init5 d_init4
++ d_init3 d_init2 d_init1 d_init0 d_sela1_bl d_sela1_bg d_sela1_bo d_sela1_bi
++ d_sela1_to d_sela1_tpn d_sela1_tpp d_selb1_bl d_selb1_bg d_selb1_bo d_selb1_bi d_selb1_to
++ d_selb1_tpn d_selb1_tpp d_sela2_bl d_sela2_bg d_sela2_bo d_sela2_bi d_sela2_to d_sela2_tpn
++ d_sela2_tpp d_selb2_bl d_selb2_bg d_selb2_bo d_selb2_bi d_selb2_to d_selb2_tpn d_selb2_tpp
++ d_sela3_bl d_sela3_bg d_sela3_bo d_sela3_bi d_sela3_to d_sela3_tpn d_sela3_tpp d_selb3_bl
++ d_selb3_bg d_selb3_bo d_selb3_bi d_selb3_to d_selb3_tpn d_selb3_tpp d_rst_n d_pre
++ d_dis1 d_dis2 d_pump_en d_pgood_i d_r34]
++ [tog5 tog4 tog3 tog2 tog1 tog0 init5 init4
++ init3 init2 init1 init0 SELA1_BL SELA1_BG SELA1_BO SELA1_BI
++ SELA1_TO SELA1_TPN SELA1_TPP SELB1_BL SELB1_BG SELB1_BO SELB1_BI SELB1_TO
++ SELB1_TPN SELB1_TPP SELA2_BL SELA2_BG SELA2_BO SELA2_BI SELA2_TO SELA2_TPN
++ SELA2_TPP SELB2_BL SELB2_BG SELB2_BO SELB2_BI SELB2_TO SELB2_TPN SELB2_TPP
++ SELA3_BL SELA3_BG SELA3_BO SELA3_BI SELA3_TO SELA3_TPN SELA3_TPP SELB3_BL
++ SELB3_BG SELB3_BO SELB3_BI SELB3_TO SELB3_TPN SELB3_TPP rst_n pre
++ dis1 dis2 pump_en pgood_i r34] ctrl_out
+.model ctrl_out dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p)
+* The logic's own draw on VDD: an estimate, not a simulation (d_cosim draws nothing). About 40
+* flip-flops and 150 gates of sg13g2 cells clocked at 50 MHz: 20 uA while EN is high; leakage
+* 0.05 uA while EN is low (clock stopped by EN).
+blogic VDD VSS i=50n+20u*(v(EN)>{vdd/2})
+xpg PGOOD pgood_i VDD VSS sg13g2_buf_1
+
+* ---- one clock generator a cell
+xclk0 tog0 rst_n init0 VDD VSS PA1_0 PA2_0 PA3_0 PB1_0 PB2_0 PB3_0 clkgen
+xclk1 tog1 rst_n init1 VDD VSS PA1_1 PA2_1 PA3_1 PB1_1 PB2_1 PB3_1 clkgen
+xclk2 tog2 rst_n init2 VDD VSS PA1_2 PA2_2 PA3_2 PB1_2 PB2_2 PB3_2 clkgen
+xclk3 tog3 rst_n init3 VDD VSS PA1_3 PA2_3 PA3_3 PB1_3 PB2_3 PB3_3 clkgen
+xclk4 tog4 rst_n init4 VDD VSS PA1_4 PA2_4 PA3_4 PB1_4 PB2_4 PB3_4 clkgen
+xclk5 tog5 rst_n init5 VDD VSS PA1_5 PA2_5 PA3_5 PB1_5 PB2_5 PB3_5 clkgen
+
+* ---- driver rail, power-down and precharge
+xpump VDD VSS CLK pump_en VDRV vdrv_pump
+xpd dis1 dis2 r34 pre fire VDD VIN VOUT VSS T1A B1A T2A B2A T3A B3A T1B B1B T2B B2B T3B B3B pdown
+
+* ---- power stage
+xstage VIN VOUT VDD VDRV VSS
++ T1A B1A T2A B2A T3A B3A T1B B1B T2B B2B T3B B3B
++ PA1_0 PA2_0 PA3_0 PB1_0 PB2_0 PB3_0
++ PA1_1 PA2_1 PA3_1 PB1_1 PB2_1 PB3_1
++ PA1_2 PA2_2 PA3_2 PB1_2 PB2_2 PB3_2
++ PA1_3 PA2_3 PA3_3 PB1_3 PB2_3 PB3_3
++ PA1_4 PA2_4 PA3_4 PB1_4 PB2_4 PB3_4
++ PA1_5 PA2_5 PA3_5 PB1_5 PB2_5 PB3_5
++ SELA1_TPP SELA1_TPN SELA1_TO SELA1_BI SELA1_BO SELA1_BG SELA1_BL SELB1_TPP SELB1_TPN SELB1_TO SELB1_BI SELB1_BO SELB1_BG SELB1_BL
++ SELA2_TPP SELA2_TPN SELA2_TO SELA2_BI SELA2_BO SELA2_BG SELA2_BL SELB2_TPP SELB2_TPN SELB2_TO SELB2_BI SELB2_BO SELB2_BG SELB2_BL
++ SELA3_TPP SELA3_TPN SELA3_TO SELA3_BI SELA3_BO SELA3_BG SELA3_BL SELB3_TPP SELB3_TPN SELB3_TO SELB3_BI SELB3_BO SELB3_BG SELB3_BL
++ avfi_stage
+.ends scsupply

@@ -1,0 +1,87 @@
+# Blocks and ports as built
+
+The contract between the blocks of libscrationalsupply: every subcircuit's ports in their order, the
+signals between the analog blocks and the logic, and the switch decode. The plan behind it is the
+architecture document of the specification ("Blocks", "Topology"); where this page differs from the
+plan it says why.
+
+## Supplies and levels
+- `VIN` 1.0 to 3.3 V, `VOUT` about 1.1 V, `VDD` 1.2 V ± 10 % (always-on logic rail), `VSS` 0 V.
+- `VDRV` = 2·VDD from `vdrv_pump` (2.16 to 2.64 V), unregulated. Gate drive of every NMOS switch
+  comes from it through the switch's own bootstrap capacitor.
+- Logic signals between blocks are VDD level (lv devices). hv devices (`sg13_hv_nmos`,
+  `sg13_hv_pmos`) wherever a node can exceed VDD. No device sees more than 3.3 V between gate,
+  drain and source; no flying node goes below −0.3 V or above 3.6 V.
+
+## The switch decode (cell position p = 1, 2, 3 in a cascade; switch s)
+Switch index s: 0 `tpp` (TP_P), 1 `tpn` (TP_N), 2 `to`, 3 `bi`, 4 `bo`, 5 `bg`, 6 `bl`.
+A switch is on in phase A when `sela_s` is 1 and in phase B when `selb_s` is 1 (never both).
+
+| ratio | p | phase A | phase B |
+|---|---|---|---|
+| 2:1 | 1, 2, 3 | tpp, bo | to, bg |
+| 4:3 | 1 | tpp, bo | to, bl (BL12) |
+| 4:3 | 2 | to, bl (BL23) | tpp |
+| 4:3 | 3 | tpp | to, bg |
+| 3:4 | 1 | tpn, bg | to, bl (BL12) |
+| 3:4 | 2 | to, bl (BL23) | tpn |
+| 3:4 | 3 | tpn | to, bi |
+| parked (11, or not running) | all | none | none |
+
+The `bl` switch of position p links B_p to B_{p+1} (`BNEXT`); position 3 never closes it.
+
+## Turn-on order within a phase (three classes)
+An NMOS switch's bootstrapped driver takes its on level from the lower of its two terminals at the
+moment it turns on. So each switch turns on when that lower terminal is already at the value the
+switch will conduct at, and the bottom-plate switch to ground goes first (design review, DR-5):
+- class 1: `bg`
+- class 2: `tpp`, `tpn`, `to`
+- class 3: `bo`, `bi`, `bl`
+
+Checked by hand against the table above for every ratio: in each phase, after class 1 and 2 have
+closed, the node that a class-3 switch meets sits at or above the rail it connects to (2:1 phase A:
+B = VIN − V_C > VOUT before `bo`), and a link switch (`bl`) meets two plates already at the common
+value. `clkgen` gives each phase three enables that rise in class order (≥ 0.3 ns apart) and fall
+together; phase B's enables rise only after all of phase A's have fallen, and the reverse.
+
+## Subcircuits (cells/, one a file; ports in this order)
+
+| cell | ports |
+|---|---|
+| `avfi_cell` | `VIN VOUT VDD VDRV VSS T B BNEXT PA1 PA2 PA3 PB1 PB2 PB3 SELA_TPP SELA_TPN SELA_TO SELA_BI SELA_BO SELA_BG SELA_BL SELB_TPP SELB_TPN SELB_TO SELB_BI SELB_BO SELB_BG SELB_BL` |
+| `drv_rsbd_n` | `IN VDD VDRV VSS SA SB G` (NMOS switch between SA and SB; IN is VDD logic, high = on) |
+| `drv_rsbd_p` | `IN VDD VDRV VSS SA SB G` (PMOS switch; SA is its VIN side) |
+| `clkgen` | `TOG RST_B INIT VDD VSS PA1 PA2 PA3 PB1 PB2 PB3` |
+| `comparator` | `INP INN CLK VDD VSS FIRE FIREP` |
+| `vdrv_pump` | `VDD VSS CLK EN VDRV` |
+| `pdown` | `DIS1 DIS2 R34 PRE FIRE VDD VIN VOUT VSS T1A B1A T2A B2A T3A B3A T1B B1B T2B B2B T3B B3B` |
+
+- `avfi_cell`: switch s gets `IN = (PAc & SELA_s) | (PBc & SELB_s)`, c its class. The cell holds its
+  flying capacitor (100 pF, cap_cmim units), the seven switches and their drivers.
+- `clkgen`: `TOG` rising toggles the cell's phase flip-flop; `RST_B` low sets it to `INIT`
+  (0: phase A, 1: phase B) and holds all six enables low (every switch of the cell open).
+- `comparator`: strobed on `CLK` rise. `FIRE` = 1 when INP (VOUT) < INN (VREF), SR-latched, held
+  until the next decision. `FIREP` is the same decision return-to-zero: it rises when the strobe
+  resolves "fire" and falls when CLK falls. `FIREP` clocks the toggles, so a decision reaches the
+  cells with no clock stage between.
+- `pdown`: `DIS1` grounds each B node (and T3 instead of B3 when `R34`, 3:4 selected, where V_C3 can
+  be negative), `DIS2` grounds every T and B node; both low releases the nodes. `PRE & FIRE` opens
+  the current-limited precharge path VIN → VOUT.
+
+## Parents (not listed as cells; included by the decks)
+- `avfi_stage` (cells/avfi_stage.spice): copies a and b of the three-cell cascade, C_out 2 nF.
+- `scsupply` (cells/scsupply.spice): the macro: stage, six clkgens, the regulation comparator and
+  the in-band comparator, the pump, pdown, and the logic (`rtl/scsupply_ctrl.sv`, run in ngspice by
+  d_cosim with Icarus). Pins: `VIN VOUT VDD VSS CLK VREF EN RATIO1 RATIO0 PGOOD`.
+
+## Logic (rtl/)
+- `skip_ctrl.sv`: `clk rst_n run ratio[1:0] fire firep` → `tog[5:0] init[5:0] sela/selb` for the
+  three positions. `tog = firep ? seg : 0` with `seg` chosen on the CLK rise from the previous
+  decisions (k = 1 after a skip, doubling on each firing in a row: 2:1 single cells round robin;
+  4:3 and 3:4 cascades a and b, alternating, both at k = 2).
+- `wake_seq.sv`: `clk en ratio[1:0] over inband fire` → `rst_n pre dis1 dis2 pump_en pgood
+  ratio_q[1:0] r34`. EN is the logic's reset: it must be low for at least one CLK rising edge after
+  power-up. EN low parks the stage at once; the flying capacitors are then discharged (DIS1 for 5
+  cycles, DIS2 for 5) and released. After start-up the pump is clocked only in cycles whose strobe
+  fired.
+- `scsupply_ctrl.sv`: both, with one input vector and one output vector for d_cosim.

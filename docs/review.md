@@ -1,0 +1,34 @@
+# Review table
+
+One line for each finding of the design review of the plan (DR-1 to DR-12), and for each case of the
+second review of the plan (cases 1 to 3): the test or bench figure that guards its fix, and its
+state now. States name the run that gave them (see "Runs" at the end); "not built yet" items are
+rows of `signoff/pending`.
+
+## Design review of the plan
+
+| ID | guarded by | state now |
+|---|---|---|
+| DR-1 decision a period before its packet | `converter.t_strobe_gate_ns` (project row `strobe_to_gate`, <= 8 ns), regulation rows, `loadstep.vout_min_v` | @DR1@ |
+| DR-2 escalation pattern | `converter.ripple_mv` (locked `ripple_2to1`); skip_ctrl doubles k only on firings in a row | @DR2@ |
+| DR-3 per-phase packets in 3:4 | `tests/test_avfi.py` per-phase charge of 3:4 (1/3 in A, 2/3 in B) against the hand-worked case; `regulation_3to4` at 1.7 V | per-phase test passes (pytest); @DR3@ |
+| DR-4 dead time at the gates | `converter.deadtime_min_ns` (project rows `deadtime_*`, >= 0.3 ns) | @DR4@ |
+| DR-5 B pulled below ground | `converter.vnode_min_v` (project rows `vnode_min_*`, >= -0.3 V); BG 450 um against TO 120 um (3.75x in width, more in conductance at BG's lower source), BG in the first turn-on class | @DR5@ |
+| DR-6 VDRV clamp and on level | `drv_rsbd.von_min_v` (project row `driver_on_level`, >= 1.8 V); vdrv_pump unregulated, no clamp | @DR6@ |
+| DR-7 efficiency window | converter window from one firing to another, >= 1 us, stored energy taken out; cells start in alternating phases (skip_ctrl init). The make target comparing two window lengths is not built yet (pending) | window as planned; two-length comparison not built yet |
+| DR-8 power-down leakage | `powerdown.i_pd_ua` (locked `powerdown_current`, ff_hot); nodes released after the discharge | @DR8@ |
+| DR-9 discharge B before T | `pdown.vnode_min_v` (project row `discharge_node_min`, >= -0.3 V); T3 first in 3:4 (R34) | @DR9@ |
+| DR-10 wrong ratio for VIN | vin_guard and its bench | not built yet (pending: vin_guard); OVER tied low in the top |
+| DR-11 ratio change and PGOOD | precharge from the first cycle of every start and restart (wake_seq); the ratio-change bench and the sequencer bench | precharge built; ratio-change bench and sequencer bench not built yet (pending) |
+| DR-12 CI time | wall times of the runs, recorded in the README | @DR12@ |
+
+## Second review of the plan
+
+| case | what was done | state now |
+|---|---|---|
+| 1 precharge overdrives VOUT at VIN 3.3 V | pdown's precharge is a current mirror limited to 6.5 to 7.6 mA from VIN 1.7 to 3.3 V at every corner (pdown bench); wake-up also run at 2:1, VIN 3.3 V, no load, ff_hot with its peak VOUT (project row `wakeup_peak_2to1`, <= 1.155 V) | @C1@ |
+| 2 PGOOD needs skips | PGOOD set after 8 strobes in a row of a second comparator (VOUT against 24/25 of VREF, 1.046 V) and cleared after 4 below it, not from skips; the sequencer's own bench that would show it is not built yet | fixed in rtl/wake_seq.sv and the top; its bench case is pending (sequencer bench) |
+| 3 wake-up passes when the stage never starts | `wakeup.t_settle_us` stands only if VOUT stays in band from its last entry to the end and the run goes on >= 1 us after the precharge path is last turned off; otherwise 1000 us | @C3@ |
+
+## Runs
+@RUNS@
