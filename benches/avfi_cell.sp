@@ -64,7 +64,7 @@ xcell vin vout vdd vdrv 0 t b bnext pa1 pa2 pa3 pb1 pb2 pb3
 + 0 0 sb_to 0 0 sb_bg sb_bl
 + avfi_cell
 
-.option rshunt=1e12
+.option rshunt=1e12 reltol=2e-4
 .ic v(t)=1.1 v(b)=0
 
 .save v(t) v(b) v(bnext) v(vin) v(vout) v(vdd) v(vdrv) i(vvin) i(vvout) i(vvdd) i(vvdrv)

@@ -18,7 +18,7 @@ ven EN 0 pwl(0 0 15n 0 15.1n {vdd})
 * load: a conductance iload/1.1 V, so iload = 0 is no load
 gload VOUT 0 VOUT 0 {iload/1.1}
 .control
-tran 0.1n 1.55u 0 0.25n uic
+tran 0.1n 1.55u 0 0.25n
 * window edges: firings, seen as FIREP rising; with no load, where firings are rare, 0.5-1.55 us
 let half = p_vdd/2
 if p_iload > 0

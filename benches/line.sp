@@ -13,7 +13,7 @@ ven EN 0 pwl(0 0 15n 0 15.1n {vdd})
 gload VOUT 0 VOUT 0 {iload/1.1}
 .control
 save v(VOUT) v(VIN)
-tran 0.1n 2.5u 0 0.25n uic
+tran 0.1n 2.5u 0 0.25n
 write line.raw v(VOUT) v(VIN)
 .endc
 .end

@@ -13,7 +13,7 @@ ven EN 0 pwl(0 0 15n 0 15.1n {vdd})
 iload VOUT 0 pwl(0 {iload} 1.0u {iload} 1.001u 4m)
 .control
 save v(VOUT) v(xdut.pre)
-tran 0.1n 1.6u 0 0.25n uic
+tran 0.1n 1.6u 0 0.25n
 meas tran vout_min min v(VOUT) from=1.0u to=1.6u
 meas tran vout_before avg v(VOUT) from=0.8u to=1.0u
 * the precharge path must be off before the step, or it would hold VOUT up

@@ -13,7 +13,7 @@ vinsrc VIN 0 {vin}
 ven EN 0 pwl(0 0 15n 0 15.1n {vdd} 0.1u {vdd} 0.1001u 0)
 .control
 save v(VOUT) i(vinsrc) i(vdd) v(xdut.t1a) v(xdut.b1a)
-tran 0.1n 1.2u 0 0.5n uic
+tran 0.1n 1.2u 0 0.5n
 let i_tot = -i(vinsrc) - i(vdd)
 meas tran i_pd avg i_tot from=0.8u to=1.2u
 meas tran i_vin avg i(vinsrc) from=0.8u to=1.2u

@@ -18,7 +18,7 @@ gload VOUT 0 VOUT 0 {iload/1.1}
 + v(xdut.t1b)=0 v(xdut.b1b)=0 v(xdut.t2b)=0 v(xdut.b2b)=0 v(xdut.t3b)=0 v(xdut.b3b)=0
 .control
 save v(VOUT) v(xdut.pre) v(PGOOD)
-tran 0.1n 2.6u 0 0.25n uic
+tran 0.1n 2.6u 0 0.25n
 let tend = 2.6e-6
 let half = p_vdd/2
 meas tran vout_peak max v(VOUT) from=0.1u to=2.6u

@@ -99,8 +99,10 @@ Figures name the bench and corner that showed them.
 
 ## Whole circuit
 - Symptom: the converter deck's operating point failed (gmin and source stepping, then the transient
-  operating point, "timestep too small"). Cause: floating flying-capacitor pairs and latches with
-  the .ic values held. Fix: the whole-circuit decks start from their .ic values with `uic`.
+  operating point, "timestep too small"). Cause: floating flying-capacitor pairs with the .ic values
+  held. First fix: start with `uic` (see the next notes); final fix: `rshunt=1e12` (1 pS from every
+  node) in the sign-off options, with which dynamic gmin stepping converges (converter deck, 4:3 and
+  3:4 at tt), and no `uic`.
 - Symptom: one converter run at tt would have taken over an hour (0.1 us in 5.5 min on 2,898 devices,
   reltol 1e-4). Causes: reltol 1e-4; ngspice lowers trtol from 7 to 1 when XSPICE devices are present
   (the d_cosim logic); the kit-cell clkgen. Fixes: reltol at the default 1e-3 with KLU, `set
@@ -110,6 +112,10 @@ Figures name the bench and corner that showed them.
   nodes, and cap_cmim has an internal node behind a 55 mohm resistor that had none (0 V). Fix:
   benches/gen_steady.py writes an .ic for the internal node of every cap_cmim unit of the flying
   capacitors and of C_out.
+- Symptom: with `uic`, 4:3 and 3:4 stopped at the first time points ("timestep too small", node
+  vinsrc#branch; TP_P's gate driven to -43 V). Cause: every node without an .ic starts at 0 V, so
+  PMOS gates in the VIN domain start on and fight the held plates. Fix: no `uic`; the operating
+  point with rshunt (above) gives consistent nodes.
 - Symptom: the logic never left its unknown state: PRE, RST_N and PUMP_EN stayed low, VDRV and VOUT
   collapsed (converter deck, tt). Cause: the benches raised EN at 5 ns, before the first CLK edge;
   d_cosim starts the inputs at 0 with no edge, so the asynchronous reset on EN's falling edge never
