@@ -1,6 +1,6 @@
 * converter: regulation, ripple, efficiency and input power at ratio rsel, VIN vin, load iload
 * From steady state by .ic: 0.3 us with the stage parked while the pump's start-up wait runs and
-* the precharge path holds VOUT, then the loop regulates; the window for the figures runs from the
+* the bench holds VOUT, then the loop regulates; the window for the figures runs from the
 * first firing after 0.5 us to the last firing before 1.55 us (>= 1 us), with the change of energy
 * stored in C_out and the flying capacitors taken out (design review DR-7).
 .param rsel = 0
@@ -17,6 +17,13 @@ vinsrc VIN 0 {vin}
 ven EN 0 pwl(0 0 15n 0 15.1n {vdd})
 * load: a conductance iload/1.1 V, so iload = 0 is no load
 gload VOUT 0 VOUT 0 {iload/1.1}
+* the bench holds VOUT at its steady value through the sequencer's pump slot and releases it at
+* 0.31 us, as the loop starts (below VIN of about 1.45 V the precharge path cannot hold it, and 3:4
+* at VIN 1.0 V would start 0.45 V low); the figures' window starts at 0.5 us
+vhold vout_hold 0 {vref}
+shold VOUT vout_hold hold_ctl 0 swhold
+vhold_ctl hold_ctl 0 pwl(0 1 0.31u 1 0.311u 0)
+.model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e12
 .control
 tran 0.1n 1.55u 0 0.25n
 * window edges: firings, seen as FIREP rising; with no load, where firings are rare, 0.5-1.55 us
