@@ -1,4 +1,4 @@
-"""line bench: the 1 MHz component of VOUT, peak to peak, over two periods (0.5 to 2.5 us).
+"""line bench: the 1 MHz component of VOUT, peak to peak, over two periods (0.45 to 2.45 us).
 
 Reads line.raw from the run folder ($SIGNOFF_DIR) and prints tone_pp_mv, and the tone it found
 on VIN as a check of the stimulus (vin_tone_pp_mv, 100 mV meant).
@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.dirname(__file__))
 from spicepost import fail, read_raw  # noqa: E402
 
 F_TONE = 1e6
-T0, T1 = 0.5e-6, 2.5e-6
+T0, T1 = 0.45e-6, 2.45e-6
 
 
 def tone_pp(time, wave):
@@ -30,7 +30,7 @@ def main():
     vec = read_raw(os.path.join(folder, "line.raw"))
     time = vec.get("time")
     if time is None or time[-1] < T1 * 0.999:
-        fail("line.raw does not reach 2.5 us")
+        fail("line.raw does not reach 2.45 us")
     print(f"tone_pp_mv = {1e3 * tone_pp(time, vec['vout']):.4g}")
     print(f"vin_tone_pp_mv = {1e3 * tone_pp(time, vec['vin']):.4g}")
 

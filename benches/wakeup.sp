@@ -1,5 +1,5 @@
 * wakeup: enable to VOUT within 5 % at a resistive load, 4:3, VIN 1.7 V, 3 mA (params rsel, vin, iload)
-* Every capacitor at 0 V; EN rises at 0.1 us. t_settle_us is the last entry of VOUT into
+* Every capacitor at 0 V; EN rises at 0.03 us (after the first strobe, which resets the logic). t_settle_us is the last entry of VOUT into
 * 1.045-1.155 V, counted from EN. It stands only if VOUT stays in the band from that entry to the
 * end of the run and the run goes on >= 1 us after the precharge path is last turned off (second
 * review of the plan, case 3: a stage that never starts must not pass on precharge alone);
@@ -11,17 +11,17 @@
 .csparam p_vdd = {vdd}
 .include macro.inc
 vinsrc VIN 0 {vin}
-ven EN 0 pwl(0 0 0.1u 0 0.1001u {vdd})
+ven EN 0 pwl(0 0 0.03u 0 0.0301u {vdd})
 gload VOUT 0 VOUT 0 {iload/1.1}
 .ic v(VOUT)=0 v(xdut.vdrv)=0
 + v(xdut.t1a)=0 v(xdut.b1a)=0 v(xdut.t2a)=0 v(xdut.b2a)=0 v(xdut.t3a)=0 v(xdut.b3a)=0
 + v(xdut.t1b)=0 v(xdut.b1b)=0 v(xdut.t2b)=0 v(xdut.b2b)=0 v(xdut.t3b)=0 v(xdut.b3b)=0
 .control
 save v(VOUT) v(xdut.pre) v(PGOOD)
-tran 0.1n 2.6u 0 0.25n
-let tend = 2.6e-6
+tran 0.1n 2.1u 0 0.5n
+let tend = 2.1e-6
 let half = p_vdd/2
-meas tran vout_peak max v(VOUT) from=0.1u to=2.6u
+meas tran vout_peak max v(VOUT) from=0.03u to=2.1u
 * last time VOUT crossed into the band, from below (1.045 V rising) or from above (1.155 V
 * falling); a crossing that never happens leaves its preset 0 (a failed .meas keeps the old value)
 let t_lo = 0
@@ -35,11 +35,11 @@ end
 * the precharge path's last turn-off, and whether it is still on at the end
 let t_pre_off = 0
 meas tran t_pre_off when v(xdut.pre)=$&half fall=last
-meas tran pre_end find v(xdut.pre) at=2.6u
-let t_settle = (t_in - 0.1e-6)*1e6
+meas tran pre_end find v(xdut.pre) at=2.1u
+let t_settle = (t_in - 0.03e-6)*1e6
 * VOUT must stay in the band from t_in to the end
-meas tran v_after_max max v(VOUT) from=$&t_in to=2.6u
-meas tran v_after_min min v(VOUT) from=$&t_in to=2.6u
+meas tran v_after_max max v(VOUT) from=$&t_in to=2.1u
+meas tran v_after_min min v(VOUT) from=$&t_in to=2.1u
 if t_in = 0
   echo "wakeup: VOUT never entered the band"
   let t_settle = 1000

@@ -128,3 +128,16 @@ Figures name the bench and corner that showed them.
   PUMP_EN low throughout; a hand check deck against a plain Icarus bench at 500 ns). Cause: d_cosim
   with Icarus passes at most 32 bits a port, and the wrapper had one 61-bit output. Fix: the outputs
   in two ports of 31 and 30 bits (rtl/scsupply_ctrl.sv); the bit order on the SPICE side is unchanged.
+- Symptom: a 4:3 run at tt stopped at 0.31 us with "time reversal ... in Icarus Shim VPI" (a
+  0.5 us check deck of the converter, work in progress, not committed). Cause: when ngspice rejects a
+  time step after the logic has advanced, d_cosim's Icarus shim cannot step back, and it stops the
+  run. Not fixed in this cut: a run that stops so is listed in signoff/pending. The way out is logic
+  that the event-driven simulator can back up (XSPICE digital models from the synthesised netlist) or
+  the kit's standard cells on transistors.
+- Symptom: 3:4 at VIN 1.0 V started its window 0.2 V low (VOUT mean 0.91 V over 0.3 to 0.5 us, the
+  same check deck). Cause: during the sequencer's 0.3 us pump slot only the precharge path holds
+  VOUT, and pdown's health check keeps it off below VIN of about 1.45 V (tt), so the 3 mA load pulled
+  VOUT down 0.45 V before the loop started. Fix (converter bench only): the bench holds VOUT at its
+  steady value through the slot and releases it at 0.31 us; the window starts at 0.5 us. Left open
+  in the design: the wake-up at VIN below 1.45 V, where precharge cannot help (3:4 is specified from
+  1.0 V; the wake-up row is at 4:3, 1.7 V).
