@@ -33,7 +33,61 @@ Pins: `VIN VOUT VDD VSS CLK VREF EN RATIO1 RATIO0 PGOOD` (docs/ports.md). RATIO 
 
 ## Results
 
-@RESULTS@
+Every figure below names the run that made it. All are on the schematic with estimated wire
+loads (no cell is drawn yet); none comes from the model (not built yet) or from extraction.
+
+**Whole circuit** (every analog block on transistors, the logic acting through d_cosim): the rows
+of the specification are judged by `signoff run signoff/scsupply.toml`, which CI runs. This first
+cut's whole-circuit rows had not been seen in one full run when it was committed (see "Run times"),
+so they stand open in `signoff/pending` under one line until the next session lists each miss; the
+CI log prints every row's figure at every corner. Checks made in this session on the whole circuit,
+with a 0.5 us check deck of the converter (the converter bench cut short, not kept), tt:
+
+| point | run | figure |
+|---|---|---|
+| 2:1, VIN 2.6 V, 3 mA | check deck, tt, reltol 1e-3, start with `uic` | VOUT mean 1.090 V, 1.059 to 1.123 V, over 0.3 to 0.5 us; VDRV 2.11 V |
+| same run, converter_post.py | tt | plates -0.157 to 2.78 V; largest switch voltage 2.82 V; dead time at the gates >= 0.60 ns; strobe to last gate 4.57 ns |
+| 2:1, VIN 2.6 V, 3 mA | check deck, tt, reltol 2e-3, xtrtol 20 (the sign-off options) | VOUT mean 1.089 V, 1.063 to 1.121 V |
+| 3:4, VIN 1.0 V, 3 mA | check deck, tt, operating point start, no VOUT hold | VOUT mean 0.910 V (0.3 to 0.5 us): VOUT fell 0.45 V while parked; the converter bench now holds VOUT through the pump slot |
+| 4:3, VIN 1.7 V, 3 mA | check deck, tt | stopped at 0.31 us: time reversal in d_cosim's Icarus shim (docs/design-notes.md) |
+
+**Blocks** (`signoff sim signoff/scsupply.toml drv_rsbd avfi_cell comparator clkgen vdrv_pump pdown
+--corner tt,ss_cold,ff_hot`, on the cells of commit bce36e0, simulator options then reltol 1e-3):
+
+| row (project's own) | limit | worst | where | range over corners |
+|---|---|---|---|---|
+| driver_on_level: drv_rsbd_n gate-source on level (DR-6) | >= 1.8 V | 1.956 V | ss_cold | 1.956 to 2.414 V |
+| driver_vdev: largest voltage on a driver or switch device | <= 3.3 V | 3.003 V | ff_hot | 2.601 to 3.003 V |
+| discharge_node_min: plate through a discharge, V_C = -0.6 V, R34 (DR-9) | >= -0.3 V | -0.180 V | ff_hot | -0.180 to -0.092 V |
+| precharge_current at VIN 1.7 and 3.3 V (second review, case 1) | 6 to 8 mA | 7.62 mA | ss_cold, 3.3 V | 6.46 to 7.62 mA |
+| comparator_resolution at 5 mV | <= 2 ns | 1.83 ns | ss_cold | 0.95 to 1.83 ns |
+| pump_start: VDRV to 95 % | <= 0.3 us | 0.294 us | ss_cold | 0.094 to 0.294 us |
+| clkgen_nonoverlap | >= 0.3 ns | 0.593 ns | ff_hot | 0.593 to 1.320 ns |
+
+Other block figures from the same run: vdrv_pump no-load power 272 / 196 / 372 uW (tt / ss_cold /
+ff_hot, budget 40 uW, hence the pump is now clocked only in firing cycles); comparator energy 0.57 pJ
+a strobe at tt; drv_rsbd_n energy 4.1 pJ an on-off cycle at tt; avfi_cell at 2:1, VIN 2.6 V with
+ideal phase drive: 1.96 mA out at tt, plates -0.141 to 2.81 V. The avfi_cell bench stops at ff_hot
+with reltol 1e-3 ("timestep too small"); its deck now sets reltol 2e-4, with which it runs (1.96,
+1.77, 2.15 mA out at tt, ss_cold, ff_hot).
+
+**Comparator offset** (locked row comparator_offset, comp_offset bench, tt, 30 fixed-seed mismatch
+samples, run by the comparator's first design pass): mean -0.51 mV, sigma 3.66 mV, mean +- 3 sigma
+-11.5 to +10.5 mV against +-20 mV.
+
+**Model**: `model/avfi.py` reproduces the plan's configuration of 2:1, 4:3 and 3:4 (41 pytest cases,
+`python3 -m pytest -q tests`).
+
+### Run times
+
+One converter run of the first length (1.55 us) had not ended after 18 min at tt with 8 runs at once;
+a 0.5 us check run took 4 to 7 min with three at once; one whole-circuit run is over the plan's 5 min
+budget by 3 to 5 times. Why: about 2,900 PSP devices (the six cells' drivers are 1,300 of them) at
+12 to 14 ms an iteration, and 7 to 12 time points a ns, with every edge of a 50 MHz cycle resolved.
+The runs were shortened for CI (converter 1.05 us with a 0.5 us window, loadstep 1.0 us, wakeup
+2.1 us, powerdown 0.7 us) and the tolerances loosened (reltol 2e-3, xtrtol 20). A whole signoff run
+was started on a clean clone at the end of the session; the session ended before it did, so its
+wall time is the one CI records (`ci: make test took N s`).
 
 ## Set up and run
 

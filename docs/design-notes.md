@@ -141,3 +141,10 @@ Figures name the bench and corner that showed them.
   steady value through the slot and releases it at 0.31 us; the window starts at 0.5 us. Left open
   in the design: the wake-up at VIN below 1.45 V, where precharge cannot help (3:4 is specified from
   1.0 V; the wake-up row is at 4:3, 1.7 V).
+- Symptom: a whole signoff run would take about 2 to 2.5 hours (converter runs of 1.55 us had not
+  ended after 18 min with 8 at once; 34 whole-circuit runs), over CI's limit. Causes: about 2,900
+  PSP devices, every edge of every 50 MHz cycle resolved, and runs longer than the figures need.
+  Fixes in this cut: reltol 2e-3 and xtrtol 20 (VOUT within 3 to 4 mV of reltol 1e-3 on a 2:1 check
+  run), converter 1.05 us with a window >= 0.5 us (the plan asks >= 1 us: listed in
+  signoff/pending), loadstep 1.0 us, wakeup 2.1 us, powerdown 0.7 us. The lasting fix is fewer
+  devices: the drivers hold 1,300 of them.
