@@ -40,8 +40,34 @@ loads (no cell is drawn yet); none comes from the model (not built yet) or from 
 of the specification are judged by `signoff run signoff/scsupply.toml`, which CI runs. This first
 cut's whole-circuit rows had not been seen in one full run when it was committed (see "Run times"),
 so they stand open in `signoff/pending` under one line until the next session lists each miss; the
-CI log prints every row's figure at every corner. Checks made in this session on the whole circuit,
-with a 0.5 us check deck of the converter (the converter bench cut short, not kept), tt:
+CI log prints every row's figure at every corner.
+
+The converter runs of that signoff run (on a clean clone of commit 10f129c, converter bench, 3 mA)
+that had ended when the session closed:
+
+| ratio, VIN | corner | vout_avg_v | ripple_mv | eff_pct | vnode min / max (V) | vdev_max_v | deadtime_min_ns | t_strobe_gate_ns |
+|---|---|---|---|---|---|---|---|---|
+| 2:1, 2.5 V | tt | 1.087 | 51 | 55.2 | -0.163 / 2.649 | 2.69 | 0.53 | 4.67 |
+| 2:1, 2.5 V | ss_cold | 1.071 | 50 | 57.7 | -0.195 / 2.656 | 2.70 | 1.12 | 8.37 |
+| 2:1, 2.5 V | ff_hot | 1.089 | 63 | 49.8 | -0.155 / 2.671 | 2.68 | 0.13 | 3.84 |
+| 2:1, 3.3 V | tt | 1.103 | 163 | 52.1 | -0.153 / 3.468 | 3.50 | 0.58 | 4.82 |
+| 2:1, 3.3 V | ff_hot | 1.095 | 52 | 44.9 | -0.142 / 3.464 | 3.49 | 0.33 | 3.76 |
+| 4:3, 1.7 V | tt | 1.086 | 51 | 53.7 | -0.111 / 1.846 | 2.19 | 0.00 | 5.28 |
+
+Read against the limits: VOUT's mean is in band (1.045 to 1.155 V) at each of these points; the
+efficiency (limit 60 % at 2:1, 2.6 V) is 45 to 58 % at the neighbouring 2.5 and 3.3 V points; the
+top plate at VIN 3.3 V puts 3.5 V across a parked switch (limit 3.3 V; the stage helper's cell bench
+showed the same); the dead time misses 0.3 ns at ff_hot and reads 0 at 4:3 (not yet examined);
+strobe to gate is 8.4 ns at ss_cold (limit 7.5 ns); at 2:1, VIN 3.3 V, tt, one firing of several
+cells gave 163 mV of ripple.
+
+![VOUT at tt](docs/plots/vout_tt.png)
+
+`docs/plots/vout_tt.png`, written by `docs/plots/plot_converter.py` from the raw files of the runs
+above: VOUT of the converter bench at tt; the stage is parked (VOUT held by the bench) until 0.31 us.
+
+Checks made earlier in this session with a 0.5 us check deck of the converter (the converter bench
+cut short, not kept), tt:
 
 | point | run | figure |
 |---|---|---|
@@ -80,7 +106,8 @@ samples, run by the comparator's first design pass): mean -0.51 mV, sigma 3.66 m
 
 ### Run times
 
-One converter run of the first length (1.55 us) had not ended after 18 min at tt with 8 runs at once;
+One converter run (1.05 us) took about 19 min with 8 runs at once (the runs above); one of the
+first length (1.55 us) had not ended after 18 min;
 a 0.5 us check run took 4 to 7 min with three at once; one whole-circuit run is over the plan's 5 min
 budget by 3 to 5 times. Why: about 2,900 PSP devices (the six cells' drivers are 1,300 of them) at
 12 to 14 ms an iteration, and 7 to 12 time points a ns, with every edge of a 50 MHz cycle resolved.

@@ -148,3 +148,15 @@ Figures name the bench and corner that showed them.
   run), converter 1.05 us with a window >= 0.5 us (the plan asks >= 1 us: listed in
   signoff/pending), loadstep 1.0 us, wakeup 2.1 us, powerdown 0.7 us. The lasting fix is fewer
   devices: the drivers hold 1,300 of them.
+
+## Open after the first signoff run (partial: six converter runs, commit 10f129c)
+- Efficiency 45 to 58 % at 2:1 (VIN 2.5 and 3.3 V), against 60 % at 2.6 V. Causes seen so far: the
+  gate drive takes about 2.3 times its 6 pJ budget a cell toggle (drv_rsbd and avfi_cell benches),
+  the pump switches at 50 MHz in every firing cycle, and two comparators take 58 uW against 25.
+  Not fixed yet.
+- 3.5 V across a parked switch at VIN 3.3 V (vdev_max_v 3.49 to 3.50 at tt and ff_hot): the top
+  plate pair is kicked about 0.2 V above VIN during the non-overlap. Not fixed yet.
+- Dead time 0.13 ns at 2:1, VIN 2.5 V, ff_hot, and 0.00 at 4:3, VIN 1.7 V, tt: not yet examined (the
+  0.5 ns maximum step of the shortened runs limits what the post script resolves).
+- Strobe to last gate 8.4 ns at ss_cold: comparator 1.8 ns, clkgen 2.2 ns to the last class, driver
+  1.3 ns, logic bridges; over the 7.5 ns that lets the packet land before the next strobe.
