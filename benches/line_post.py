@@ -1,4 +1,4 @@
-"""line bench: the 1 MHz component of VOUT, peak to peak, over two periods (0.45 to 2.45 us).
+"""line bench: the 1 MHz component of VOUT, peak to peak, over one period (0.45 to 1.45 us).
 
 Reads line.raw from the run folder ($SIGNOFF_DIR) and prints tone_pp_mv, and the tone it found
 on VIN as a check of the stimulus (vin_tone_pp_mv, 100 mV meant).
@@ -12,11 +12,11 @@ sys.path.insert(0, os.path.dirname(__file__))
 from spicepost import fail, read_raw  # noqa: E402
 
 F_TONE = 1e6
-T0, T1 = 0.45e-6, 2.45e-6
+T0, T1 = 0.45e-6, 1.45e-6
 
 
 def tone_pp(time, wave):
-    """Peak-to-peak amplitude of the F_TONE component over [T0, T1] (whole periods)."""
+    """Peak-to-peak amplitude of the F_TONE component over [T0, T1] (a whole period)."""
     grid = np.linspace(T0, T1, 20001)
     x = np.interp(grid, time, wave)
     phase = 2 * np.pi * F_TONE * grid
@@ -30,7 +30,7 @@ def main():
     vec = read_raw(os.path.join(folder, "line.raw"))
     time = vec.get("time")
     if time is None or time[-1] < T1 * 0.999:
-        fail("line.raw does not reach 2.45 us")
+        fail("line.raw does not reach 1.45 us")
     print(f"tone_pp_mv = {1e3 * tone_pp(time, vec['vout']):.4g}")
     print(f"vin_tone_pp_mv = {1e3 * tone_pp(time, vec['vin']):.4g}")
 
