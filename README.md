@@ -111,7 +111,8 @@ first length (1.55 us) had not ended after 18 min;
 a 0.5 us check run took 4 to 7 min with three at once; one whole-circuit run is over the plan's 5 min
 budget by 3 to 5 times. Why: about 2,900 PSP devices (the six cells' drivers are 1,300 of them) at
 12 to 14 ms an iteration, and 7 to 12 time points a ns, with every edge of a 50 MHz cycle resolved.
-The runs were shortened for CI (converter 1.05 us with a 0.5 us window, loadstep 1.0 us, wakeup
+The runs were shortened for CI (converter 1.05 us with a 0.5 us window, line 1.45 us over one
+tone period, loadstep 1.0 us, wakeup
 2.1 us, powerdown 0.7 us) and the tolerances loosened (reltol 2e-3, xtrtol 20). A whole signoff run
 was started on a clean clone at the end of the session; the session ended before it did, so its
 wall time is the one CI records (`ci: make test took N s`).
