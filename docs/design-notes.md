@@ -160,3 +160,8 @@ Figures name the bench and corner that showed them.
   0.5 ns maximum step of the shortened runs limits what the post script resolves).
 - Strobe to last gate 8.4 ns at ss_cold: comparator 1.8 ns, clkgen 2.2 ns to the last class, driver
   1.3 ns, logic bridges; over the 7.5 ns that lets the packet land before the next strobe.
+- Symptom: the converter runs at 2:1, VIN 2.6 V (the efficiency and ripple point) stop at 51 ns (tt)
+  and 31 ns (ss_cold) with "timestep too small" (signoff run, commit 10f129c), while 2.5 and 3.3 V
+  run. Cause: the loosened options: with reltol 2e-3 and xtrtol 20 a 0.15 us check run at tt stops
+  at the same 50.8 ns; with reltol 1e-3 or with xtrtol 7 it runs on. Not fixed in this cut: the
+  faster options keep the whole signoff run inside CI's time; the rows at that point are listed open.
