@@ -11,7 +11,7 @@ rows of `signoff/pending`.
 |---|---|---|
 | DR-1 decision a period before its packet | `converter.t_strobe_gate_ns` (project row `strobe_to_gate`, <= 8 ns), regulation rows, `loadstep.vout_min_v` | strobe to last gate 3.8 to 5.3 ns at tt and ff_hot, 8.37 ns at ss_cold (2:1, VIN 2.5 V; limit 7.5 ns: missed at ss_cold) (run A, partial); 4.57 ns at 2:1, VIN 2.6 V, tt (run C) |
 | DR-2 escalation pattern | `converter.ripple_mv` (locked `ripple_2to1`); skip_ctrl doubles k only on firings in a row | ripple 50 to 63 mV at 2:1, VIN 2.5 V, every corner; 163 mV at VIN 3.3 V, tt, where one firing toggled several cells (run A, partial); ripple_2to1 at 2.6 V not yet seen |
-| DR-3 per-phase packets in 3:4 | `tests/test_avfi.py` per-phase charge of 3:4 (1/3 in A, 2/3 in B) against the hand-worked case; `regulation_3to4` at 1.7 V | per-phase test passes (pytest); regulation_3to4 not yet seen in a full run; at VIN 1.0 V the check run started the window 0.2 V low (run D), which the converter bench's VOUT hold now prevents |
+| DR-3 per-phase packets in 3:4 | `tests/test_avfi.py` per-phase charge of 3:4 (1/3 in A, 2/3 in B) against the hand-worked case; `regulation_3to4` at 1.7 V | per-phase test passes (pytest); VOUT mean 1.076 V at VIN 1.0 V, 1.104 V at 1.7 V (tt), 1.109 V at 1.7 V (ss_cold) (run A, partial); per-phase charges in the model's tests |
 | DR-4 dead time at the gates | `converter.deadtime_min_ns` (project rows `deadtime_*`, >= 0.3 ns) | missed: 0.13 ns at 2:1, VIN 2.5 V, ff_hot; 0.00 at 4:3, VIN 1.7 V, tt (not yet examined); 0.33 to 1.12 ns at the other points seen (run A, partial) |
 | DR-5 B pulled below ground | `converter.vnode_min_v` (project rows `vnode_min_*`, >= -0.3 V); BG 450 um against TO 120 um (3.75x in width, more in conductance at BG's lower source), BG in the first turn-on class | lowest plate -0.111 to -0.195 V at the six points seen (run A, partial: met there); BG/TO conductance 4.25 / 4.54 / 4.13 at tt / ss_cold / ff_hot (the cell's own bench) |
 | DR-6 VDRV clamp and on level | `drv_rsbd.von_min_v` (project row `driver_on_level`, >= 1.8 V); vdrv_pump unregulated, no clamp | met: on level >= 1.956 V at ss_cold, 2.19 V at tt, 2.41 V at ff_hot (run B); energy 4.1 pJ an on-off cycle of the 120 um switch at tt |
@@ -32,8 +32,9 @@ rows of `signoff/pending`.
 
 ## Runs
 - A: `signoff run signoff/scsupply.toml` on a clean clone of commit 10f129c (CI's command, through
-  `.ci/run`): started at the end of the session, not ended within it; "partial" figures are the six
-  converter runs that had ended (README, Results). CI's log holds the whole run.
+  `.ci/run`): started at the end of the session and stopped after 30 min to free the machine;
+  "partial" figures are the converter runs that had ended (README, Results). CI's log holds the
+  whole run of the final commit.
 - B: `signoff sim signoff/scsupply.toml drv_rsbd avfi_cell comparator clkgen vdrv_pump pdown
   --corner tt,ss_cold,ff_hot`, cells of commit bce36e0, options reltol 1e-3 (README, Results).
 - C: a 0.5 us check deck of the converter (not kept), 2:1, VIN 2.6 V, 3 mA, tt, reltol 1e-3, with
