@@ -121,8 +121,10 @@ budget by 3 to 5 times. Why: about 2,900 PSP devices (the six cells' drivers are
 The runs were shortened for CI (converter 1.05 us with a 0.5 us window, line 1.45 us over one
 tone period, loadstep 1.0 us, wakeup
 2.1 us, powerdown 0.7 us) and the tolerances loosened (reltol 2e-3, xtrtol 20). A whole signoff run
-was started on a clean clone at the end of the session; the session ended before it did, so its
-wall time is the one CI records (`ci: make test took N s`).
+on a clean clone of commit 10f129c (`.ci/run`) was stopped after 30 min, with the converter runs
+above ended, to free the machine for the last checks; the first whole run is CI's on the final
+commit, and CI's log records its wall time (`ci: make test took N s`). Estimate from the partial
+run: about 100 min on 8 cores.
 
 ## Set up and run
 
