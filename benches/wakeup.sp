@@ -1,8 +1,8 @@
 * wakeup: enable to VOUT within 5 % at a resistive load, 4:3, VIN 1.7 V, 3 mA (params rsel, vin, iload)
 * Every capacitor at 0 V; EN rises at 0.03 us (after the first strobe, which resets the logic).
 * t_settle_us is the last entry of VOUT into 1.045-1.155 V, counted from EN. It stands only if
-* VOUT stays in the band from that entry to the end of the run and the run goes on >= 1 us after the precharge path is last turned off (second
-* review of the plan, case 3: a stage that never starts must not pass on precharge alone);
+* VOUT stays in the band from that entry to the end of the run and the run goes on >= 1 us
+* after the precharge path is last turned off (second review of the plan, case 3: a stage that never starts must not pass on precharge alone);
 * otherwise the figure is 1000 us, a failing value. vout_peak_v is the highest VOUT after EN
 * (case 1: precharge must not overdrive VOUT at high VIN).
 .param rsel = 1
