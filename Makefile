@@ -4,15 +4,17 @@
 #   make test      pytest, then the whole sign-off on each configuration in signoff/
 #   make signoff   the whole sign-off only (needs make rtl)
 #   make decode    write rtl/ratio_decode.svh again from model/avfi.py
+#   make layout    draw the rational cell: build/layout/avfi_cell.gds from layout/avfi_cell.py (KLayout)
+#   make crossed   each block's shortest bench at the crossed corners (outside CI; docs/crossed-corners.md)
 
 PYTHON ?= python3
 BUILD  := build
-RTL    := rtl/scsupply_ctrl.sv rtl/wake_seq.sv rtl/skip_ctrl.sv
+RTL    := rtl/scsupply_ctrl.sv rtl/wake_seq.sv rtl/skip_ctrl.sv rtl/guard_ctrl.sv
 VVP    := $(BUILD)/rtl/scsupply_ctrl.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: rtl main test pytest signoff decode clean
+.PHONY: rtl main test pytest signoff decode crossed layout clean
 
 rtl: $(VVP)
 
@@ -32,10 +34,27 @@ main: rtl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: pytest signoff
+
+# the drawn rational cell: the kit's PCells in KLayout, one at a time; the GDS is never committed
+layout: $(BUILD)/layout/avfi_cell.gds
+
+$(BUILD)/layout/avfi_cell.gds: layout/avfi_cell.py $(wildcard cells/*.spice)
+	mkdir -p $(BUILD)/layout && rm -f $@
+	PDK=ihp-sg13g2 KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/avfi_cell.py -rd out=$@
+
+# crossed corners (signoff/crossed/crossed.toml): the leaf benches once at each crossing; not run by CI
+CROSSED_BENCHES := drv_rsbd avfi_cell clkgen comparator vdrv_pump pdown vin_guard
+CROSSED_CORNERS := ss_hot,ff_cold_lv,ff_hot_lv,ss_cold_pf,ff_hot_ps
+# every bench runs, a failing one too; the target fails at the end if any did
+crossed:
+	@bad=""; for b in $(CROSSED_BENCHES); do echo "== crossed: $$b"; \
+	  signoff sim signoff/crossed/crossed.toml $$b --corner $(CROSSED_CORNERS) --out $(BUILD)/crossed/$$b \
+	    || bad="$$bad $$b"; done; \
+	  if [ -n "$$bad" ]; then echo "crossed: failed:$$bad"; exit 1; fi
 
 clean:
 	rm -rf $(BUILD)

@@ -1,33 +1,43 @@
-avfi_cell: one rational cell at 25 MHz from ideal phase enables, VOUT ideal 1.1 V (pos 0: 2:1 at VIN 2.6 V)
-* One avfi_cell driven by ideal class-staggered phase enables: PA1, PA2, PA3 rise 0.3 ns apart,
-* all fall together, and the other phase's enables start 0.5 ns later (non-overlap); 25 MHz
-* (phase A from 0.5 ns, phase B from 20.5 ns, period 40 ns). VDRV ideal at 2*vdd.
+avfi_cell: one rational cell through its clkgen, VDRV from the pump loaded as by six cells (pos 0: 2:1 at VIN 2.6 V)
+* One avfi_cell and its clkgen; TOG rises every 20 ns from 20 ns (one cell toggle a 20 ns phase,
+* 25 MHz cycles: the fastest the loop fires a cell), from 160 ns on it stays low (idle window).
+* VDRV comes from a vdrv_pump (CLK 50 MHz, TOG 6 ns after each CLK rise as the strobe-to-toggle
+* path puts it), started at its monitor's rising level, and loaded by five more copies of this
+* cell's own VDRV current (a six-cell firing in every cycle, the worst the pump meets).
+* A replica of TP_P's driver with its own VIN source, on a 360 um PMOS gate, gives TP_P's drive
+* energy from VIN (the cell's own cannot be told apart from the power path's VIN current).
 * Parameter pos picks the cell's terms (the decode of docs/ports.md):
-*   0  2:1 (any position), VIN = vin (2.6 V): A tpp, bo / B to, bg
-*   1  4:3 position 1, VIN = vin (set 1.7..2.5): A tpp, bo / B to, bl (BNEXT = B2 ideal: u, 2u)
-*   2  3:4 position 1, VIN = vin (set 1.0..1.7): A tpn, bg / B to, bl (BNEXT = B2 ideal: 2u, u)
-* BNEXT is an ideal source behind 10 ohm standing for the next cell's bottom plate (its ideal
-* levels, u = VIN/4 in 4:3, VIN/3 in 3:4); in 2:1 it swings 0 / 1.2 V as a neighbour in the
-* other phase (only bl's driver sees it there).
-* The plates start at V_C = VOUT (T = VOUT, B = 0); cycles 1 and 2 settle, cycles 3 and 4
-* (80..160 ns) are measured:
-*   iout_ma, iin_ma   mean current into VOUT and out of VIN (iin includes TP_P's driver, whose
-*               supply is VIN; in pos 1 and 2 part of the charge passes BNEXT's source, so
-*               iin/iout is not the ratio there)
-*   vnode_min_v, vnode_max_v   lowest and highest of T and B over the whole run
-*   von_min_v   lowest G - min(SA,SB) of every selected NMOS switch from 3.5 ns after its phase
-*               starts to the phase's end (von_<s>_v for each selected s);  voff_max_v the
-*               highest while deselected or off
-*   e_drive_pj  energy from VDD and VDRV a cycle (one on-off of every selected switch)
-*   deadtime_min_ns (pos 0)  break-before-make at the gates: from one switch's gate crossing
-*               0.5 V above its lower terminal (TP_P: 0.5 V below VIN) going off, to the
-*               other's crossing it going on, for TP_P/TO and BO/BG at both phase changes
+*   0  2:1 (any position), VIN = vin (2.6 V; also run at 3.3 V): A tpp, bo / B to, bg
+*   1  4:3 position 1, VIN = vin (1.7 V): A tpp, bo / B to, bl (BNEXT = B2 ideal: u, 2u)
+*   2  3:4 position 1, VIN = vin (1.0 V): A tpn, bg / B to, bl (BNEXT = B2 ideal: 2u, u)
+* BNEXT is an ideal source behind 10 ohm standing for the next cell's bottom plate (u = VIN/4 in
+* 4:3, VIN/3 in 3:4); in 2:1 it swings 0 / 1.2 V as a neighbour in the other phase. VOUT ideal 1.1 V.
+* Figures (benches/avfi_cell_post.py, from the raw file and the simulated netlist; cycles 3 and 4,
+* 80..160 ns, four toggles):
+*   e_toggle_pj = e_vdd_pj + e_clk_pj + e_vdrv_pj + e_vin_pj, a cell toggle:
+*     e_vdd_pj   from the cell's VDD pin (decode, shifters); e_clk_pj from clkgen's VDD
+*     e_vdrv_pj  the cell's VDRV charge at 2*VDD (what a doubler costs VDD), less what the
+*                bootstrap capacitors of the four drv_rsbd_n store more at 160 ns than at 80 ns
+*                (dq_cb_pc: the idle ones hang on VDRV and follow the pump's band; dvdrv_window_mv
+*                is VDRV's change over the window); e_pump_pj: the pump's VDD energy over the
+*                window / 6 / 4, for comparison only (it counts the storage capacitor's swing too)
+*     e_vin_pj   the replica TP_P driver's VIN energy
+*   von_min_v (von_<s>_v)  lowest gate level above the conducting (lower) terminal of each
+*                selected NMOS switch, from 3.5 ns after its phase starts to the phase's end
+*   voff_max_v  highest gate level above the lower terminal while a switch is off
+*   deadtime_min_ns  break-before-make at the gates, every phase change of cycles 2..4
+*   t_tog_gate_ns    TOG rise to the last selected switch of the new phase on (gate 0.5 V beyond)
+*   vnode_min_v, vnode_max_v  plates T and B over the run;  vdev_max_v  largest |Vgs|, |Vgd|,
+*                |Vds| of every hv device of the cell (switches and drivers) over the run
+*   vdrv_min_v  lowest VDRV over the measured cycles;  iout_ma, iin_ma  mean VOUT, VIN currents
+*   i_idle_vdd_ua  VDD current of cell and clkgen with TOG idle, 180..260 ns (the pump's idle
+*                current is the pump bench's)
 .param pos=0 vin={pos == 0 ? 2.6 : (pos == 1 ? 1.7 : 1.0)}
 .param u={pos == 1 ? vin/4 : vin/3}
 .param bn_a={pos == 0 ? 0 : (pos == 1 ? u : 2*u)}
 .param bn_b={pos == 0 ? 1.2 : (pos == 1 ? 2*u : u)}
 .csparam pos={pos}
-* selects (VDD level): 2:1 and 4:3 p1 share phase A; 3:4 p1 uses tpn and bg in A
+.csparam vin={vin}
 .param s_a_tpp={pos == 2 ? 0 : vdd}
 .param s_a_bo={pos == 2 ? 0 : vdd}
 .param s_a_tpn={pos == 2 ? vdd : 0}
@@ -38,19 +48,21 @@ avfi_cell: one rational cell at 25 MHz from ideal phase enables, VOUT ideal 1.1 
 vvin vin 0 {vin}
 vvout vout 0 1.1
 vvdd vdd 0 {vdd}
-vvdrv vdrv 0 pwl(0 0 0.2n {2*vdd})
+vvddc vddc 0 {vdd}
+vvddp vddp 0 {vdd}
+vvinr vinr 0 {vin}
+* pump: CLK 50 MHz (rises at 14, 34, ... ns), EN high; VDRV starts at 2*VDD - 0.1 V
+vclk clk 0 pulse(0 {vdd} 14n 50p 50p 9.95n 20n)
+xpump vddp 0 clk vddp vdrv rdy vdrv_pump
+vmdrv vdrv vdrvc 0
+fsix vdrv 0 vmdrv 5
+* clkgen: reset released at 2 ns, TOG at 20, 40, ... 140 ns (the last toggle), idle after
+vrst rstb 0 pwl(0 0 2n 0 2.05n {vdd})
+vtog tog 0 pwl(0 0 20n 0 20.05n {vdd} 23.05n {vdd} 23.10n 0 40n 0 40.05n {vdd} 43.05n {vdd} 43.10n 0 60n 0 60.05n {vdd} 63.05n {vdd} 63.10n 0 80n 0 80.05n {vdd} 83.05n {vdd} 83.10n 0 100n 0 100.05n {vdd} 103.05n {vdd} 103.10n 0 120n 0 120.05n {vdd} 123.05n {vdd} 123.10n 0 140n 0 140.05n {vdd} 143.05n {vdd} 143.10n 0)
+xclk tog rstb 0 vddc 0 pa1 pa2 pa3 pb1 pb2 pb3 clkgen
 * BNEXT: phase A level until 20.25 ns, phase B level until 40.25 ns (mid non-overlap)
 vbn bnsrc 0 pulse({bn_a} {bn_b} 20.2n 0.1n 0.1n 19.9n 40n)
 rbn bnext bnsrc 10
-
-* phase enables (VDD level)
-vpa1 pa1 0 pulse(0 {vdd} 0.5n 0.05n 0.05n 19.45n 40n)
-vpa2 pa2 0 pulse(0 {vdd} 0.8n 0.05n 0.05n 19.15n 40n)
-vpa3 pa3 0 pulse(0 {vdd} 1.1n 0.05n 0.05n 18.85n 40n)
-vpb1 pb1 0 pulse(0 {vdd} 20.5n 0.05n 0.05n 19.45n 40n)
-vpb2 pb2 0 pulse(0 {vdd} 20.8n 0.05n 0.05n 19.15n 40n)
-vpb3 pb3 0 pulse(0 {vdd} 21.1n 0.05n 0.05n 18.85n 40n)
-* selects
 vsa_tpp sa_tpp 0 {s_a_tpp}
 vsa_tpn sa_tpn 0 {s_a_tpn}
 vsa_bo sa_bo 0 {s_a_bo}
@@ -59,166 +71,23 @@ vsb_to sb_to 0 {vdd}
 vsb_bg sb_bg 0 {s_b_bg}
 vsb_bl sb_bl 0 {s_b_bl}
 
-xcell vin vout vdd vdrv 0 t b bnext pa1 pa2 pa3 pb1 pb2 pb3
+xcell vin vout vdd vdrvc 0 t b bnext pa1 pa2 pa3 pb1 pb2 pb3
 + sa_tpp sa_tpn 0 0 sa_bo sa_bg 0
 + 0 0 sb_to 0 0 sb_bg sb_bl
 + avfi_cell
+* replica of TP_P's drive: same enables and selects, own VIN source, a 360 um gate and its wire
+vvddr vddr 0 {vdd}
+vvdrvr vdrvr 0 {2*vdd-0.1}
+xrep pa2 sa_tpp pb2 0 vddr vdrvr 0 vinr trep grep drv_rsbd_p
+xrepsw vinr grep vinr vinr sg13_hv_pmos w=360u l=0.4u ng=36 as=64.6p ad=61.2p ps=392.9u pd=372.2u
+crepw grep 0 50f
 
-.option rshunt=1e12 reltol=2e-4
-.ic v(t)=1.1 v(b)=0
-
-.save v(t) v(b) v(bnext) v(vin) v(vout) v(vdd) v(vdrv) i(vvin) i(vvout) i(vvdd) i(vvdrv)
-.save v(xcell.g_tpp) v(xcell.g_tpn) v(xcell.g_to) v(xcell.g_bi) v(xcell.g_bo) v(xcell.g_bg) v(xcell.g_bl)
-.save v(xcell.in_tpp) v(xcell.in_tpn) v(xcell.in_to) v(xcell.in_bi) v(xcell.in_bo) v(xcell.in_bg) v(xcell.in_bl)
+.option rshunt=1e12
+.ic v(t)={pos == 0 ? vin : 1.1} v(b)={pos == 0 ? 1.1 : 0} v(vdrv)={2*vdd-0.1}
 
 .control
 set num_threads=1
-tran 20p 160n
-let fail = 0
-
-* ---- currents and energy over cycles 3 and 4
-let iout = -99
-let iin = -99
-meas tran iout avg i(vvout) from=80n to=160n
-meas tran iin avg i(vvin) from=80n to=160n
-let fail = fail + (iout lt -98) + (iin lt -98)
-let iout_ma = iout*1e3
-let iin_ma = -iin*1e3
-let pdrv = -v(vdd)*i(vvdd) - v(vdrv)*i(vvdrv)
-let edrv = -1
-meas tran edrv integ pdrv from=80n to=160n
-let fail = fail + (edrv le 0)
-let e_drive = edrv/2*1e12
-
-* ---- plate voltages over the whole run
-let vnode_min = vecmin(v(t))
-let vnode_min = vnode_min + (vecmin(v(b)) - vnode_min)*(vecmin(v(b)) lt vnode_min)
-let vnode_max = vecmax(v(t))
-let vnode_max = vnode_max + (vecmax(v(b)) - vnode_max)*(vecmax(v(b)) gt vnode_max)
-
-* ---- gate-source levels of the NMOS switches against their lower terminal, cycles 3 and 4
-let w = (time ge 84n)*(time le 99.9n) + (time ge 104n)*(time le 119.9n)
-let w = w + (time ge 124n)*(time le 139.9n) + (time ge 144n)*(time le 159.9n)
-let von_min = 99
-let voff_max = -99
-let hv = vdd/2
-* tpn: lower terminal of T and VIN
-let vgs = v(xcell.g_tpn) - (v(t)*(v(t) le v(vin)) + v(vin)*(v(t) gt v(vin)))
-let son = (v(xcell.in_tpn) gt hv)
-let t_on = vecmin(vgs + 99*(1 - w*son))
-let t_off = vecmax(vgs - 99*(1 - w*(1 - son)))
-let von_tpn = t_on
-let von_min = von_min + (t_on - von_min)*(t_on lt von_min)
-let voff_max = voff_max + (t_off - voff_max)*(t_off gt voff_max)
-* to: lower terminal of T and VOUT
-let vgs = v(xcell.g_to) - (v(t)*(v(t) le v(vout)) + v(vout)*(v(t) gt v(vout)))
-let son = (v(xcell.in_to) gt hv)
-let t_on = vecmin(vgs + 99*(1 - w*son))
-let t_off = vecmax(vgs - 99*(1 - w*(1 - son)))
-let von_to = t_on
-let von_min = von_min + (t_on - von_min)*(t_on lt von_min)
-let voff_max = voff_max + (t_off - voff_max)*(t_off gt voff_max)
-* bi: lower terminal of B and VIN
-let vgs = v(xcell.g_bi) - (v(b)*(v(b) le v(vin)) + v(vin)*(v(b) gt v(vin)))
-let son = (v(xcell.in_bi) gt hv)
-let t_on = vecmin(vgs + 99*(1 - w*son))
-let t_off = vecmax(vgs - 99*(1 - w*(1 - son)))
-let von_bi = t_on
-let von_min = von_min + (t_on - von_min)*(t_on lt von_min)
-let voff_max = voff_max + (t_off - voff_max)*(t_off gt voff_max)
-* bo: lower terminal of B and VOUT
-let vgs = v(xcell.g_bo) - (v(b)*(v(b) le v(vout)) + v(vout)*(v(b) gt v(vout)))
-let son = (v(xcell.in_bo) gt hv)
-let t_on = vecmin(vgs + 99*(1 - w*son))
-let t_off = vecmax(vgs - 99*(1 - w*(1 - son)))
-let von_bo = t_on
-let von_min = von_min + (t_on - von_min)*(t_on lt von_min)
-let voff_max = voff_max + (t_off - voff_max)*(t_off gt voff_max)
-* bg: lower terminal of B and 0
-let vgs = v(xcell.g_bg) - (v(b)*(v(b) le 0))
-let son = (v(xcell.in_bg) gt hv)
-let t_on = vecmin(vgs + 99*(1 - w*son))
-let t_off = vecmax(vgs - 99*(1 - w*(1 - son)))
-let von_bg = t_on
-let von_min = von_min + (t_on - von_min)*(t_on lt von_min)
-let voff_max = voff_max + (t_off - voff_max)*(t_off gt voff_max)
-* bl: lower terminal of B and BNEXT
-let vgs = v(xcell.g_bl) - (v(b)*(v(b) le v(bnext)) + v(bnext)*(v(b) gt v(bnext)))
-let son = (v(xcell.in_bl) gt hv)
-let t_on = vecmin(vgs + 99*(1 - w*son))
-let t_off = vecmax(vgs - 99*(1 - w*(1 - son)))
-let von_bl = t_on
-let von_min = von_min + (t_on - von_min)*(t_on lt von_min)
-let voff_max = voff_max + (t_off - voff_max)*(t_off gt voff_max)
-let fail = fail + (von_min gt 98) + (voff_max lt -98)
-
-* ---- break-before-make at the gates (2:1 terms only), cycle 3: A -> B at 100 ns, B -> A at 120 ns
-let dead = 99
-if pos = 0
-  let tppoff = -1
-  let tooff = -1
-  let booff = -1
-  let bgoff = -1
-  let tppon = -1
-  let toon = -1
-  let boon = -1
-  let bgon = -1
-  let gtpp = v(xcell.g_tpp) - v(vin)
-  let gto = v(xcell.g_to) - v(vout)
-  let gbo = v(xcell.g_bo) - v(vout)
-  let gbg = v(xcell.g_bg)
-  meas tran tppoff when gtpp=-0.5 rise=1 td=99n
-  meas tran toon when gto=0.5 rise=1 td=99n
-  meas tran booff when gbo=0.5 fall=1 td=99n
-  meas tran bgon when gbg=0.5 rise=1 td=99n
-  meas tran tooff when gto=0.5 fall=1 td=119n
-  meas tran tppon when gtpp=-0.5 fall=1 td=119n
-  meas tran bgoff when gbg=0.5 fall=1 td=119n
-  meas tran boon when gbo=0.5 rise=1 td=119n
-  let fail = fail + (tppoff lt 0) + (toon lt 0) + (booff lt 0) + (bgon lt 0)
-  let fail = fail + (tooff lt 0) + (tppon lt 0) + (bgoff lt 0) + (boon lt 0)
-  let d1 = toon - tppoff
-  let d2 = bgon - booff
-  let d3 = tppon - tooff
-  let d4 = boon - bgoff
-  let dead = d1
-  let dead = dead + (d2 - dead)*(d2 lt dead)
-  let dead = dead + (d3 - dead)*(d3 lt dead)
-  let dead = dead + (d4 - dead)*(d4 lt dead)
-  let dead = dead*1e9
-end
-
-if fail > 0
-  echo "a measurement failed: no figures"
-  quit 1
-end
-echo "iout_ma = $&iout_ma"
-echo "iin_ma = $&iin_ma"
-echo "vnode_min_v = $&vnode_min"
-echo "vnode_max_v = $&vnode_max"
-echo "von_min_v = $&von_min"
-echo "voff_max_v = $&voff_max"
-echo "e_drive_pj = $&e_drive"
-if von_tpn lt 90
-  echo "von_tpn_v = $&von_tpn"
-end
-if von_to lt 90
-  echo "von_to_v = $&von_to"
-end
-if von_bi lt 90
-  echo "von_bi_v = $&von_bi"
-end
-if von_bo lt 90
-  echo "von_bo_v = $&von_bo"
-end
-if von_bg lt 90
-  echo "von_bg_v = $&von_bg"
-end
-if von_bl lt 90
-  echo "von_bl_v = $&von_bl"
-end
-if pos = 0
-  echo "deadtime_min_ns = $&dead"
-end
+tran 20p 260n 0 0.1n
+write avfi_cell.raw
 .endc
 .end

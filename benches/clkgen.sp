@@ -8,6 +8,7 @@ clkgen: toggles, non-overlap, class steps, reset to INIT = 0 and INIT = 1 (outpu
 *   t_fall_spread_ns     spread of the three falls of a phase, worst
 *   t_first_on_ns        TOG rise to the new phase's class-1 rise, worst (loop latency to the drivers)
 *   e_toggle_pj          energy from VDD a toggle, mean of the toggles at 40, 60 and 80 ns
+*   i_idle_vdd_ua        mean VDD current with TOG low and no reset edge, 142..150 ns
 *   ok_reset             1 when reset holds all six low and releases into INIT's phase; the deck
 *                        fails (prints nothing) otherwise, or when a toggle lands in the wrong phase
 .param tr=50p
@@ -148,18 +149,22 @@ foreach ts 60n 130n
   let on_max = max(on_max, n1 - t0)
 end
 meas tran q integ i(vdd) from=39n to=99n
+let qi = 0
+meas tran qi integ i(vdd) from=142n to=150n
 let t_tog_edge_ns = edge_max*1e9
 let t_nonoverlap_min_ns = gap_min*1e9
 let t_class_step_min_ns = step_min*1e9
 let t_fall_spread_ns = spread_max*1e9
 let t_first_on_ns = on_max*1e9
 let e_toggle_pj = -q*vsup/3*1e12
+let i_idle_vdd_ua = -qi/8e-9*1e6
 echo "t_tog_edge_ns = $&t_tog_edge_ns"
 echo "t_nonoverlap_min_ns = $&t_nonoverlap_min_ns"
 echo "t_class_step_min_ns = $&t_class_step_min_ns"
 echo "t_fall_spread_ns = $&t_fall_spread_ns"
 echo "t_first_on_ns = $&t_first_on_ns"
 echo "e_toggle_pj = $&e_toggle_pj"
+echo "i_idle_vdd_ua = $&i_idle_vdd_ua"
 echo "ok_reset = $&ok_reset"
 .endc
 .end

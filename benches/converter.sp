@@ -1,54 +1,88 @@
 * converter: regulation, ripple, efficiency and input power at ratio rsel, VIN vin, load iload
-* From steady state by .ic: 0.3 us with the stage parked while the pump's start-up wait runs and
-* the bench holds VOUT, then the loop regulates; the window for the figures runs from the
-* first firing after 0.5 us to the last firing before 1.05 us (>= 0.5 us; the plan asks >= 1 us,
-* see signoff/pending: window_length_check), with the change of energy stored in C_out and the
-* flying capacitors taken out (design review DR-7).
+* From steady state by .ic (VOUT, the flying capacitors, VDRV ready): the logic starts as soon as
+* vin_guard has decided (about 0.31 us: its taps settle) and vdrv_pump is ready; nothing holds VOUT
+* (design review RV-8). The load (a conductance iload/1.1 V) connects at 0.33 us, as the stage
+* starts, as a core held in reset until its supply runs would. The figures' window runs from the
+* first firing after 0.5 us (or after the precharge path's first turn-off + 20 ns, if later, up to
+* 0.6 us) to the
+* last firing before 1.05 us (whole firing-to-firing spans, so no window rule can fail a run that
+* regulates: RV-1), with the change of energy stored in C_out and
+* the flying capacitors taken out (DR-7). With the precharge path enabled (PRE) anywhere in the
+* window, the figures take failing values (RV-8): VOUT 0 V, ripple 10 V, efficiency 0 %, power 1 W.
+* Printed: vout_avg_v, ripple_mv, eff_pct, p_in_uw (VIN and VDD), p_vin_uw, p_vdd_uw, vdrv_min_v
+* (lowest VDRV in the window, RV-6), pgood_low_ns (time with PGOOD low in the window, RV-5),
+* window_us; converter_post.py adds the switch figures (von_min_v and others).
 .param rsel = 0
 .param vin = 2.6
 .param iload = 3m
+* the ratio stays (macro.inc: RATIO pins rsel until t_rat, then rnew)
+.param rnew = {rsel}
+.param t_rat = 1
+.param t_load = 0.33u
 .csparam p_iload = {iload}
 .csparam p_vdd = {vdd}
 .csparam p_capf = {cap_carea/1.5e-15}
 .include macro.inc
 .include steady.inc
 .include probes.inc
+.save v(lon)
 vinsrc VIN 0 {vin}
 * EN low through the first strobe (10 ns): the logic takes its reset from EN at a CLK edge
 ven EN 0 pwl(0 0 15n 0 15.1n {vdd})
-* load: a conductance iload/1.1 V, so iload = 0 is no load
-gload VOUT 0 VOUT 0 {iload/1.1}
-* the bench holds VOUT at its steady value through the sequencer's pump slot and releases it at
-* 0.31 us, as the loop starts (below VIN of about 1.45 V the precharge path cannot hold it, and 3:4
-* at VIN 1.0 V would start 0.45 V low); the figures' window starts at 0.5 us
-vhold vout_hold 0 {vref}
-shold VOUT vout_hold hold_ctl 0 swhold
-vhold_ctl hold_ctl 0 pwl(0 1 0.31u 1 0.311u 0)
-.model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e12
+* load: a conductance iload/1.1 V (iload = 0 is no load), connected at t_load in 1 ns
+vlon lon 0 pwl(0 0 {t_load} 0 {t_load+1n} 1)
+bload VOUT 0 i = v(VOUT)*v(lon)*{iload/1.1}
 .control
 tran 0.1n 1.05u 0 0.5n
-* window edges: firings, seen as FIREP rising; with no load, where firings are rare, 0.5-1.05 us
-let half = p_vdd/2
-if p_iload > 0
-  meas tran tw0 when v(xdut.firep)=$&half rise=1 td=0.5u
-  meas tran tw1 when v(xdut.firep)=$&half rise=last
-else
-  let tw0 = 0.5e-6
-  let tw1 = 1.05e-6
-end
-let tw = tw1 - tw0
-if tw < 0.5e-6
-  echo "converter: window of $&tw s is shorter than 0.5 us"
+* a run that stopped early (a rejected time step) gives no figure
+let t_last = vecmax(time)
+if t_last < 1.049e-6
+  echo "converter: the run stopped at $&t_last s"
   quit 1
 end
+* window edges: firings, seen as FIREP rising; with no load, where firings are rare, 0.5-1.05 us
+let half = p_vdd/2
+* the window opens at 0.5 us, or 20 ns after the precharge path's first turn-off (PGOOD) if later,
+* at most at 0.6 us (a PRE still on then gives the failing values below); pre_w is PRE forced high
+* before 0.1 us and low after 1.04 us, so that its fall, and this measure, always exist
+let ts0 = 0.5e-6
+let pre_w = v(xdut.pre)*(time lt 1.04e-6) + p_vdd*(time lt 0.1e-6)
+meas tran t_pre when pre_w=$&half fall=1 td=0.05u
+if t_pre + 20e-9 > ts0
+  let ts0 = t_pre + 20e-9
+end
+if ts0 > 0.6e-6
+  let ts0 = 0.6e-6
+end
+let tw0 = ts0
+let tw1 = 1.05e-6
+if p_iload > 0
+  let tf0 = -1
+  let tf1 = -1
+  meas tran tf0 when v(xdut.firep)=$&half rise=1 td=$&ts0
+  meas tran tf1 when v(xdut.firep)=$&half rise=last
+  if tf0 < 0 or tf1 <= tf0
+    echo "converter: no firing in the window"
+    quit 1
+  end
+  let tw0 = tf0
+  let tw1 = tf1
+end
+let tw = tw1 - tw0
 meas tran vout_avg avg v(VOUT) from=$&tw0 to=$&tw1
 meas tran vout_max max v(VOUT) from=$&tw0 to=$&tw1
 meas tran vout_min min v(VOUT) from=$&tw0 to=$&tw1
-let p_in = -v(VIN)*i(vinsrc) - v(VDD)*i(vdd)
-let p_out = v(VOUT)*v(VOUT)*p_iload/1.1
-meas tran e_in integ p_in from=$&tw0 to=$&tw1
+meas tran pre_max max v(xdut.pre) from=$&tw0 to=$&tw1
+meas tran vdrv_min min v(xdut.vdrv) from=$&tw0 to=$&tw1
+let pg_low = v(PGOOD) lt half
+meas tran pgood_low integ pg_low from=$&tw0 to=$&tw1
+let pv_in = -v(VIN)*i(vinsrc)
+let pv_dd = -v(VDD)*i(vdd)
+let p_out = v(VOUT)*v(VOUT)*v(lon)*p_iload/1.1
+meas tran e_vin integ pv_in from=$&tw0 to=$&tw1
+meas tran e_vdd integ pv_dd from=$&tw0 to=$&tw1
 meas tran e_out integ p_out from=$&tw0 to=$&tw1
-* stored energy at the window's edges: C_out and the twelve flying capacitors
+* stored energy at the window's edges: C_out and the twelve flying capacitors (taken from VIN's share)
 let cout = 2n*p_capf
 let cfly = 100p*p_capf
 let e_st = 0.5*cout*v(VOUT)*v(VOUT)
@@ -56,17 +90,33 @@ let e_st = 0.5*cout*v(VOUT)*v(VOUT)
 + + 0.5*cfly*((v(xdut.t1b)-v(xdut.b1b))^2 + (v(xdut.t2b)-v(xdut.b2b))^2 + (v(xdut.t3b)-v(xdut.b3b))^2)
 meas tran e_st0 find e_st at=$&tw0
 meas tran e_st1 find e_st at=$&tw1
-let e_net = e_in - (e_st1 - e_st0)
+let e_net_vin = e_vin - (e_st1 - e_st0)
+let e_net = e_net_vin + e_vdd
 let ripple = 1000*(vout_max - vout_min)
 let p_in_uw = 1e6*e_net/tw
+let p_vin_uw = 1e6*e_net_vin/tw
+let p_vdd_uw = 1e6*e_vdd/tw
 let eff = 100*e_out/e_net
+let pgood_low_ns = 1e9*pgood_low
+let window_us = 1e6*tw
+if pre_max > half
+  echo "converter: the precharge path is enabled in the window: failing values"
+  let vout_avg = 0
+  let ripple = 10000
+  let eff = 0
+  let p_in_uw = 1e6
+end
 echo "vout_avg_v = $&vout_avg"
 echo "ripple_mv = $&ripple"
 echo "p_in_uw = $&p_in_uw"
+echo "p_vin_uw = $&p_vin_uw"
+echo "p_vdd_uw = $&p_vdd_uw"
 if p_iload > 0
   echo "eff_pct = $&eff"
 end
-echo "window_us = $&tw"
+echo "vdrv_min_v = $&vdrv_min"
+echo "pgood_low_ns = $&pgood_low_ns"
+echo "window_us = $&window_us"
 write converter.raw
 .endc
 .end

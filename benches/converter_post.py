@@ -11,7 +11,10 @@ Prints, over the run from 20 ns on:
   the first switch of the other turning on, at the switch gates (DR-4: >= 0.3 ns); an overlap
   counts as minus its length;
 - t_strobe_gate_ns: the longest time, over the firings, from the strobe (CLK rise) to the last
-  switch gate of the firing turning on (DR-1).
+  switch gate of the firing turning on (DR-1);
+- von_min_v: the lowest gate-source on level of a conducting NMOS switch (design review RV-6,
+  DR-6: >= 1.8 V), over every on-interval of every NMOS switch of the ratio run, leaving out the
+  first T_RISE of each interval (the gate's own rise) and its last T_FALL (its fall).
 A switch is on when its gate is 0.5 V beyond the lower (NMOS) or higher (PMOS) of its two
 terminals. The switches are found by what they connect (T or B to VIN, VOUT, VSS or the next B),
 and the phase each belongs to comes from model/avfi.py's switch table for the ratio run.
@@ -28,6 +31,8 @@ from spicepost import crossings, fail, flatten, read_netlist, read_raw, voltage 
 from model.avfi import switch_table  # noqa: E402
 
 V_ON = 0.5          # gate beyond its source by this much: the switch conducts
+T_RISE = 3e-9       # an on-interval's first part, where the gate still rises, left out of von
+T_FALL = 1.5e-9     # and its last part, where the gate already falls
 T_SKIP = 20e-9      # the operating point's first steps are left out
 RATIOS = {0: (2, 1), 1: (4, 3), 2: (3, 4)}
 PLATES = [f"xdut.{p}{i}{c}" for c in "ab" for i in (1, 2, 3) for p in "tb"]
@@ -45,6 +50,23 @@ def switch_name(pol, a, b, plate_t, plate_b):
     if "B" in names and any(n.startswith("xdut.b") for n in names - {"B"}) or names == {"B"}:
         return "bl"
     return None
+
+
+def on_levels(t, drive):
+    """Lowest drive of each on-interval (drive > V_ON) after its first T_RISE, to T_FALL before
+    its end (the gate's fall); intervals shorter than T_RISE + T_FALL + 0.5 ns are left out."""
+    levels = []
+    rises = crossings(t, drive, V_ON, rising=True)
+    falls = crossings(t, drive, V_ON, rising=False)
+    for t_on in rises:
+        after = falls[falls > t_on]
+        t_off = after[0] if after.size else t[-1]
+        if t_off - t_on < T_RISE + T_FALL + 0.5e-9:
+            continue
+        span = (t >= t_on + T_RISE) & (t <= t_off - T_FALL)
+        if span.any():
+            levels.append(float(drive[span].min()))
+    return levels
 
 
 def main():
@@ -68,7 +90,7 @@ def main():
 
     # --- switches of each cell, and when each is on
     table = switch_table(*RATIOS[rsel])
-    on_events, deadtimes = [], []
+    on_events, deadtimes, von_levels = [], [], []
     worst = (0.0, "")
     for copy in "ab":
         for pos in (1, 2, 3):
@@ -78,7 +100,7 @@ def main():
                 phase_of[sw] = "A"
             for sw in table[pos]["B"]:
                 phase_of[sw] = "B"
-            on = {"A": np.zeros(keep.sum(), bool), "B": np.zeros(keep.sum(), bool)}
+            rises = {"A": [], "B": []}   # per phase, each switch: (turn-ons, turn-offs, on at start)
             for path, kind, pol, nodes, params in devices:
                 if not path.startswith(cell + ".") or path.count(".") != cell.count(".") + 1:
                     continue
@@ -95,27 +117,50 @@ def main():
                 if sw not in phase_of:
                     continue
                 drive = (vg - np.minimum(vd, vs)) if pol == "n" else (np.maximum(vd, vs) - vg)
-                on[phase_of[sw]] |= drive > V_ON
-                on_events += list(crossings(time[keep], drive, V_ON, rising=True))
-            t = time[keep]
+                up = crossings(time[keep], drive, V_ON, rising=True)
+                down = crossings(time[keep], drive, V_ON, rising=False)
+                rises[phase_of[sw]].append((up, down, drive[0] > V_ON, path))
+                on_events += list(up)
+                if pol == "n":
+                    von_levels += on_levels(time[keep], drive)
+            # dead time at each turn-on of a switch of one phase: from the last turn-off of the
+            # other phase's switches, interpolated at the gates (an overlap counts as minus its
+            # length); crossings are interpolated, so a gap shorter than a time step is resolved
             for first, second in (("A", "B"), ("B", "A")):
-                offs = crossings(t, on[first].astype(float), 0.5, rising=False)
-                ons = crossings(t, on[second].astype(float), 0.5, rising=True)
-                for t_on in ons:
-                    before = offs[offs <= t_on]
-                    if before.size:
-                        deadtimes.append(t_on - before[-1])
-            both = on["A"] & on["B"]
-            if both.any():
-                dt = np.diff(t)
-                deadtimes.append(-float(np.sum(dt[both[:-1]])))
+                for up, _, _, on_path in rises[second]:
+                    for t_on in up:
+                        gaps = []
+                        for o_up, o_down, o_start, off_path in rises[first]:
+                            last_up = o_up[o_up < t_on]
+                            last_down = o_down[o_down < t_on]
+                            if not last_up.size and not last_down.size:
+                                is_on = o_start
+                            elif not last_down.size or not last_up.size:
+                                is_on = bool(last_up.size)
+                            else:
+                                is_on = last_up.max() > last_down.max()
+                            if is_on:
+                                nxt = o_down[o_down >= t_on]
+                                gaps.append((-((nxt[0] if nxt.size else time[-1]) - t_on),
+                                             off_path))
+                            elif last_down.size:
+                                gaps.append((t_on - last_down.max(), off_path))
+                        if gaps:
+                            gap, off_path = min(gaps)
+                            deadtimes.append((gap, t_on, off_path, on_path))
     if not worst[1]:
         fail("no power switch found in the netlist")
     print(f"vdev_max_v = {worst[0]:.4g}")
     print(f"post: largest switch voltage at {worst[1]}", file=sys.stderr)
     if not deadtimes:
         fail("no phase change seen at the switch gates")
-    print(f"deadtime_min_ns = {1e9 * min(deadtimes):.4g}")
+    gap, t_at, off_path, on_path = min(deadtimes)
+    print(f"deadtime_min_ns = {1e9 * gap:.4g}")
+    print(f"post: shortest dead time at {1e9 * t_at:.2f} ns, {off_path} off, {on_path} on",
+          file=sys.stderr)
+    if not von_levels:
+        fail("no NMOS switch conducted long enough to read its on level")
+    print(f"von_min_v = {min(von_levels):.4g}")
 
     # --- strobe to the last gate of each firing
     strobes = crossings(time, vec["clk"], vdd / 2, rising=True)

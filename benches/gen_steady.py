@@ -57,9 +57,10 @@ def main():
         lines.append(f".ic v(xdut.t{pos}{copy})={{{top}}} v(xdut.b{pos}{copy})={{{bottom}}}")
         inner = " ".join(f"v({cell}.{cap}.1)={{{top}}}" for cap in caps)
         lines.append(f".ic {inner}")
-        # TP_P parked off, its driver's VIN-domain nodes at their off state (IN low)
-        lines.append(f".ic v({cell}.g_tpp)={{vin}} v({cell}.xdrv_tpp.x)={{vin}} "
-                     f"v({cell}.xdrv_tpp.g0)={{vin}}")
+        # TP_P parked off, its driver's VIN-domain nodes at their off state (IN low: x2 = VIN,
+        # xb2 = 0, G = VIN)
+        lines.append(f".ic v({cell}.g_tpp)={{vin}} v({cell}.xdrv_tpp.x2)={{vin}} "
+                     f"v({cell}.xdrv_tpp.xb2)=0")
     (ROOT / "benches/steady.inc").write_text("\n".join(lines) + "\n")
 
     gates = [f"v(xdut.xstage.xc{pos}{copy}.g_{sw})" for copy in "ab" for pos in (1, 2, 3)

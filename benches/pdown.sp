@@ -23,7 +23,7 @@ vfire FIRE 0 pwl(0 0 100n 0 100.1n {vdd} 300n {vdd} 300.1n 0 350n 0 350.1n {vdd}
 vdis1 DIS1 0 pwl(0 0 600n 0 600.1n {vdd} 700n {vdd} 700.1n 0)
 vdis2 DIS2 0 pwl(0 0 700n 0 700.1n {vdd} 800n {vdd} 800.1n 0)
 vr34 R34 0 {vdd}
-xdut DIS1 DIS2 R34 PRE FIRE VDD VIN VOUT 0 T1A B1A T2A B2A T3A B3A T1B B1B T2B B2B T3B B3B pdown
+xdut DIS1 DIS2 R34 R34 PRE FIRE VDD VIN VOUT 0 T1A B1A T2A B2A T3A B3A T1B B1B T2B B2B T3B B3B pdown
 * cell 1a: flying capacitor and estimated plate parasitics (0.5 pF each, to VSS)
 c1a T1A B1A 100p
 ct1a T1A 0 0.5p

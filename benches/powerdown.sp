@@ -1,25 +1,85 @@
-* powerdown: current from VIN and the rail with EN low, VIN 3.3 V (2:1 selected), after the discharge
-* Steady state by .ic at 2:1; EN falls at 0.1 us: the stage parks, the flying capacitors are
-* discharged (B before T) in 0.2 us and released. The figure is the mean of the VIN and VDD
-* currents from 0.5 to 0.7 us, from a transient (design review DR-8; signoff notes: no .op).
+* powerdown: current with EN low after the discharge (VIN 3.3 V, 2:1), and the plates through the
+* discharge after 3:4 (design review RV-4): params rsel, vin, pdcase
+*   pdcase 0  2:1 at VIN 3.3 V from steady state; EN falls at 0.1 us; i_pd_ua is the mean of the
+*             VIN and VDD currents from 0.5 to 0.7 us, from a transient (DR-8; no .op)
+*   pdcase 1  3:4 running (rsel 2, VIN 1.7 V, 3 mA) from steady state; RATIO to 11 (parked) at
+*             0.5 us, EN low at 0.6 us: the discharge order of each cell 3 (T3 first where it
+*             was left in phase B, r34a / r34b) must hold through the park and the power-down
+*   pdcase 2  as 1, with RATIO changed to 2:1 in the same edge as EN falling (0.6 us)
+* vnode_min_v is the lowest plate from 20 ns before the first change to the end (DR-9: >= -0.3 V).
+* In cases 1 and 2 i_pd_ua is printed too (from 0.95 to 1.05 us), for information.
 * The in-band divider's current comes from the bench reference and is not counted.
 .param rsel = 0
 .param vin = 3.3
 .param iload = 0
+.param pdcase = 0
+.param rnew = {pdcase == 1 ? 3 : pdcase == 2 ? 0 : rsel}
+.param t_rat = {pdcase == 0 ? 1 : pdcase == 1 ? 0.5u : 0.6u}
+.param t_off = {pdcase == 0 ? 0.1u : 0.6u}
+.param t_end = {pdcase == 0 ? 0.7u : 1.05u}
+.csparam p_t_off = {t_off}
+.csparam p_t_rat = {t_rat}
+.csparam p_t_end = {t_end}
 .include macro.inc
 .include steady.inc
 vinsrc VIN 0 {vin}
-* EN low through the first strobe (the logic takes its reset from EN at a CLK edge), high, low at 0.1 us
-ven EN 0 pwl(0 0 15n 0 15.1n {vdd} 0.1u {vdd} 0.1001u 0)
+* EN low through the first strobe (the logic takes its reset from EN at a CLK edge), high, low at t_off
+ven EN 0 pwl(0 0 15n 0 15.1n {vdd} {t_off} {vdd} {t_off+0.1n} 0)
+gload VOUT 0 VOUT 0 {iload/1.1}
+.save v(VOUT) i(vinsrc) i(vdd) v(xdut.pre) v(xdut.r34a) v(xdut.r34b) v(xdut.dis1) v(xdut.dis2) v(EN) v(RATIO0) v(RATIO1) v(xdut.t1a) v(xdut.b1a) v(xdut.t2a) v(xdut.b2a)
++ v(xdut.t3a) v(xdut.b3a) v(xdut.t1b) v(xdut.b1b) v(xdut.t2b) v(xdut.b2b) v(xdut.t3b) v(xdut.b3b)
 .control
-save v(VOUT) i(vinsrc) i(vdd) v(xdut.t1a) v(xdut.b1a)
-tran 0.1n 0.7u 0 0.5n
+tran 0.1n $&p_t_end 0 0.5n
+* a run that stopped early (a rejected time step) gives no figure
+let t_last = vecmax(time)
+if t_last < p_t_end*0.999
+  echo "powerdown: the run stopped at $&t_last s"
+  quit 1
+end
 let i_tot = -i(vinsrc) - i(vdd)
-meas tran i_pd avg i_tot from=0.5u to=0.7u
-meas tran i_vin avg i(vinsrc) from=0.5u to=0.7u
+let ta = p_t_end - 0.2e-6
+let tb = p_t_end
+meas tran i_pd avg i_tot from=$&ta to=$&tb
+meas tran i_vin avg i(vinsrc) from=$&ta to=$&tb
+let t0 = p_t_off - 20e-9
+if p_t_rat < p_t_off
+  let t0 = p_t_rat - 20e-9
+end
+meas tran v1 min v(xdut.t1a) from=$&t0 to=$&tb
+meas tran v2 min v(xdut.b1a) from=$&t0 to=$&tb
+meas tran v3 min v(xdut.t2a) from=$&t0 to=$&tb
+meas tran v4 min v(xdut.b2a) from=$&t0 to=$&tb
+meas tran v5 min v(xdut.t3a) from=$&t0 to=$&tb
+meas tran v6 min v(xdut.b3a) from=$&t0 to=$&tb
+meas tran v7 min v(xdut.t1b) from=$&t0 to=$&tb
+meas tran v8 min v(xdut.b1b) from=$&t0 to=$&tb
+meas tran v9 min v(xdut.t2b) from=$&t0 to=$&tb
+meas tran v10 min v(xdut.b2b) from=$&t0 to=$&tb
+meas tran v11 min v(xdut.t3b) from=$&t0 to=$&tb
+meas tran v12 min v(xdut.b3b) from=$&t0 to=$&tb
+let vn = vector(12)
+let vn[0] = v1
+let vn[1] = v2
+let vn[2] = v3
+let vn[3] = v4
+let vn[4] = v5
+let vn[5] = v6
+let vn[6] = v7
+let vn[7] = v8
+let vn[8] = v9
+let vn[9] = v10
+let vn[10] = v11
+let vn[11] = v12
+let vnode_min_v = vecmin(vn)
+meas tran r34a_at_off find v(xdut.r34a) at=$&p_t_off
+meas tran r34b_at_off find v(xdut.r34b) at=$&p_t_off
 let i_pd_ua = i_pd*1e6
 let i_vin_ua = -i_vin*1e6
 echo "i_pd_ua = $&i_pd_ua"
 echo "i_vin_ua = $&i_vin_ua"
+echo "vnode_min_v = $&vnode_min_v"
+echo "r34a_at_off_v = $&r34a_at_off"
+echo "r34b_at_off_v = $&r34b_at_off"
+write powerdown.raw
 .endc
 .end

@@ -1,64 +1,94 @@
-vdrv_pump: start-up, VDRV at 0.2 mA of driver bursts, ripple, idle power, current with EN low (CLK 50 MHz)
-* 0-20 ns EN low, VDRV held at 0 V by .ic; 20 ns EN high with the load on: bursts of 2 pC (2 mA for
-* 1 ns) at 6 and 16 ns after each CLK rise, 0.2 mA on average (the drivers' refresh, at most);
-* 1.0 us load off; 1.5 us EN low.
-*   vdrv_v         mean VDRV, 0.6-1.0 us, at 0.2 mA          dv_load_mv  2*VDD - vdrv_v
-*   vdrv_ripple_mv VDRV peak to peak, 0.8-1.0 us, at 0.2 mA
-*   t_start_us     EN rise to VDRV first within 5 % of vdrv_v (from 0 V, with the load)
-*   vdrv_idle_v    mean VDRV with no load, 1.3-1.5 us
-*   p_idle_uw      power from VDD with no load and EN high, 1.3-1.5 us
-*   i_off_ua       mean current from VDD with EN low, 2.0-2.5 us (VDRV still charged)
-*   vnode_max_v    highest flying node (n1, n2) or VDRV, against VSS, over the run
-.param tr=50p
+vdrv_pump: start-up, monitor levels, six-cell firing bursts, idle power, EN low (CLK 50 MHz)
+* 0-20 ns EN low, VDRV at 0 V by .ic; EN high at 20 ns, no load until 0.6 us.
+* 0.6-1.4 us: a six-cell firing in every CLK period (the worst case: the loop fires at every strobe),
+*   each a burst of qcell a cell toggle drawn from VDRV, six at once, 6 ns after the CLK rise (the
+*   strobe-to-gate delay), over 1 ns. qcell is the VDRV charge a cell toggle at 2:1 from the cell
+*   bench (avfi_cell.sp: e_vdrv_pj / 2*VDD, 1.25..1.63 pC over the corners, rounded up).
+* 1.4-2.4 us a steady 20 uA (leakage-like): the monitor cycles the pump between its two levels.
+* 2.4-11.4 us no load (idle: the monitor's own current and leakage drain VDRV, and the pump
+*   refills its band now and then). 11.4 us EN low.
+*   t_start_us       EN rise to VDRV first at 95 % of 2*VDD (from 0 V, no load)
+*   t_rdy_us         EN rise to RDY rise
+*   vdrv_rdy_v       VDRV at RDY rise (the monitor's rising level);  dv_rdy_mv = 2*VDD - vdrv_rdy_v
+*   vdrv_hi_v, vdrv_lo_v  highest and lowest VDRV under the 20 uA, 1.8-2.4 us: the band the
+*                    monitor keeps (its two levels plus one pump edge of overshoot)
+*   vdrv_burst_min_v lowest VDRV under the bursts, 0.8-1.4 us; vdrv_burst_v its mean
+*   p_idle_uw        power from VDD with EN high and no load, mean over 3.0-11.4 us, refills
+*                    included (budget 40 uW)
+*   i_idle_vdd_ua    the same as a current
+*   i_off_ua         mean current from VDD with EN low, 11.8-12.2 us (VDRV still charged)
+*   rdy_off_v        RDY at 12.2 us (must be low with EN low)
+*   vnode_max_v      highest flying node (n1, n2) or VDRV, against VSS, over the run
+.param tr=50p qcell=1.7p
 vdd vdd 0 {vdd}
 vss vss 0 0
 vclk clk 0 pulse(0 {vdd} 10n {tr} {tr} {10n-tr} 20n)
-ven en 0 pwl(0 0 20n 0 {20n+tr} {vdd} 1.5u {vdd} {1.5u+tr} 0)
-vburst burst 0 pulse(0 2m 16n 100p 100p 0.9n 10n)
-vldon ldon 0 pwl(0 1 1u 1 1.001u 0)
-bload vdrv 0 i=v(burst)*v(ldon)
-xdut vdd vss clk en vdrv vdrv_pump
+ven en 0 pwl(0 0 20n 0 {20n+tr} {vdd} 11.4u {vdd} {11.4u+tr} 0)
+vburst burst 0 pulse(0 {6*qcell/1n} 16n 100p 100p 0.9n 20n)
+vldon ldon 0 pwl(0 0 0.6u 0 0.601u 1 1.4u 1 1.401u 0)
+vlk lk 0 pwl(0 0 1.4u 0 1.401u 20u 2.4u 20u 2.401u 0)
+bload vdrv 0 i=v(burst)*v(ldon)+v(lk)
+xdut vdd vss clk en vdrv rdy vdrv_pump
 .ic v(vdrv)=0
-.save v(vdd) v(vdrv) v(xdut.n1) v(xdut.n2) i(vdd)
-.tran 1n 2.5u
+.save v(vdd) v(vdrv) v(rdy) v(xdut.lo) v(xdut.n1) v(xdut.n2) i(vdd)
+.tran 1n 12.2u
 .control
 run
 let vsup = mean(v(vdd))
-let vd = -1
-let rmin = -1
-let rmax = -1
-let vi = -1
+let vh = vsup/2
+let v95 = 0.95*2*vsup
 let ts = -1
+let trdy = -1
+let vrdy = -1
+let bmin = -1
+let bavg = -1
+let hmax = -1
+let hmin = -1
 let qon = 0
 let qoff = 0
-meas tran vd avg v(vdrv) from=0.6u to=1.0u
-meas tran rmin min v(vdrv) from=0.8u to=1.0u
-meas tran rmax max v(vdrv) from=0.8u to=1.0u
-meas tran vi avg v(vdrv) from=1.3u to=1.5u
-let v95 = 0.95*vd
 meas tran ts when v(vdrv)=$&v95 rise=1
-meas tran qon integ i(vdd) from=1.3u to=1.5u
-meas tran qoff integ i(vdd) from=2.0u to=2.5u
-let vmax = max(vecmax(v(xdut.n1)), max(vecmax(v(xdut.n2)), vecmax(v(vdrv))))
-if (vd lt 0) or (ts lt 0) or (rmin lt 0) or (vi lt 0)
-  echo "vdrv_pump bench: VDRV never rose, or a measure failed"
+meas tran trdy when v(rdy)=$&vh rise=1
+meas tran bmin min v(vdrv) from=0.8u to=1.4u
+meas tran bavg avg v(vdrv) from=0.8u to=1.4u
+meas tran hmax max v(vdrv) from=1.8u to=2.4u
+meas tran hmin min v(vdrv) from=1.8u to=2.4u
+meas tran qon integ i(vdd) from=3.0u to=11.4u
+meas tran qoff integ i(vdd) from=11.8u to=12.2u
+if (ts lt 0) or (trdy lt 0) or (bmin lt 0) or (bavg lt 0) or (hmax lt 0) or (hmin lt 0)
+  echo "vdrv_pump bench: VDRV or RDY never rose, or a measure failed"
   quit 1
 end
-let vdrv_v = vd
-let dv_load_mv = (2*vsup - vd)*1e3
-let vdrv_ripple_mv = (rmax - rmin)*1e3
+meas tran vrdy find v(vdrv) at=$&trdy
+if vrdy lt 0
+  echo "vdrv_pump bench: a measure failed"
+  quit 1
+end
+let vmax = max(vecmax(v(xdut.n1)), max(vecmax(v(xdut.n2)), vecmax(v(vdrv))))
 let t_start_us = (ts - 20e-9)*1e6
-let vdrv_idle_v = vi
-let p_idle_uw = -qon/0.2e-6*vsup*1e6
-let i_off_ua = -qoff/0.5e-6*1e6
+let t_rdy_us = (trdy - 20e-9)*1e6
+let vdrv_rdy_v = vrdy
+let dv_rdy_mv = (2*vsup - vrdy)*1e3
+let vdrv_hi_v = hmax
+let vdrv_lo_v = hmin
+let vdrv_burst_min_v = bmin
+let vdrv_burst_v = bavg
+let p_idle_uw = -qon/8.4e-6*vsup*1e6
+let i_idle_vdd_ua = -qon/8.4e-6*1e6
+let i_off_ua = -qoff/0.4e-6*1e6
+let rdy_off_v = v(rdy)[length(v(rdy))-1]
 let vnode_max_v = vmax
-echo "vdrv_v = $&vdrv_v"
-echo "dv_load_mv = $&dv_load_mv"
-echo "vdrv_ripple_mv = $&vdrv_ripple_mv"
 echo "t_start_us = $&t_start_us"
-echo "vdrv_idle_v = $&vdrv_idle_v"
+echo "t_rdy_us = $&t_rdy_us"
+echo "vdrv_rdy_v = $&vdrv_rdy_v"
+echo "dv_rdy_mv = $&dv_rdy_mv"
+echo "vdrv_hi_v = $&vdrv_hi_v"
+echo "vdrv_lo_v = $&vdrv_lo_v"
+echo "vdrv_burst_min_v = $&vdrv_burst_min_v"
+echo "vdrv_burst_v = $&vdrv_burst_v"
 echo "p_idle_uw = $&p_idle_uw"
+echo "i_idle_vdd_ua = $&i_idle_vdd_ua"
 echo "i_off_ua = $&i_off_ua"
+echo "rdy_off_v = $&rdy_off_v"
 echo "vnode_max_v = $&vnode_max_v"
 .endc
 .end

@@ -8,6 +8,9 @@
 .param rsel = 1
 .param vin = 1.7
 .param iload = 3m
+* the ratio stays (macro.inc: RATIO pins rsel until t_rat, then rnew)
+.param rnew = {rsel}
+.param t_rat = 1
 .csparam p_vdd = {vdd}
 .include macro.inc
 vinsrc VIN 0 {vin}
@@ -19,29 +22,32 @@ gload VOUT 0 VOUT 0 {iload/1.1}
 .control
 save v(VOUT) v(xdut.pre) v(PGOOD)
 tran 0.1n 2.1u 0 0.5n
+* a run that stopped early (a rejected time step) gives no figure
+let t_last = vecmax(time)
+if t_last < 2.099e-6
+  echo "wakeup: the run stopped at $&t_last s"
+  quit 1
+end
 let tend = 2.1e-6
 let half = p_vdd/2
 meas tran vout_peak max v(VOUT) from=0.03u to=2.1u
-* last time VOUT crossed into the band, from below (1.045 V rising) or from above (1.155 V
-* falling); a crossing that never happens leaves its preset 0 (a failed .meas keeps the old value)
-let t_lo = 0
-let t_hi = 0
-meas tran t_lo when v(VOUT)=1.045 rise=last
-meas tran t_hi when v(VOUT)=1.155 fall=last
-let t_in = t_lo
-if t_hi > t_lo
-  let t_in = t_hi
-end
-* the precharge path's last turn-off, and whether it is still on at the end
-let t_pre_off = 0
-meas tran t_pre_off when v(xdut.pre)=$&half fall=last
-meas tran pre_end find v(xdut.pre) at=2.1u
+* last entry of VOUT into the band: the last rise of inb_w, which is 1 while VOUT is in the band,
+* 0 before EN, and forced to 1 in the last 1 ns, so that a rise always exists (no measure can
+* fail): VOUT out of the band at the end puts the entry at the end, which the checks below fail
+let inb = (v(VOUT) ge 1.045) * (v(VOUT) le 1.155)
+let inb_w = inb*(time gt 0.03e-6)*(time lt 2.099e-6) + (time ge 2.099e-6)
+meas tran t_in when inb_w=0.5 rise=last
+* the precharge path's last turn-off: pre_w is PRE, forced high before EN and low in the last
+* 1 ns, so that a fall always exists (PRE still on at the end puts it at the end)
+let pre_w = v(xdut.pre)*(time lt 2.099e-6) + p_vdd*(time le 0.03e-6)
+meas tran t_pre_off when pre_w=$&half fall=last
+meas tran pre_end find v(xdut.pre) at=2.098u
 let t_settle = (t_in - 0.03e-6)*1e6
 * VOUT must stay in the band from t_in to the end
 meas tran v_after_max max v(VOUT) from=$&t_in to=2.1u
 meas tran v_after_min min v(VOUT) from=$&t_in to=2.1u
-if t_in = 0
-  echo "wakeup: VOUT never entered the band"
+if t_in > 2.09e-6
+  echo "wakeup: VOUT out of the band at the end"
   let t_settle = 1000
 end
 if v_after_max > 1.155

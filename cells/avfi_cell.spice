@@ -1,103 +1,88 @@
-* avfi_cell: one AVFI rational cell - 100 pF flying capacitor, seven sg13_hv switches, their
-* drivers and the phase/select decode
+* avfi_cell: one AVFI rational cell - 100 pF flying capacitor, seven sg13_hv switches and their
+* drivers (each with its own share of the phase/select decode)
 *
 * Ports (docs/ports.md): VIN VOUT VDD VDRV VSS T B BNEXT PA1 PA2 PA3 PB1 PB2 PB3
 *   SELA_TPP SELA_TPN SELA_TO SELA_BI SELA_BO SELA_BG SELA_BL
 *   SELB_TPP SELB_TPN SELB_TO SELB_BI SELB_BO SELB_BG SELB_BL
-* VIN 1.0..3.3 V, VOUT ~1.1 V, VDD 1.2 V +-10 % (logic), VDRV = 2*VDD (drivers), T/B the plates,
-* BNEXT the next cell's bottom plate (for bl). PAc/PBc: phase enables of class c (clkgen);
+* VIN 1.0..3.3 V, VOUT ~1.1 V, VDD 1.2 V +-10 % (logic), VDRV from vdrv_pump (drivers), T/B the
+* plates, BNEXT the next cell's bottom plate (for bl). PAc/PBc: phase enables of class c (clkgen);
 * SELA_s/SELB_s: switch s is on in phase A/B (skip_ctrl decode).
-*
-* Switch s is driven with IN_s = (PAc & SELA_s) | (PBc & SELB_s), c its class:
+* Switch s is driven with in_s = (PAc & SELA_s) | (PBc & SELB_s), c its class, decoded in its
+* driver:
 *   class 1: bg     class 2: tpp, tpn, to     class 3: bo, bi, bl
-* done in lv logic here (one AOI22 and an inverter a switch: 12 lv devices, ~20 ps).
 *
-* Key figures (bench avfi_cell: one cell at 25 MHz, every cycle, ideal enables with 0.3 ns class
-* steps and a 0.5 ns gap, VOUT ideal 1.1 V; ss_cold / tt / ff_hot):
-*   2:1, VIN 2.6 V: iout 1.77 / 1.96 / 2.15 mA, iin 1.00 / 1.10 / 1.20 mA; NMOS on levels >= 1.94 /
-*   2.17 / 2.40 V above the conducting node; B >= -0.15 V (DR-5); dead time at the gates >= 0.44 /
-*   0.38 / 0.36 ns; gate drive 15.2 / 20.3 / 26.5 pJ a cycle from VDD and VDRV, plus TP_P's
-*   6.7 / 7.2 / 7.7 pJ from VIN (drv_rsbd_p).
-*   4:3 and 3:4 position-1 terms: on levels >= 1.95 V at ss_cold, plates within -0.14..1.86 V.
-*   2:1 at VIN 3.3 V: T overshoots to 3.51..3.54 V in the non-overlap (gate edges kick the floating
-*   plate pair), which puts 3.5 V from T to the parked gates of TO and TP_N (open, design notes).
+* Second cut (lean drive, review RV-2, RV-3): 7 switches and their drivers, 23 (TP_P) + 19 (BG) +
+* 23 (TO) + 4 x 28 = 184 devices in all, each driver with its own decode (first cut 340).
+*   name  terminals     W       rest level / on level (driver)
+*   TP_P  T - VIN       360 um  VIN / VSS (drv_rsbd_p): Cg*VIN^2 from VIN; sized for 4:3 at 1.7 V
+*   TP_N  T - VIN       140 um  VSS / k(VIN + VDRV) (drv_rsbd_n nu=2.8 kb=2.4)
+*   TO    T - VOUT      120 um  VOUT / VOUT + k*VDRV (drv_rsbd_nc nu=2.4 kb=2.0): T >= VOUT - 0.1 V
+*                               in every ratio, so its gate rests at VOUT and swings only k*VDRV
+*   BI    B - VIN       140 um  VSS / k(VIN + VDRV) (drv_rsbd_n nu=2.8 kb=2.4)
+*   BO    B - VOUT      120 um  VSS / k(VOUT + VDRV) (drv_rsbd_n nu=2.4 kb=2.0): B < VOUT while off
+*   BG    B - VSS       120 um  VSS / VDRV (drv_rsbd_ng nu=2.4): its lower terminal is always VSS
+*   BL    B - BNEXT     120 um  VSS / k(BNEXT + VDRV) (drv_rsbd_n nu=2.4 kb=2.0)
+* tau = R_on*C of a phase's pair at ss_cold: 2:1 phase B (TO + BG) ~3.4 ns, phase A (TP_P + BO)
+* at 2.6 V ~3.5 ns; 4:3 phase A at VIN 1.7 V (TP_P + BO) ~5.1 ns.
+* DR-5 (B >= -0.3 V entering phase B): BG is sized for conduction (about 0.7x TO's R_on, not 1/4
+* of it); the rest is held by TO's turn-on through CB, whose edge is set by the cbot
+* inverter of drv_rsbd_nc. Checked by the cell bench (vnode_min_v) at VIN 2.6 and 3.3 V.
+* NMOS bulks at VSS; TP_P's n-well at VIN (in buck T <= VIN; in 3:4 at 1.0 V T rises <= 0.26 V
+* above VIN while TP_P is off: Vsg <= 0.26 V, the p+/n-well junction far from conduction).
 *
-* Switches (sg13_hv, L = 0.45u NMOS / 0.4u PMOS), sized at the worst corner from the driver bench
-* (10 mA through the switch with its own driver's gate level):
-*   name  terminals     W       R_on (tt / ss_cold / ff_hot)          driver
-*   TP_P  T - VIN       460 um  21 / 23 / 20 ohm at VIN 1.7 V, 10 mA  drv_rsbd_p (VIN - VSS swing)
-*   TP_N  T - VIN       140 um  17 ohm at VIN 1.7 V (all three)       drv_rsbd_n nu=2.8 kb=1.6
-*   TO    T - VOUT      120 um  19 / 21 / 19 ohm at 1.1 V, 10 mA      drv_rsbd_n nu=2.4 kb=1.6
-*   BI    B - VIN       140 um  as TP_N                               drv_rsbd_n nu=2.8 kb=1.6
-*   BO    B - VOUT      120 um  as TO                                 drv_rsbd_n nu=2.4 kb=1.6
-*   BG    B - VSS       450 um  4.3 / 4.1 / 4.5 ohm: 4.25 / 4.54 / 4.13 x TO's conductance (DR-5)
-*                               at the on levels the cell bench measures     drv_rsbd_n nu=9 kb=1.0
-*   BL    B - BNEXT     120 um  as TO                                 drv_rsbd_n nu=2.4 kb=1.6
-* tau = 2*R_on*C: phase B of 2:1 (TO + BG) ~2.5 ns, phase A (TP_P + BO) ~4.4 ns at ss_cold.
-* Each NMOS driver takes its on level from its SB terminal: the rail for tpn, to, bi, bo, bg, and
-* BNEXT for bl (see drv_rsbd_n); every NMOS gate is parked at VSS while off. NMOS bulks at VSS.
-* TP_P's n-well at VIN: in buck T <= VIN. In 3:4 (VIN 1.0 V) T rises above VIN while TP_P is off:
-* ~0.15 V in steady state, 0.26 V peak in the bench (3:4 position 1, T at VOUT plus the phase-change
-* kick); that forward-biases T's p+ to the VIN well by <= 0.26 V (pA..nA), and Vsg <= 0.26 V keeps
-* the channel off.
+* Figures (bench avfi_cell: the cell through its clkgen, VDRV from vdrv_pump loaded as by six cells
+* firing every cycle; 2:1; signoff sim signoff/scsupply.toml avfi_cell --corner C, which runs
+* VIN 2.6 and 3.3 V; post script benches/avfi_cell_post.py):
+*   corner   VIN  e_toggle (vdd+clk+vdrv+vin) pJ   on level min  dead time  TOG->gate  B min   T max  dev max
+*   tt       2.6  7.33 (0.21+0.53+3.85+2.74)      1.92 V (BO)   0.57 ns    3.34 ns    -0.14   2.69   2.93 V
+*   ss_cold  2.6  6.17 (0.15+0.39+3.07+2.57)      1.80 V (BO)   1.15 ns    5.10 ns    -0.14   2.68   2.89 V
+*   ff_hot   2.6  9.08 (0.28+0.75+5.14+2.91)      2.12 V (BO)   0.31 ns    2.61 ns    -0.15   2.66   2.93 V
+*   tt       3.3  9.25                            1.92 V        0.63 ns    3.51 ns    -0.29   3.40   3.64 V
+*   ss_cold  3.3  8.05                            1.80 V        1.17 ns    5.07 ns    -0.22   3.39   3.60 V
+*   ff_hot   3.3  11.1                            2.12 V        0.35 ns    2.76 ns    -0.34   3.36   3.64 V
+*   VDRV at its lowest in these runs 2.09 / 1.93 / 2.19 V (tt / ss_cold / ff_hot); cell and clkgen
+*   VDD current with TOG idle 0.006 / 0.001 / 0.20 uA. Open: the 7 pJ budget at tt (7.33), TOG to
+*   gate at ss_cold (5.1 ns against about 4), and at VIN 3.3 V the plate pair (kicked 0.1 V above
+*   VIN when BO opens with TP_P; B -0.34 V at ff_hot) with 3.6 V across TP_N, BI and the TP_P
+*   driver's shifter loads (design notes).
 *
-* Flying capacitor: 16 cap_cmim units of 64.5u x 64.5u (4 x 4 array in the layout, dummy ring),
-* 16 x 4160 um2 x 1.5 fF/um2 = 99.8 pF at tt (89.9 pF at cap_bcs, 110 pF at cap_wcs).
-* T = PLUS (top, Metal3/TopMetal side), B = MINUS (bottom plate, the one with substrate parasitic).
-*
-* Estimated parasitics, to be removed when the cell is drawn (the kit's cap_cmim has no plate
-* parasitics): bottom plate to substrate 0.5 % of C on B (500 fF), wire 100 fF on T and B, and
-* 20..60 fF of gate wire on each gate (cestw_*).
+* Flying capacitor: 16 cap_cmim units of 64.5u x 64.5u, 99.8 pF at tt (89.9 pF at cap_bcs, 110 pF
+* at cap_wcs). T = PLUS, B = MINUS (the bottom plate, with the substrate parasitic).
+* Estimated parasitics (to be removed when the cell is drawn): bottom plate to substrate 0.5 % of
+* C on B (500 fF), wire 100 fF on T and B, 20..50 fF of gate wire on each gate (cestw_*).
 
 .subckt avfi_cell VIN VOUT VDD VDRV VSS T B BNEXT PA1 PA2 PA3 PB1 PB2 PB3
 + SELA_TPP SELA_TPN SELA_TO SELA_BI SELA_BO SELA_BG SELA_BL
 + SELB_TPP SELB_TPN SELB_TO SELB_BI SELB_BO SELB_BG SELB_BL
 
-* ---- decode: in_s = (PAc & SELA_s) | (PBc & SELB_s); AOI22 then inverter, all lv at VDD
-xdec_tpp PA2 SELA_TPP PB2 SELB_TPP in_tpp VDD VSS avfi_cell_ao22
-xdec_tpn PA2 SELA_TPN PB2 SELB_TPN in_tpn VDD VSS avfi_cell_ao22
-xdec_to  PA2 SELA_TO  PB2 SELB_TO  in_to  VDD VSS avfi_cell_ao22
-xdec_bi  PA3 SELA_BI  PB3 SELB_BI  in_bi  VDD VSS avfi_cell_ao22
-xdec_bo  PA3 SELA_BO  PB3 SELB_BO  in_bo  VDD VSS avfi_cell_ao22
-xdec_bg  PA1 SELA_BG  PB1 SELB_BG  in_bg  VDD VSS avfi_cell_ao22
-xdec_bl  PA3 SELA_BL  PB3 SELB_BL  in_bl  VDD VSS avfi_cell_ao22
+* ---- drivers (ports PA SELA PB SELB VDD VDRV VSS SA SB G); each decodes its own enable
+xdrv_tpp PA2 SELA_TPP PB2 SELB_TPP VDD VDRV VSS VIN T g_tpp drv_rsbd_p
+xdrv_tpn PA2 SELA_TPN PB2 SELB_TPN VDD VDRV VSS T VIN g_tpn drv_rsbd_n nu=2.8 kb=2.4
+xdrv_to  PA2 SELA_TO  PB2 SELB_TO  VDD VDRV VSS T VOUT g_to drv_rsbd_nc nu=2.4 kb=2.0
+xdrv_bi  PA3 SELA_BI  PB3 SELB_BI  VDD VDRV VSS B VIN g_bi drv_rsbd_n nu=2.8 kb=2.4
+xdrv_bo  PA3 SELA_BO  PB3 SELB_BO  VDD VDRV VSS B VOUT g_bo drv_rsbd_n nu=2.4 kb=2.0
+xdrv_bg  PA1 SELA_BG  PB1 SELB_BG  VDD VDRV VSS B VSS g_bg drv_rsbd_ng nu=2.4
+xdrv_bl  PA3 SELA_BL  PB3 SELB_BL  VDD VDRV VSS B BNEXT g_bl drv_rsbd_n nu=2.4 kb=2.0
 
-* ---- drivers (ports IN VDD VDRV VSS SA SB G; SA = plate side, SB = on-level reference)
-xdrv_tpp in_tpp VDD VDRV VSS VIN T   g_tpp drv_rsbd_p
-xdrv_tpn in_tpn VDD VDRV VSS T   VIN g_tpn drv_rsbd_n nu=2.8 kb=1.6
-xdrv_to  in_to  VDD VDRV VSS T   VOUT g_to drv_rsbd_n nu=2.4 kb=1.6
-xdrv_bi  in_bi  VDD VDRV VSS B   VIN g_bi  drv_rsbd_n nu=2.8 kb=1.6
-xdrv_bo  in_bo  VDD VDRV VSS B   VOUT g_bo drv_rsbd_n nu=2.4 kb=1.6
-xdrv_bg  in_bg  VDD VDRV VSS B   VSS g_bg  drv_rsbd_n nu=9 kb=1.0
-xdrv_bl  in_bl  VDD VDRV VSS B   BNEXT g_bl drv_rsbd_n nu=2.4 kb=1.6
+* ---- switches (fingers of 10 um)
+xtp_p T g_tpp VIN VIN sg13_hv_pmos w=360u l=0.4u ng=36 as=64.6p ad=61.2p ps=392.9u pd=372.2u  $ TP_P 360 um: 29 ohm at VIN 1.7 V, ss_cold (tau 5 ns with BO in 4:3); ~13 ohm at 2.6 V
+xtp_n T g_tpn VIN VSS sg13_hv_nmos w=140u l=0.45u ng=14 as=27.2p ad=23.8p ps=165.4u pd=144.8u  $ TP_N 140 um: ~17 ohm at VIN 1.0..1.8 V (3:4 only), on level >= 1.8 V
+xto T g_to VOUT VSS sg13_hv_nmos w=120u l=0.45u ng=12 as=23.8p ad=20.4p ps=144.8u pd=124.1u  $ TO 120 um: ~22 ohm at 1.1 V, ss_cold
+xbi B g_bi VIN VSS sg13_hv_nmos w=140u l=0.45u ng=14 as=27.2p ad=23.8p ps=165.4u pd=144.8u  $ BI 140 um: as TP_N (3:4 position 3 only)
+xbo B g_bo VOUT VSS sg13_hv_nmos w=120u l=0.45u ng=12 as=23.8p ad=20.4p ps=144.8u pd=124.1u  $ BO 120 um: as TO
+xbg B g_bg VSS VSS sg13_hv_nmos w=120u l=0.45u ng=12 as=23.8p ad=20.4p ps=144.8u pd=124.1u  $ BG 120 um: Vgs = VDRV, no body effect: ~0.7x TO's R_on (DR-5 held by TO's slew through CB)
+xbl B g_bl BNEXT VSS sg13_hv_nmos w=120u l=0.45u ng=12 as=23.8p ad=20.4p ps=144.8u pd=124.1u  $ BL 120 um: as TO (cascade link, 4:3 and 3:4)
 
-* ---- switches. Junction areas for fingers of 10 um (ng = W/10 um), shared inner diffusions:
-* as ~ (ng/2+1)*10u*0.38u, ad ~ (ng/2)*10u*0.38u; perimeters to match.
-* TP_P: 460 um, 23 ohm at VIN 1.7 V, ss_cold (9.1 kohm*um at |Vgs| 1.7 V)
-xtp_p T g_tpp VIN VIN sg13_hv_pmos w=460u l=0.4u ng=46 as=91p ad=87p ps=500u pd=480u
-* TP_N: 140 um; conducts at VIN (1.0..1.7 V, 3:4 only) with Vgs ~1.9 V
-xtp_n T g_tpn VIN VSS sg13_hv_nmos w=140u l=0.45u ng=14 as=30p ad=27p ps=160u pd=150u
-* TO: 120 um, 22 ohm at 1.1 V, ss_cold
-xto   T g_to VOUT VSS sg13_hv_nmos w=120u l=0.45u ng=12 as=25p ad=23p ps=140u pd=130u
-* BI: 140 um, as TP_N (3:4 cell 3 only)
-xbi   B g_bi VIN VSS sg13_hv_nmos w=140u l=0.45u ng=14 as=30p ad=27p ps=160u pd=150u
-* BO: 120 um, as TO
-xbo   B g_bo VOUT VSS sg13_hv_nmos w=120u l=0.45u ng=12 as=25p ad=23p ps=140u pd=130u
-* BG: 450 um at Vsb = 0, >= 4x TO's conductance (DR-5: B stays above -0.3 V entering phase B)
-xbg   B g_bg VSS VSS sg13_hv_nmos w=450u l=0.45u ng=46 as=89p ad=87p ps=490u pd=480u
-* BL: 120 um, as TO (4:3 and 3:4 cascade link; position 3 never closes it)
-xbl   B g_bl BNEXT VSS sg13_hv_nmos w=120u l=0.45u ng=12 as=25p ad=23p ps=140u pd=130u
-
-* ---- flying capacitor: 16 units of 64.5u x 64.5u
-xcf1  T B cap_cmim w=64.5u l=64.5u
-xcf2  T B cap_cmim w=64.5u l=64.5u
-xcf3  T B cap_cmim w=64.5u l=64.5u
-xcf4  T B cap_cmim w=64.5u l=64.5u
-xcf5  T B cap_cmim w=64.5u l=64.5u
-xcf6  T B cap_cmim w=64.5u l=64.5u
-xcf7  T B cap_cmim w=64.5u l=64.5u
-xcf8  T B cap_cmim w=64.5u l=64.5u
-xcf9  T B cap_cmim w=64.5u l=64.5u
+* ---- flying capacitor: 16 units of 64.5u x 64.5u (4 x 4 array, dummy ring in the layout)
+xcf1 T B cap_cmim w=64.5u l=64.5u
+xcf2 T B cap_cmim w=64.5u l=64.5u
+xcf3 T B cap_cmim w=64.5u l=64.5u
+xcf4 T B cap_cmim w=64.5u l=64.5u
+xcf5 T B cap_cmim w=64.5u l=64.5u
+xcf6 T B cap_cmim w=64.5u l=64.5u
+xcf7 T B cap_cmim w=64.5u l=64.5u
+xcf8 T B cap_cmim w=64.5u l=64.5u
+xcf9 T B cap_cmim w=64.5u l=64.5u
 xcf10 T B cap_cmim w=64.5u l=64.5u
 xcf11 T B cap_cmim w=64.5u l=64.5u
 xcf12 T B cap_cmim w=64.5u l=64.5u
@@ -107,31 +92,14 @@ xcf15 T B cap_cmim w=64.5u l=64.5u
 xcf16 T B cap_cmim w=64.5u l=64.5u
 
 * ---- estimated parasitics (to be removed when the cell is drawn)
-* bottom plate to substrate: 0.5 % of C (Metal5 bottom plate over the substrate)
-cestw_bp  B VSS 500f
-* plate and strap wiring
-cestw_t   T VSS 100f
-cestw_b   B VSS 100f
-* gate wiring, ~0.13 fF/um of switch width
-cestw_gtpp g_tpp VSS 60f
-cestw_gtpn g_tpn VSS 20f
-cestw_gto  g_to  VSS 20f
-cestw_gbi  g_bi  VSS 20f
-cestw_gbo  g_bo  VSS 20f
-cestw_gbg  g_bg  VSS 60f
-cestw_gbl  g_bl  VSS 20f
+cestw_bp  B VSS 500f   $ estimate: bottom plate to substrate, 0.5 % of C
+cestw_t   T VSS 100f   $ estimate: plate and strap wiring
+cestw_b   B VSS 100f   $ estimate: plate and strap wiring
+cestw_gtpp g_tpp VSS 50f  $ estimate: gate wiring, ~0.13 fF/um of switch width
+cestw_gtpn g_tpn VSS 20f  $ estimate
+cestw_gto  g_to  VSS 20f  $ estimate
+cestw_gbi  g_bi  VSS 20f  $ estimate
+cestw_gbo  g_bo  VSS 20f  $ estimate
+cestw_gbg  g_bg  VSS 20f  $ estimate
+cestw_gbl  g_bl  VSS 20f  $ estimate
 .ends avfi_cell
-
-* AND-OR for one switch: Y = (A1 & B1) | (A2 & B2), as AOI22 + inverter (lv, VDD)
-.subckt avfi_cell_ao22 A1 B1 A2 B2 Y VDD VSS
-xn1 yb A1 n1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.14p ps=2.16u pd=1.1u
-xn2 n1 B1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.14p ad=0.25p ps=1.1u pd=2.16u
-xn3 yb A2 n2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.14p ps=2.16u pd=1.1u
-xn4 n2 B2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.14p ad=0.25p ps=1.1u pd=2.16u
-xp1 p1 A1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.38p ad=0.2p ps=2.92u pd=1.5u
-xp2 p1 B1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.38p ad=0.2p ps=2.92u pd=1.5u
-xp3 yb A2 p1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.2p ad=0.38p ps=1.5u pd=2.92u
-xp4 yb B2 p1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.2p ad=0.38p ps=1.5u pd=2.92u
-xni Y yb VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u
-xpi Y yb VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u
-.ends avfi_cell_ao22

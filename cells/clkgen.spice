@@ -16,7 +16,12 @@
 * Delays are rppd resistors into cap_cmim (linear: cheap to simulate, and they track only R and C,
 * not the lv corner). clkgen bench (signoff sim signoff/scsupply.toml clkgen): non-overlap 0.82,
 * 1.32, 0.59 ns and class steps >= 0.40, 0.41, 0.39 ns at tt, ss_cold, ff_hot; TOG to first edge
-* 0.41, 0.67, 0.29 ns.
+* 0.41, 0.67, 0.29 ns (rerun in the second cut: 0.82 / 1.32 / 0.59, steps >= 0.40 / 0.41 / 0.39,
+* first edge 0.41 / 0.68 / 0.29 ns; energy a toggle 0.68 / 0.51 / 0.95 pJ; VDD with TOG idle
+* 0.007 / 0.001 / 0.12 uA: no static draw; signoff sim signoff/scsupply.toml clkgen --corner C).
+* Through a cell (avfi_cell bench, 2:1) TOG to the last switch gate on is 3.3 / 5.1 / 2.6 ns, the
+* dead time at the gates 0.57 / 1.15 / 0.31 ns: the RC gap tracks R and C, the drivers the MOS
+* corner, so ss_cold has 0.85 ns more dead time than it needs (open, second cut).
 * Sizes: minimum lv (0.5/0.13 NMOS, 1/0.13 PMOS) except the output ANDs, which drive the seven
 * decode gates of the cell (about 20 fF): 1.5/0.13 and 3/0.13.
 .subckt clkgen TOG RST_B INIT VDD VSS PA1 PA2 PA3 PB1 PB2 PB3

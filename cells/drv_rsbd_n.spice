@@ -1,161 +1,119 @@
-* drv_rsbd_n: bootstrapped gate driver for one sg13_hv_nmos power switch of the rational cell
+* drv_rsbd_n: bootstrapped gate driver for the sg13_hv_nmos switches TP_N, BI, BO, BL of the
+* rational cell
 *
-* Ports: IN VDD VDRV VSS SA SB G
-*   IN    VDD logic, high = switch on
-*   VDD   1.08..1.32 V always-on logic rail;  VDRV = 2*VDD (2.16..2.64 V) from vdrv_pump
-*   SA    the switch terminal on the flying plate (T, B); not used by this driver
-*   SB    the terminal the on level is taken from: the rail (VIN, VOUT, VSS), or BNEXT for bl
-*   G     the switch gate
-* Parameters: nu = switch width in 50 um units (sizes scale with it); kb = bootstrap capacitor per
-* unit in pF (1.0 for a switch whose SB is VSS; 1.6 where SB can be 1.1..1.7 V).
+* One of three NMOS drivers (second cut, lean), with one decode (drv_rsbd_dec). Each takes its
+* switch's phase enable and select pair and decodes
+* in = (PA & SELA) | (PB & SELB) itself (AOI22 and an inverter, 10 lv devices), then shifts it to
+* VDRV (4 hv devices). What follows depends on where the switch's gate may rest (docs/ports.md):
+*   drv_rsbd_n   TP_N, BI, BO, BL: the lower terminal moves between ratios and phases, so the gate
+*                rests at VSS; CB (precharged to VDRV while off) is put between SB and G while on:
+*                G = k*(SB + VDRV), following SB. 28 devices.
+*   drv_rsbd_nc  TO: its lower terminal is always VOUT (T >= VOUT - 0.1 V in every ratio), so the
+*                gate rests at SB = VOUT and CB couples k*VDRV onto it: 18 devices, and a gate swing
+*                of k*VDRV instead of VOUT + k*VDRV.
+*   drv_rsbd_ng  BG: its lower terminal is always VSS: a plain VDRV inverter, no bootstrap. 17 devices.
 *
-* Levels:  on   G = SB + VDRV*k - SB*Cg/(CB+Cg), k = CB/(CB+Cg+Cp), following SB through the on
-*               time: SB + 2.00 / 2.23 / 2.46 V at ss_cold / tt / ff_hot (120 um switch, SB 1.1 V)
-*          off  G = VSS, through a cascoded pull-down (no device sees SB + VDRV)
-* Current: none static; energy from VDD and VDRV a cycle (one on-off) for the 120 um switch:
-* 3.1 / 4.1 / 5.2 pJ at ss_cold / tt / ff_hot; in to gate 1.34 / 1.06 / 0.91 ns (bench drv_rsbd).
+* Ports: PA SELA PB SELB VDD VDRV VSS SA SB G
+*   PA, PB     the cell's class enables of phase A and B (clkgen), VDD level
+*   SELA, SELB the switch's selects (skip_ctrl), static while it runs
+*   VDD        1.08..1.32 V;  VDRV from vdrv_pump, held by its monitor 2*VDD - (0.03..0.25) V
+*   SA, SB     the switch's terminals: SB is the on-level reference (drv_rsbd_n) or the rest level
+*              (drv_rsbd_nc); SA is the plate side (unused by the circuit, kept for the netlist's
+*              reading and for the bench's level checks)
+*   G          the switch gate
+* Parameters: nu = switch width in 50 um units (the sizes marked "a unit" scale with it);
+*             kb = CB in pF a unit.
 *
-* How it differs from the plan's RSBD (CB on G, refreshed from L = the lower terminal picked by a
-* cross-gated pair, G held at L while off), and why (design notes):
-* 1. On level from SB, not from L. A cross-gated NMOS pair finds the lower terminal exactly only
-*    when the terminals differ by more than a threshold (0.8..1.0 V with body effect). When a
-*    class-2/3 switch turns on, its plate has just come to within a few hundred mV above the
-*    rail (2:1 at 2.5 V: B - VOUT = 0.3 V). In the first cut's bench L sat 0.5 V below the rail
-*    with the plate 0.3 V above it (tt), which leaves an L-referenced on level ~0.5 V short
-*    (~1.45 V at ss_cold). By the class order of docs/ports.md the rail is at or below the
-*    plate at turn-on (or above it by at most VOUT - VIN = 0.1 V in 3:4 at 1.0 V): the rail is the
-*    right reference.
-* 2. Off level VSS, not L. With G held at L, turn-off dumped the gate charge into L, which floats
-*    when the terminals are equal (right after a switch opens): L and G were left 0.3..0.9 V above
-*    the terminals, the switch half on through the non-overlap. VSS is at or below every terminal
-*    (the plates stay >= -0.3 V) and is the power-down park level the plan asks for (DR-8). The
-*    gate now swings from VSS: Cg*SB more charge a cycle, and a larger CB.
-* 3. CB precharged between VSS and VDRV, bottom plate put on SB while on (the Abo-Gray
-*    bootstrapped switch). A CB refreshed from SB while off (second cut) could not follow a
-*    reference that moves up just before turn-on: bl's BNEXT rises by u at the phase change, and
-*    the on level of bl came out 1.72 V at ss_cold (4:3 position 1). Now the precharge is taken
-*    from fixed rails, and G follows SB while on (3:4: TO no longer loses VIN/3 when T is pulled
-*    up to VOUT). Unused drivers stay off SB entirely while off.
+* Figures (bench drv_rsbd: VDRV held at the lowest level the cell bench saw under a six-cell firing
+* in every cycle, 1.91 / 2.07 / 2.23 V at ss_cold / tt / ff_hot; n = this driver on BO's 120 um,
+* nvin = on TP_N's 140 um with SB = VIN = 1.8 V, lift = BO as B comes down onto VOUT, nc = TO's,
+* ng = BG's; energy with VDRV's charge at 2*VDD; signoff sim signoff/scsupply.toml drv_rsbd
+* --corner C, post script benches/drv_rsbd_post.py):
+*   corner   on level above the lower terminal (V)   in->on/off (ns)            pJ an on-off
+*            n     nvin  lift  nc    ng             n         nc        ng        n    nc   ng
+*   ss_cold  1.69  1.64  1.70  1.79  1.91          1.73/1.40 1.24/1.19 1.19/1.20 2.4  1.5  1.5
+*   tt       1.86  1.84  1.86  1.94  2.07          1.31/1.11 0.94/0.96 0.91/0.95 3.1  1.9  1.9
+*   ff_hot   2.01  1.99  2.01  2.09  2.23          1.08/0.98 0.79/0.85 0.76/0.82 3.9  2.5  2.4
+*   Open: at ss_cold with VDRV at 1.91 V the on level is 1.64..1.70 V (limit 1.8): G = k(SB + VDRV)
+*   falls short of SB + 1.8 V by (1-k)*SB; in the cell (VDRV from the pump) BO reaches 1.80 V.
+*   Off levels <= 5 mV; with VDRV gone G stays at VSS (copy dis); no device above 2.98 V; no static
+*   current with IN low.
 *
-*   IN -> lv buffers -> level shifter (VDD->VDRV) -> xb -> 4 inv -> D   (D = IN,     VDRV level)
-*                                                 -> x  -> 4 inv -> DN  (DN = not IN)
-*   off: tp = VDRV (mpt, gate G), bt = VSS (mpb, gate DN), xg = VDRV (mxh), G = VSS (pull-down)
-*   on:  xg -> bt (mxk, gate D; mxl, gate G): mpg opens, tp shares its charge with G, G rises,
-*        mgp (gate dnb = not DN) lifts G first; mbs (gate G) puts bt on SB: G = tp = SB + VDRV*k
-*   G -> [mcs1 gate VDRV | mcs2 gate VDD] -> m -> [mpd1 gate DN | mpd2 gate inb] -> VSS
-*   The cascode node m stays below VDRV - Vt, so G - m <= 2.7 V when G = VIN + VDRV (TP_N at
-*   1.7 V); mcs2 and mpd2 are gated from VDD alone and keep G at VSS when VDRV is absent.
+* How drv_rsbd_n works (the switched bootstrap capacitor, "constant Vgs" form):
+*   off: x = VDRV, xb = 0: tp refreshed to VDRV through mpt (gate G = 0), bt at VSS through mpb,
+*        xg = VDRV (mpg off), G at VSS through mcs/mpd and the VDD-only mcs2/mpd2.
+*   on : inb falls first (mpd2 lets go), then x falls (mpd, mpb let go), then xb rises: mbs2 takes
+*        bt to SB, mxk takes xg to bt, mpg opens: tp shares its charge with G, G rises, mbs (gate G)
+*        completes bt = SB, mxl holds xg at bt: G = k*(SB + VDRV), following SB.
+*   off edge: inb rises first: mpd2 starts pulling G down; xb falls: mbs2 and mxk let go, mxh takes
+*        xg towards VDRV; x rises: mpd (strong) takes G to VSS, mpb takes bt to VSS; mpt refills tp.
+*   IN   ___/~~~~~~~~~~~~~~~~~~\_______
+*   x    ~~~~\__________________/~~~~~~   (fast fall, slow rise)
+*   xb   _____/~~~~~~~~~~~~~~~~\_______   (slow rise, fast fall)
+*   bt   _____/~~ SB ~~~~~~~~~~~\______
+*   G    ______/~~ k(SB+VDRV) ~~~\_____
+* drv_rsbd_nc: cbot = not x drives CB's bottom plate 0 -> VDRV; G, held at SB by the cascoded clamp
+*   mk1/mk2 (gate x) while off, rises by k*VDRV, and returns to SB when X falls.
+* drv_rsbd_ng: G = not x between VSS and VDRV; mok (gate inb, VDD level) leads the turn-off and
+*   holds G at VSS when VDRV is absent.
 *
-* Timing (the level shifter's asymmetry orders the edges; no delay cells):
-*   IN   ___/~~~~~~~~~~~~~~~\______
-*   DN   ~~~~\_______________/~~~~~  DN falls first on turn-on (pull-down and mpb released)
-*   D    _____/~~~~~~~~~~~~\_______  D rises after it (G lifted, xg to bt); falls first on
-*                                    turn-off (mpg off)
-*   G    ______/~~~~~~~~~~~~\______  then DN takes G to VSS and mpt recharges tp
+* Off state with VDRV absent (power-down with the pump's charge gone): drv_rsbd_n and drv_rsbd_ng
+* hold G at VSS from VDD alone (mcs2/mpd2, mok). drv_rsbd_nc's gate is then held by nothing: X
+* cannot rise without VDRV, so G stays where it rested (VOUT) and drifts with VOUT by leakage;
+* TO, between T and VOUT, carries no VIN current in power-down (design notes).
 *
-* Disable: when VDRV is absent (power-down) IN is low (clkgens park first), inb = VDD, and G is
-* held at VSS through mcs2 and mpd2, which need VDD only; mpb2 (also VDD-gated) holds bt at VSS,
-* so CB drains into the falling VDRV through mpt and cannot bootstrap G through mbs.
+* Voltages: G reaches k*(SB + VDRV) <= 3.9 V (TP_N at VIN 1.8 V): every device between G and VSS
+* is cascoded (mcs/mcs2 gates at VDRV/VDD); mpg sees k*VDRV gate-source; tp <= 3.9 V on an n-well.
 *
-* Unit (nu = 1): a 50 um switch, Cg about 90 fF (1.6..1.8 fF/um at L = 0.45u, measured).
-* Sizing per switch by nu and not by m= on the instance: ngspice's instance multiplier m= scales
-* the kit's MOS subcircuits but not the C inside cap_cmim (measured: 170 fC where 450 fC was due).
-*
+* Unit (nu = 1): a 50 um switch, Cg about 90 fF (1.6..1.8 fF/um at L = 0.45u, measured in the
+* first cut). Sizes scale by nu, not by m= (ngspice's m= does not scale the C inside cap_cmim).
 * Estimated wire capacitances (cestw_*) are estimates, to be removed when the cell is drawn.
 
-.subckt drv_rsbd_n IN VDD VDRV VSS SA SB G nu=1 kb=1.6
-
-* ---- VDD-level input buffers (lv): inb = not IN, inp = IN buffered; each drives one LS gate
-xinv1n inb IN VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u
-xinv1p inb IN VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u
-xinv2n inp inb VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u
-xinv2p inp inb VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u
-
-* ---- level shifter VDD -> VDRV (hv). Pull-downs see only VDD on their gates (1.08 V at
-* ss_cold, Vt 0.82 V there): 4 um each against 0.5 um cross-coupled PMOS loads
-xlsn1 x  inp VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.2p ad=0.8p ps=7u pd=5u
-xlsn2 xb inb VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.2p ad=0.8p ps=7u pd=5u
-xlsp1 x  xb VDRV VDRV sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xlsp2 xb x  VDRV VDRV sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
-
-* ---- D path: D = xb through four inverters tapered by nu^(1/3), D drives mxh and mxk (2 um a
-* unit). (BG's nu = 9 once loaded the shifter's slow edge with 50 fF through a single buffer
-* stage and came 1 ns late, after TO: design notes.) D rises late on turn-on and falls early on turn-off.
-xdan da xb VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xdap da xb VDRV VDRV sg13_hv_pmos w=1u l=0.4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xdbn db da VSS VSS sg13_hv_nmos w={0.5u*pow(nu,0.333)} l=0.45u ng=1 as={0.2p*pow(nu,0.333)} ad={0.2p*pow(nu,0.333)} ps={1.8u*pow(nu,0.333)} pd={1.8u*pow(nu,0.333)}
-xdbp db da VDRV VDRV sg13_hv_pmos w={1u*pow(nu,0.333)} l=0.4u ng=1 as={0.4p*pow(nu,0.333)} ad={0.4p*pow(nu,0.333)} ps={2.8u*pow(nu,0.333)} pd={2.8u*pow(nu,0.333)}
-xdcn dc db VSS VSS sg13_hv_nmos w={0.6u*pow(nu,0.667)} l=0.45u ng=1 as={0.25p*pow(nu,0.667)} ad={0.25p*pow(nu,0.667)} ps={2u*pow(nu,0.667)} pd={2u*pow(nu,0.667)}
-xdcp dc db VDRV VDRV sg13_hv_pmos w={1.5u*pow(nu,0.667)} l=0.4u ng=1 as={0.6p*pow(nu,0.667)} ad={0.6p*pow(nu,0.667)} ps={3.8u*pow(nu,0.667)} pd={3.8u*pow(nu,0.667)}
-xddn D dc VSS VSS sg13_hv_nmos w={1u*nu} l=0.45u ng=1 as={0.4p*nu} ad={0.4p*nu} ps={2.8u*nu} pd={2.8u*nu}
-xddp D dc VDRV VDRV sg13_hv_pmos w={2.5u*nu} l=0.4u ng=1 as={1p*nu} ad={1p*nu} ps={5.8u*nu} pd={5.8u*nu}
-
-* ---- DN path: DN = x through four inverters (falls early on turn-on, rises late on turn-off);
-* drives mpb, the pull-down mpd1 and the dnb inverter (7.5 um of gate a unit)
-xnan na x VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xnap na x VDRV VDRV sg13_hv_pmos w=1u l=0.4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xnbn nb na VSS VSS sg13_hv_nmos w={0.7u*pow(nu,0.333)} l=0.45u ng=1 as={0.3p*pow(nu,0.333)} ad={0.3p*pow(nu,0.333)} ps={2.2u*pow(nu,0.333)} pd={2.2u*pow(nu,0.333)}
-xnbp nb na VDRV VDRV sg13_hv_pmos w={1.8u*pow(nu,0.333)} l=0.4u ng=1 as={0.7p*pow(nu,0.333)} ad={0.7p*pow(nu,0.333)} ps={4.4u*pow(nu,0.333)} pd={4.4u*pow(nu,0.333)}
-xncn nc nb VSS VSS sg13_hv_nmos w={1u*pow(nu,0.667)} l=0.45u ng=1 as={0.4p*pow(nu,0.667)} ad={0.4p*pow(nu,0.667)} ps={2.8u*pow(nu,0.667)} pd={2.8u*pow(nu,0.667)}
-xncp nc nb VDRV VDRV sg13_hv_pmos w={2.5u*pow(nu,0.667)} l=0.4u ng=1 as={1p*pow(nu,0.667)} ad={1p*pow(nu,0.667)} ps={5.8u*pow(nu,0.667)} pd={5.8u*pow(nu,0.667)}
-xndn DN nc VSS VSS sg13_hv_nmos w={1.2u*nu} l=0.45u ng=1 as={0.5p*nu} ad={0.5p*nu} ps={3.2u*nu} pd={3.2u*nu}
-xndp DN nc VDRV VDRV sg13_hv_pmos w={2.5u*nu} l=0.4u ng=1 as={1p*nu} ad={1p*nu} ps={5.8u*nu} pd={5.8u*nu}
-
-* ---- bootstrap (the switched-capacitor "constant Vgs" form): CB is precharged to VDRV between
-* VSS and VDRV while off, and while on its bottom plate bt sits on SB and its top plate tp on G,
-* so G = SB + VDRV*k follows SB through the whole on time.
-* CB: bottom plate (MINUS, the one with substrate parasitic) on bt. kb pF a unit: the gate starts
-* from VSS and shares charge with tp, so CB/(Cg+Cp) must be ~13 where SB = 1.7 V, ~8 where SB = 0.
-xcb tp bt cap_cmim w={25.8u*nu*kb} l=25.8u
-* precharge of the top plate from VDRV while G is low (gate on G: off once G is up, Vsg = 0);
-* n-well on tp. 2 um a unit restores the ~0.35 pC a unit lost to the gate in < 2 ns.
-xmpt tp G VDRV tp sg13_hv_pmos w={2u*nu} l=0.4u ng=1 as={0.8p*nu} ad={0.8p*nu} ps={4.8u*nu} pd={4.8u*nu}
-* precharge of the bottom plate to VSS while off (gate DN); mpb2, gated from VDD alone, keeps bt at
-* VSS when VDRV collapses, so that CB empties into the falling VDRV through mpt. Without it bt was
-* pushed 0.4 V below VSS, CB kept 1.2 V, mpg opened (xg had followed VDRV down) and the loop
-* through mbs bootstrapped G to 2.1 V with IN low (first cut of this form, design notes).
-xmpb bt DN VSS VSS sg13_hv_nmos w={2u*nu} l=0.45u ng=1 as={0.8p*nu} ad={0.8p*nu} ps={4.8u*nu} pd={4.8u*nu}
-xmpb2 bt inb VSS VSS sg13_hv_nmos w={0.5u*nu} l=0.45u ng=1 as={0.2p*nu} ad={0.2p*nu} ps={1.8u*nu} pd={1.8u*nu}
-* bottom plate to SB while on, gated by G itself (self-bootstrapped): carries the gate charge,
-* ~1 mA a unit for ~0.3 ns at turn-on
-xmbs bt G SB VSS sg13_hv_nmos w={4u*nu} l=0.45u ng=2 as={1.2p*nu} ad={0.8p*nu} ps={7u*nu} pd={5u*nu}
-* G pre-lift at turn-on: mgp takes G from VSS towards VDRV - Vt straight from VDRV, so that mbs
-* conducts before tp has given the gate its first charge. Without it bt floated while tp fed the
-* gate and dipped 0.6 V below VSS at ff_hot (design notes). Its gate dnb = not DN rises as soon
-* as the pull-down lets go and falls only after the pull-down has taken G down (gated by D it saw
-* G - D = 3.4 V at turn-off). With G above VDRV it is off (Vgs = 0).
-xdnbn dnb DN VSS VSS sg13_hv_nmos w={0.5u*nu} l=0.45u ng=1 as={0.2p*nu} ad={0.2p*nu} ps={1.8u*nu} pd={1.8u*nu}
-xdnbp dnb DN VDRV VDRV sg13_hv_pmos w={1u*nu} l=0.4u ng=1 as={0.4p*nu} ad={0.4p*nu} ps={2.8u*nu} pd={2.8u*nu}
-xmgp VDRV dnb G VSS sg13_hv_nmos w={2u*nu} l=0.45u ng=1 as={0.8p*nu} ad={0.8p*nu} ps={4.8u*nu} pd={4.8u*nu}
-* pass device tp -> G, n-well on tp, gate xg: xg = VDRV while off (mpg off, Vsg = 0), xg = bt
-* while on (Vsg = VDRV*k ~ 2 V). 6 um a unit charges the 0.11 pF of a unit gate in ~0.2 ns.
-xmpg G xg tp tp sg13_hv_pmos w={6u*nu} l=0.4u ng=2 as={1.2p*nu} ad={1.8p*nu} ps={8u*nu} pd={10u*nu}
-* xg: pulled to VDRV while off (mxh, gate D low); at turn-on mxk (gate D) takes it to bt, which is
-* still at VSS, so mpg opens at once; mxl (gate G) then holds it at bt as bt rises to SB
-xmxh xg D VDRV VDRV sg13_hv_pmos w={1u*nu} l=0.4u ng=1 as={0.4p*nu} ad={0.4p*nu} ps={2.8u*nu} pd={2.8u*nu}
-xmxk xg D bt VSS sg13_hv_nmos w={1u*nu} l=0.45u ng=1 as={0.4p*nu} ad={0.4p*nu} ps={2.8u*nu} pd={2.8u*nu}
-xmxl xg G bt VSS sg13_hv_nmos w={0.5u*nu} l=0.45u ng=1 as={0.2p*nu} ad={0.2p*nu} ps={1.8u*nu} pd={1.8u*nu}
-* mxh2 ties xg to tp while G is low, whatever VDRV does: when VDRV collapses xg would follow it
-* through mxh, open mpg and let tp bootstrap G through mbs. Weak (1 um, fixed): mxk (1 um a unit,
-* NMOS) overrides it at turn-on, and it lets go as G rises.
-xmxh2 xg G tp tp sg13_hv_pmos w=1u l=0.4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-
-* ---- cascoded pull-down of G to VSS (off state). 4 um a unit each: two in series at Vgs ~2 V
-* take a unit gate from 2 V to 0.2 V in ~0.3 ns.
-xmcs1 G VDRV m VSS sg13_hv_nmos w={4u*nu} l=0.45u ng=2 as={1.2p*nu} ad={0.8p*nu} ps={7u*nu} pd={5u*nu}
-* mcs2, mpd2: the VDD-only path, 1 um a unit: with VDRV gone it must hold G against what is left
-* on tp (~|Vtp|) leaking through mpg, until CB has drained
-xmcs2 G VDD m VSS sg13_hv_nmos w={1u*nu} l=0.45u ng=1 as={0.4p*nu} ad={0.4p*nu} ps={2.8u*nu} pd={2.8u*nu}
-xmpd1 m DN VSS VSS sg13_hv_nmos w={4u*nu} l=0.45u ng=2 as={1.2p*nu} ad={0.8p*nu} ps={7u*nu} pd={5u*nu}
-xmpd2 m inb VSS VSS sg13_hv_nmos w={1u*nu} l=0.45u ng=1 as={0.4p*nu} ad={0.4p*nu} ps={2.8u*nu} pd={2.8u*nu}
-
-* ---- estimated wire capacitance (to be removed when the cell is drawn)
-* CB's bottom plate to substrate: 0.5 % of CB (Metal5 over the substrate, as for the flying cap)
-cestw_bbp  bt VSS {5f*nu*kb}
-cestw_d   D VSS 5f
-cestw_dn  DN VSS 5f
-* tp: wire plus the n-wells of mpg and mpt to the substrate
-cestw_tp  tp VSS {5f*nu}
-cestw_xg  xg VSS 2f
-cestw_m   m VSS 2f
+* ==== drv_rsbd_n: bootstrapped driver, gate parked at VSS, on level SB + VDRV*k taken through CB
+*      (TP_N, BI, BO, BL: switches whose lower terminal moves between ratios and phases)
+.subckt drv_rsbd_n PA SELA PB SELB VDD VDRV VSS SA SB G nu=1 kb=1.5
+xdec PA SELA PB SELB in inb VDD VSS drv_rsbd_dec
+* level shifter VDD -> VDRV: x = not IN, xb = IN at VDRV level. Pull-downs see VDD on their gates
+* (1.08 V at ss_cold): 12 um against 2 um cross-coupled loads (Vsg up to VDRV); x falls fast on turn-on,
+* xb falls fast on turn-off, each rises on the other's fall (about 0.3 ns later)
+xlsn1 x in VSS VSS sg13_hv_nmos w=12u l=0.45u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u  $ 12u: overpowers the 2u load at ss_cold by about 2:1
+xlsn2 xb inb VSS VSS sg13_hv_nmos w=12u l=0.45u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u
+xlsp1 x xb VDRV VDRV sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 2u: the rising edge charges about 25 fF in ~0.2 ns
+xlsp2 xb x VDRV VDRV sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* CB: top tp, bottom bt (MINUS, the plate with the substrate parasitic). kb pF a unit: G = k*(SB + VDRV),
+* k = CB/(CB + Cg + Cp) about 0.93 with a unit gate of 0.09 pF and 0.02 pF of driver junctions and wire
+xcb tp bt cap_cmim w={sqrt(kb*nu)*25.8u} l={sqrt(kb*nu)*25.8u}
+* refresh of tp from VDRV while G is low (gate G: off once G is up, Vsg = 0); n-well on tp.
+xmpt tp G VDRV tp sg13_hv_pmos w={4u*nu} l=0.4u ng=2 as={1.36p*nu} ad={0.68p*nu} ps={9.36u*nu} pd={4.68u*nu}  $ 4u a unit: with mpb refills CB (tau ~1.5 ns) well within the off phase
+* pass tp -> G (n-well tp), gate xg: xg = VDRV while off (Vsg = 0), xg = bt while on (Vsg = k*VDRV)
+xmpg G xg tp tp sg13_hv_pmos w={6u*nu} l=0.4u ng=2 as={2.04p*nu} ad={1.02p*nu} ps={13.36u*nu} pd={6.68u*nu}  $ 6u a unit: a unit gate in about 0.2 ns
+xmxh xg xb VDRV VDRV sg13_hv_pmos w={1u*nu} l=0.4u ng=1 as={0.34p*nu} ad={0.34p*nu} ps={2.68u*nu} pd={2.68u*nu}  $ xg to VDRV while off (gate xb low)
+xmxk xg xb bt VSS sg13_hv_nmos w={1u*nu} l=0.45u ng=1 as={0.34p*nu} ad={0.34p*nu} ps={2.68u*nu} pd={2.68u*nu}  $ xg to bt (still at VSS) as xb rises: mpg opens at once
+xmxl xg G bt VSS sg13_hv_nmos w={0.5u*nu} l=0.45u ng=1 as={0.17p*nu} ad={0.17p*nu} ps={1.68u*nu} pd={1.68u*nu}  $ holds xg at bt as bt rises to SB (gate G, Vgs = k*VDRV): mpg never sees more than k*VDRV
+xmxh2 xg G tp tp sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ ties xg to tp while G is low, whatever VDRV does (mpg stays off); weak, fixed: mxk overrides it at turn-on
+* bottom plate: to VSS while off (weak: it has the whole off phase; a weak device also keeps the
+* overlap with the SB path short), to SB while on through mbs2 (gate xb, from the start of the
+* on edge, so bt never floats while tp feeds the gate) and mbs (gate G, self-bootstrapped: passes
+* SB up to VIN = 1.8 V where mbs2, at Vgs = VDRV - SB, cannot)
+xmpb bt x VSS VSS sg13_hv_nmos w={2u*nu} l=0.45u ng=1 as={0.68p*nu} ad={0.68p*nu} ps={4.68u*nu} pd={4.68u*nu}  $ 2u a unit: carries the refresh (tau = R*CB ~1.5 ns)
+* mpb2 (gate inb, VDD level) holds bt at VSS when VDRV collapses, so that CB empties into the
+* falling VDRV through mpt instead of pushing bt below VSS (which, with xg following VDRV down,
+* opened mpg and let mbs bootstrap G to 2 V with IN low: a design note of the first cut, met again)
+xmpb2 bt inb VSS VSS sg13_hv_nmos w={0.5u*nu} l=0.45u ng=1 as={0.17p*nu} ad={0.17p*nu} ps={1.68u*nu} pd={1.68u*nu}  $ 0.5u a unit: holds, switches nothing
+xmbs2 bt xb SB VSS sg13_hv_nmos w={2u*nu} l=0.45u ng=1 as={0.68p*nu} ad={0.68p*nu} ps={4.68u*nu} pd={4.68u*nu}  $ 2u a unit: carries the gate charge at turn-on while G is low
+xmbs bt G SB VSS sg13_hv_nmos w={4u*nu} l=0.45u ng=2 as={1.36p*nu} ad={0.68p*nu} ps={9.36u*nu} pd={4.68u*nu}  $ 4u a unit at Vgs = k*VDRV: bt on SB through the on time
+* cascoded pull-down of G (G reaches SB + ~2 V, 3.9 V at most): VDRV path for speed (mcs, mpd) and
+* a VDD-only path (mcs2, mpd2) that holds G at VSS when VDRV is absent; mpd2 also starts the
+* turn-off early (inb rises before x)
+xmcs G VDRV m VSS sg13_hv_nmos w={4u*nu} l=0.45u ng=2 as={1.36p*nu} ad={0.68p*nu} ps={9.36u*nu} pd={4.68u*nu}  $ 4u a unit, Vgs ~2 V: a unit gate from 3.5 V to 0.3 V in ~0.3 ns with mpd
+xmpd m x VSS VSS sg13_hv_nmos w={2u*nu} l=0.45u ng=1 as={0.68p*nu} ad={0.68p*nu} ps={4.68u*nu} pd={4.68u*nu}  $ 2u a unit (x rises late): G falls in ~0.4 ns; BO still opens with TP_P, not after it (the pair is kicked 0.1 V above VIN at 3.3 V: open, design notes)
+xmcs2 G VDD m VSS sg13_hv_nmos w={1u*nu} l=0.45u ng=1 as={0.34p*nu} ad={0.34p*nu} ps={2.68u*nu} pd={2.68u*nu}  $ 1u a unit, VDD-gated: the off state without VDRV
+xmpd2 m inb VSS VSS sg13_hv_nmos w={1u*nu} l=0.45u ng=1 as={0.34p*nu} ad={0.34p*nu} ps={2.68u*nu} pd={2.68u*nu}
+* estimated wire capacitance (to be removed when the cell is drawn)
+cestw_bbp bt VSS {5f*nu*kb}   $ estimate: CB bottom plate to substrate, 0.5 % of CB
+cestw_tp tp VSS {5f*nu}       $ estimate: wire and the n-wells of mpt and mpg
+cestw_x x VSS 3f              $ estimate: LS wire
+cestw_xb xb VSS 3f            $ estimate: LS wire
+cestw_xg xg VSS 2f            $ estimate
+cestw_m m VSS 2f              $ estimate
 .ends drv_rsbd_n

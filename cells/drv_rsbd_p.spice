@@ -1,83 +1,61 @@
 * drv_rsbd_p: gate driver for TP_P, the sg13_hv_pmos top-plate switch (T - VIN) of the rational cell
 *
-* Ports: IN VDD VDRV VSS SA SB G
-*   IN    VDD logic, high = switch on
-*   VDD   1.08..1.32 V always-on logic rail;  VDRV = 2*VDD, for the first level-shift stage
-*   SA    the switch's VIN side (its higher terminal in buck), and this driver's supply
-*   SB    the switch's T side (not used: TP_P's higher terminal is always VIN where it runs)
-*   G     the switch gate
-*
+* Ports: PA SELA PB SELB VDD VDRV VSS SA SB G
+*   PA, PB, SELA, SELB  class-2 enables and the switch's selects; in = (PA & SELA) | (PB & SELB) is
+*               decoded by drv_rsbd_dec (cells/drv_rsbd_dec.spice)
+*   VDD 1.08..1.32 V; VDRV (first shifter stage only)
+*   SA          the switch's VIN side, its higher terminal in buck, and this driver's supply
+*   SB          the switch's T side (unused)
+*   G           the switch gate
 * Levels: on G = VSS (|Vgs| = VIN, 1.7..3.3 V where TP_P runs, 4:3 and 2:1), off G = VIN.
-* Current: none static; energy a cycle (one on-off) ~ (Cg + Cdrv)*VIN^2: 7.2 pJ at VIN 2.6 V for the
-* 460 um switch at tt (6.7 ss_cold, 7.7 ff_hot; 11.9 at VIN 3.3 V, tt), from VDD, VDRV and VIN
-* (bench drv_rsbd, copy 5). R_on 21 / 23 / 20 ohm at VIN 1.7 V (tt / ss_cold / ff_hot).
-* Choice: the simplest sound driver, a level shifter to VIN and inverters between VIN and VSS.
-* TP_P runs only in buck, where VIN is its higher terminal and VIN <= 3.3 V, so the gate may
-* swing rail to rail: no device sees more than VIN. A bootstrapped driver referenced to VIN would
-* give |Vgs| = VDRV (2.16 V at ss_cold) instead of VIN (1.7 V at the bottom of 4:3), but would take
-* the gate to VIN - VDRV = -0.46 V at VIN 1.7 V (below the -0.3 V floor of every node), so no.
-* In 3:4 (VIN 1.0..1.7 V) TP_P is never selected: IN stays low and G = VIN. The second shifter
-* stage then runs from VIN = 1.0 V, below VDD; it only has to hold its state.
-* The switch's n-well sits at VIN: in buck T <= VIN. In 3:4 at VIN 1.0 V the top plate can rise
-* about 0.15 V above VIN while TP_P is off; that forward-biases T's p+ to the VIN n-well by 0.15 V,
-* far below conduction (pA), and Vsg = 0.15 V leaves the channel off.
+* TP_P runs only in buck, where VIN is its higher terminal and VIN <= 3.3 V, so its gate swings
+* rail to rail and no device sees more than VIN. (A gate driven to VIN - VDRV would give more
+* |Vgs| at VIN 1.7 V but go below -0.3 V there.) In 3:4 TP_P is never selected: G = VIN.
+* The n-well of the switch is at VIN: in buck T <= VIN; in 3:4 at VIN 1.0 V T can rise ~0.15 V
+* above VIN while TP_P is off, far below conduction of the p+/n-well diode.
+* Energy: the gate charge Cg*VIN from VIN each on-off, Cg*VIN^2 (about 0.62 pF: 4.2 pJ at VIN 2.6
+* V),
+* plus the shifters'. Figures (bench drv_rsbd, copies p and p17; signoff sim signoff/scsupply.toml
+* drv_rsbd --corner C):
+*   corner   in->on/off at 2.6 V   at 1.7 V    pJ an on-off (2.6 V)   R_on at 1.7 V, 10 mA
+*   ss_cold  1.53/1.41 ns         2.15/1.68   5.6                    27.9 ohm
+*   tt       1.29/1.16 ns         1.89/1.42   6.0                    26.2 ohm
+*   ff_hot   1.20/1.03 ns         1.77/1.26   6.5                    24.5 ohm
+* Open: at VIN 3.3 V the stage-2 nodes are kicked ~0.3 V below VSS at turn-off (3.64 V across
+* the PMOS loads in the cell bench; design notes).
 *
-*   IN -> lv buffers -> shifter VDD -> VDRV (x1, xb1) -> inverters (s1, s2) -> shifter VDRV -> VIN
-*   (x, xb) -> xb -> inv -> g0 -> inv -> g1 -> inv -> G   (G = not IN)
+*   in -> shifter VDD -> VDRV (x1, xb1) -> shifter VDRV -> VIN (x2, xb2) -> G (G = not xb2 = not in)
+* 23 devices (10 of them the decode). Stage 2 is driven by xb1 and s = not xb1, so the turn-off
+* (xb1 falls first) does not wait for stage 1's slow edge: TP_P opens faster than it closes.
 *
 * Estimated wire capacitances (cestw_*) are estimates, to be removed when the cell is drawn.
 
-.subckt drv_rsbd_p IN VDD VDRV VSS SA SB G
-
-* ---- VDD-level input buffers (lv): inb = not IN, inp = IN buffered
-xinv1n inb IN VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u
-xinv1p inb IN VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u
-xinv2n inp inb VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u
-xinv2p inp inb VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u
-
-* ---- two-stage level shift. A single VDD -> VIN stage failed at ss_cold, VIN 3.3 V: pull-downs
-* with 1.08 V on their gates (Vt 0.82 V) could not overpower loads at Vsg 3.3 V (5 ns delay),
-* and the half-released node was kicked 0.5 V below VSS. Stage 1 is the N driver's VDD -> VDRV
-* shifter (VDRV <= 2*VDD); stage 2 shifts VDRV -> VIN with 2.2..2.6 V on its pull-down gates.
-* stage 1: x1 = not IN, xb1 = IN at VDRV level
-xl1n1 x1  inp VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.2p ad=0.8p ps=7u pd=5u
-xl1n2 xb1 inb VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.2p ad=0.8p ps=7u pd=5u
-xl1p1 x1  xb1 VDRV VDRV sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xl1p2 xb1 x1  VDRV VDRV sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
-* stage 2 pull-down drives: inverters of x1 and xb1, so each rises on stage 1's fast edge and
-* falls on its slow edge; the two pull-downs overlap at every transition and neither stage-2
-* node floats while the other swings (a floating node was kicked 0.3 V below VSS by the fast
-* falling gate edge through the pull-down's overlap capacitance)
-xs1n s1 x1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xs1p s1 x1 VDRV VDRV sg13_hv_pmos w=1u l=0.4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xs2n s2 xb1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xs2p s2 xb1 VDRV VDRV sg13_hv_pmos w=1u l=0.4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-* stage 2: x = not IN, xb = IN at VIN level; 2 um pull-downs at Vgs >= 2.16 V against 0.5 um
-* loads at Vsg <= 3.3 V
-xlsn1 x  s1 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xlsn2 xb s2 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xlsp1 x  xb SA SA sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xlsp2 xb x  SA SA sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
-* park keeper: with VDRV absent (power-down, IN low) stage 2's pull-downs both see 0 V; this
-* VDD-gated 0.5 um device holds xb low, so x = VIN through xlsp1 and G = VIN (TP_P off)
-xlsk xb inb VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
-
-* ---- output chain from xb (= IN at VIN level), three inverters: G = not xb. Turn-off takes the
-* level shifter's fast edge (xb pulled down), turn-on its slow edge (xb pulled up by the load),
-* so TP_P opens faster than it closes (break before make against TO).
-xg0n g0 xb VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xg0p g0 xb SA SA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xg1n g1 g0 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xg1p g1 g0 SA SA sg13_hv_pmos w=5u l=0.4u ng=2 as=1.4p ad=1.0p ps=8u pd=6u
-* ---- last stage: the 460 um TP_P gate is ~0.77 pF (1.59..1.79 fF/um, measured) plus wire.
-* PMOS 30 um: ~300 ohm at Vsg 1.7 V, turn-off edge ~0.25 ns; NMOS 10 um: ~260 ohm at Vgs 1.7 V.
-xg2n G g1 VSS VSS sg13_hv_nmos w=10u l=0.45u ng=4 as=3p ad=2p ps=16u pd=11u
-xg2p G g1 SA SA sg13_hv_pmos w=30u l=0.4u ng=8 as=8.5p ad=6.8p ps=40u pd=35u
-
-* ---- estimated wire capacitance (to be removed when the cell is drawn)
-cestw_g1 g1 VSS 3f
-cestw_x  x VSS 2f
-cestw_x1 x1 VSS 2f
-cestw_xb1 xb1 VSS 2f
-cestw_xb xb VSS 2f
+.subckt drv_rsbd_p PA SELA PB SELB VDD VDRV VSS SA SB G
+xdec PA SELA PB SELB in inb VDD VSS drv_rsbd_dec
+* stage 1, VDD -> VDRV: x1 = not in, xb1 = in (as in drv_rsbd_n)
+xl1n1 x1 in VSS VSS sg13_hv_nmos w=12u l=0.45u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u  $ 12u against the 2u loads at ss_cold
+xl1n2 xb1 inb VSS VSS sg13_hv_nmos w=12u l=0.45u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u
+xl1p1 x1 xb1 VDRV VDRV sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xl1p2 xb1 x1 VDRV VDRV sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* stage 2, VDRV -> VIN: x2 = not in, xb2 = in at VIN level; pull-downs at Vgs = VDRV (>= 2.0 V)
+* against 1.5u loads at Vsg <= 3.3 V
+xl2n1 x2 xb1 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 2u at Vgs >= 2.0 V: x2 falls at turn-on (not critical); small, so that xb1's falling edge kicks x2 little below VSS
+* xb2's pull-down is driven by s = not xb1, which rises on stage 1's fast edge at turn-off (xb1
+* falls as soon as inb rises): TP_P opens without waiting for x1's slow rise
+xsn s xb1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ s = not xb1
+xsp s xb1 VDRV VDRV sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xl2n2 xb2 s VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  $ 6u: pulls the output stage's 45 fF down fast (the turn-off edge)
+xl2p1 x2 xb2 SA SA sg13_hv_pmos w=1.5u l=0.4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ 1.5u: x2 rises in ~0.3 ns at VIN 1.7 V; n-well at VIN
+xl2p2 xb2 x2 SA SA sg13_hv_pmos w=1.5u l=0.4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ 1.5u: the turn-on edge (~0.6 ns into 45 fF); xl2n2 overpowers it 2:1 at VIN 3.3 V
+* park keeper: with VDRV absent both stage-2 pull-downs see 0 V; this VDD-gated device holds xb2
+* low, so x2 = VIN, b = 0 and G = VIN (TP_P off)
+xl2k xb2 inb VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimal: holds a node, switches nothing
+* output: TP_P's 360 um gate, about 0.62 pF with its wire
+* G = not xb2: xb2 falls on the fast path at turn-off (s rises, xl2n2 pulls it down), so TP_P opens
+* within ~0.3 ns of stage 2; it closes on xb2's slower rise (break before make against TO)
+xgn G xb2 VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  $ 6u: turn-on edge ~0.5 ns at VIN 1.7 V, ss_cold
+xgp G xb2 SA SA sg13_hv_pmos w=20u l=0.4u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u  $ 20u: the turn-off edge, ~0.3 ns (break before make against TO)
+* estimated wire capacitance (to be removed when the cell is drawn)
+cestw_x2 x2 VSS 2f    $ estimate
+cestw_xb2 xb2 VSS 2f  $ estimate
 .ends drv_rsbd_p

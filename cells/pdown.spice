@@ -1,12 +1,16 @@
 * pdown: power-down discharge of the flying plates, and the current-limited precharge path
 *
-* Ports (docs/ports.md): DIS1 DIS2 R34 PRE FIRE VDD VIN VOUT VSS, then the plates of cells 1..3 of
-* copies a and b: T1A B1A T2A B2A T3A B3A T1B B1B T2B B2B T3B B3B. DIS1, DIS2, R34, PRE, FIRE are
-* VDD logic. Supplies: VDD 1.08-1.32 V, VIN 1.0-3.3 V.
+* Ports (docs/ports.md): DIS1 DIS2 R34A R34B PRE FIRE VDD VIN VOUT VSS, then the plates of cells
+* 1..3 of copies a and b: T1A B1A T2A B2A T3A B3A T1B B1B T2B B2B T3B B3B. DIS1, DIS2, R34A, R34B,
+* PRE, FIRE are VDD logic. Supplies: VDD 1.08-1.32 V, VIN 1.0-3.3 V.
 *
 * Discharge (hv NMOS pull-downs, gates at VDD level, decoded and buffered in lv logic):
-*   DIS1        grounds B1, B2, B3 (a and b); with R34 (3:4 in use) T3 in place of B3, because
-*               there V_C3 = T3 - B3 sits near VOUT - VIN, down to -0.6 V (design review DR-9).
+*   DIS1        grounds B1, B2, B3 (a and b); with R34A (R34B) T3 in place of B3 in copy a (b):
+*               the logic raises it when the capacitors were charged in 3:4 and that copy's cell 3
+*               was left in phase B, where V_C3 = T3 - B3 = VOUT - VIN, down to -0.6 V (design
+*               review DR-9, RV-4). Left in phase A, V_C3 = VIN - B2 is positive (+0.7 V at VIN
+*               1.7 V), and B3 goes first: one R34 for both copies, which sit in opposite phases,
+*               pushed one B3 to -0.58 V (powerdown bench, tt).
 *   DIS2        grounds every T and B node. The sequencer runs DIS1 for 5 cycles, then DIS2 for 5
 *               with DIS1 low: the plate grounded in step 1 stays grounded through step 2.
 *   both low    every pull-down off, the plates float: the VIN-side switches of the stage then sit
@@ -16,8 +20,9 @@
 *   plate below VSS by I_sat * R_on(first) = 82 uA/um * 160 um * 3.9 kohm*um / 260 um = 0.2 V at
 *   ff_hot (limit -0.3 V). Step 2 time at ss_cold: 100 pF from 2.2 V at 26 uA/um * 160 um =
 *   4.1 mA, then tau = 100 pF * 73 ohm: 62 ns measured (88 ns from 3.3 V; limit 100 ns).
-*   Cell 3 has both sizes on each plate; R34 picks the plate that goes first.
-*   Gate loads: g_b12 1040 um, g_dis2 1280 um, g_b3s and g_t3s 520 um of hv gate (about 2 fF/um).
+*   Cell 3 has both sizes on each plate; R34A, R34B pick the plate that goes first.
+*   Gate loads: g_b12 1040 um, g_dis2 1280 um, g_b3sa, g_t3sa, g_b3sb, g_t3sb 260 um of hv gate
+*   (about 2 fF/um).
 *   Layout: the pull-downs' drains land on the flying plates and add to their parasitics (about
 *   0.25 pF on a B plate, 0.15 pF on a T plate, estimates): draw them beside the cell's switches.
 *
@@ -41,7 +46,7 @@
 *   is never on backwards.
 *   Level shifters (hv, cross-coupled, no static current) bring PRE and PRE & FIRE to VIN level.
 *   Leakage with PRE, DIS1, DIS2 low (ff_hot): 0.03 uA from VIN, 0.18 uA from VDD.
-.subckt pdown DIS1 DIS2 R34 PRE FIRE VDD VIN VOUT VSS T1A B1A T2A B2A T3A B3A T1B B1B T2B B2B T3B B3B
+.subckt pdown DIS1 DIS2 R34A R34B PRE FIRE VDD VIN VOUT VSS T1A B1A T2A B2A T3A B3A T1B B1B T2B B2B T3B B3B
 
 *** Discharge decode (lv, VDD domain)
 * dis12_b = NOR(DIS1, DIS2)
@@ -52,22 +57,36 @@ xnor_n2 dis12_b DIS2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e
 * g_b12 = DIS1 | DIS2, drives 1040 um of hv gate (about 2 pF): 150 ohm, tau 0.3 ns
 xinv_b12_p g_b12 dis12_b VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18e-12 ad=2.28e-12 ps=2.012e-05 pd=1.352e-05
 xinv_b12_n g_b12 dis12_b VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04e-12 ad=1.14e-12 ps=1.336e-05 pd=6.76e-06
-* r34_b = !R34
-xinv_r_p r34_b R34 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
-xinv_r_n r34_b R34 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
-* g_b3s = (DIS1 | DIS2) & !R34 (B3 goes first), g_t3s = (DIS1 | DIS2) & R34 (T3 goes first)
-xnd_b3_p1 b3s_b g_b12 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
-xnd_b3_p2 b3s_b r34_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
-xnd_b3_n1 b3s_b g_b12 nd_b3_m VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
-xnd_b3_n2 nd_b3_m r34_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
-xinv_b3_p g_b3s b3s_b VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04e-12 ad=1.14e-12 ps=1.336e-05 pd=6.76e-06
-xinv_b3_n g_b3s b3s_b VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06
-xnd_t3_p1 t3s_b g_b12 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
-xnd_t3_p2 t3s_b R34 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
-xnd_t3_n1 t3s_b g_b12 nd_t3_m VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
-xnd_t3_n2 nd_t3_m R34 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
-xinv_t3_p g_t3s t3s_b VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04e-12 ad=1.14e-12 ps=1.336e-05 pd=6.76e-06
-xinv_t3_n g_t3s t3s_b VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06
+* copy a: r34a_b = !R34A; g_b3sa = (DIS1 | DIS2) & !R34A (B3 first), g_t3sa = (DIS1 | DIS2) & R34A
+xinv_ra_p r34a_b R34A VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xinv_ra_n r34a_b R34A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+xnd_b3a_p1 b3sa_b g_b12 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xnd_b3a_p2 b3sa_b r34a_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xnd_b3a_n1 b3sa_b g_b12 nd_b3a_m VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xnd_b3a_n2 nd_b3a_m r34a_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xinv_b3a_p g_b3sa b3sa_b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06  $ 260 um of hv gate (about 0.5 pF)
+xinv_b3a_n g_b3sa b3sa_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+xnd_t3a_p1 t3sa_b g_b12 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xnd_t3a_p2 t3sa_b R34A VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xnd_t3a_n1 t3sa_b g_b12 nd_t3a_m VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xnd_t3a_n2 nd_t3a_m R34A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xinv_t3a_p g_t3sa t3sa_b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06  $ 260 um of hv gate
+xinv_t3a_n g_t3sa t3sa_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+* copy b: r34b_b = !R34B; g_b3sb = (DIS1 | DIS2) & !R34B (B3 first), g_t3sb = (DIS1 | DIS2) & R34B
+xinv_rb_p r34b_b R34B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xinv_rb_n r34b_b R34B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+xnd_b3b_p1 b3sb_b g_b12 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xnd_b3b_p2 b3sb_b r34b_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xnd_b3b_n1 b3sb_b g_b12 nd_b3b_m VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xnd_b3b_n2 nd_b3b_m r34b_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xinv_b3b_p g_b3sb b3sb_b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06  $ 260 um of hv gate (about 0.5 pF)
+xinv_b3b_n g_b3sb b3sb_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+xnd_t3b_p1 t3sb_b g_b12 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xnd_t3b_p2 t3sb_b R34B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xnd_t3b_n1 t3sb_b g_b12 nd_t3b_m VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xnd_t3b_n2 nd_t3b_m R34B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xinv_t3b_p g_t3sb t3sb_b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06  $ 260 um of hv gate
+xinv_t3b_n g_t3sb t3sb_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 * g_dis2 = DIS2, drives 1280 um of hv gate (about 2.6 pF)
 xinv_d2b_p dis2_b DIS2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 xinv_d2b_n dis2_b DIS2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
@@ -80,10 +99,10 @@ xdb1a B1A g_b12 VSS VSS sg13_hv_nmos w=260u l=0.45u ng=26 as=5.24e-11 ad=4.94e-1
 xdb2a B2A g_b12 VSS VSS sg13_hv_nmos w=260u l=0.45u ng=26 as=5.24e-11 ad=4.94e-11 ps=0.0002905 pd=0.0002699
 xdb1b B1B g_b12 VSS VSS sg13_hv_nmos w=260u l=0.45u ng=26 as=5.24e-11 ad=4.94e-11 ps=0.0002905 pd=0.0002699
 xdb2b B2B g_b12 VSS VSS sg13_hv_nmos w=260u l=0.45u ng=26 as=5.24e-11 ad=4.94e-11 ps=0.0002905 pd=0.0002699
-xdb3sa B3A g_b3s VSS VSS sg13_hv_nmos w=260u l=0.45u ng=26 as=5.24e-11 ad=4.94e-11 ps=0.0002905 pd=0.0002699
-xdb3sb B3B g_b3s VSS VSS sg13_hv_nmos w=260u l=0.45u ng=26 as=5.24e-11 ad=4.94e-11 ps=0.0002905 pd=0.0002699
-xdt3sa T3A g_t3s VSS VSS sg13_hv_nmos w=260u l=0.45u ng=26 as=5.24e-11 ad=4.94e-11 ps=0.0002905 pd=0.0002699
-xdt3sb T3B g_t3s VSS VSS sg13_hv_nmos w=260u l=0.45u ng=26 as=5.24e-11 ad=4.94e-11 ps=0.0002905 pd=0.0002699
+xdb3sa B3A g_b3sa VSS VSS sg13_hv_nmos w=260u l=0.45u ng=26 as=5.24e-11 ad=4.94e-11 ps=0.0002905 pd=0.0002699
+xdb3sb B3B g_b3sb VSS VSS sg13_hv_nmos w=260u l=0.45u ng=26 as=5.24e-11 ad=4.94e-11 ps=0.0002905 pd=0.0002699
+xdt3sa T3A g_t3sa VSS VSS sg13_hv_nmos w=260u l=0.45u ng=26 as=5.24e-11 ad=4.94e-11 ps=0.0002905 pd=0.0002699
+xdt3sb T3B g_t3sb VSS VSS sg13_hv_nmos w=260u l=0.45u ng=26 as=5.24e-11 ad=4.94e-11 ps=0.0002905 pd=0.0002699
 * second-grounded plates: 160 um (I_sat 4.1 mA at ss_cold, 13 mA at ff_hot)
 xdt1a T1A g_dis2 VSS VSS sg13_hv_nmos w=160u l=0.45u ng=16 as=3.34e-11 ad=3.04e-11 ps=0.0001867 pd=0.0001661
 xdt2a T2A g_dis2 VSS VSS sg13_hv_nmos w=160u l=0.45u ng=16 as=3.34e-11 ad=3.04e-11 ps=0.0001867 pd=0.0001661

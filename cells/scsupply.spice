@@ -5,78 +5,58 @@
 * PGOOD.
 *
 * Contents: avfi_stage (six cells and C_out), six clkgen, the regulation comparator (VOUT against
-* VREF), the in-band comparator (VOUT against 0.96 VREF = 1.046 V, for PGOOD), vdrv_pump, pdown,
-* and the logic rtl/scsupply_ctrl.sv (skip_ctrl and wake_seq) run by d_cosim in Icarus.
-* vin_guard is not built yet: its OVER input to the logic is tied low (signoff/pending).
+* VREF), the in-band comparator (VOUT against 0.96 VREF = 1.046 V, for PGOOD) with its decoupled
+* reference divider (vref_div, design review RV-5), vin_guard (VIN against the ratio's ceiling,
+* OVER, and the 2:1 VIN-high flag: DR-10, RV-9), vdrv_pump (enabled by EN, clocked by its own
+* VDRV monitor, RDY to the logic: RV-6), pdown, and the logic rtl/scsupply_ctrl.sv (skip_ctrl,
+* wake_seq, guard_ctrl) run by d_cosim in Icarus.
 .subckt scsupply VIN VOUT VDD VSS CLK VREF EN RATIO1 RATIO0 PGOOD
 
 * ---- comparators, strobed only while EN is high (no clocking in power-down)
 xclkg clk_en CLK EN VDD VSS sg13g2_and2_1
 xcmp VOUT VREF clk_en VDD VSS fire firep comparator
 xcmplo VOUT vref_lo clk_en VDD VSS below below_p comparator
-* in-band threshold: 24/25 of VREF from 25 equal rhigh units (about 40 kohm each, 1 MOhm in all,
-* about 1 uA from the bench reference; equal units so the ratio holds at every corner)
-xrlo_top VREF vref_lo VSS rhigh w=0.5u l=13.5u
-xrlo0 vref_lo rlo1 VSS rhigh w=0.5u l=13.5u
-xrlo1 rlo1 rlo2 VSS rhigh w=0.5u l=13.5u
-xrlo2 rlo2 rlo3 VSS rhigh w=0.5u l=13.5u
-xrlo3 rlo3 rlo4 VSS rhigh w=0.5u l=13.5u
-xrlo4 rlo4 rlo5 VSS rhigh w=0.5u l=13.5u
-xrlo5 rlo5 rlo6 VSS rhigh w=0.5u l=13.5u
-xrlo6 rlo6 rlo7 VSS rhigh w=0.5u l=13.5u
-xrlo7 rlo7 rlo8 VSS rhigh w=0.5u l=13.5u
-xrlo8 rlo8 rlo9 VSS rhigh w=0.5u l=13.5u
-xrlo9 rlo9 rlo10 VSS rhigh w=0.5u l=13.5u
-xrlo10 rlo10 rlo11 VSS rhigh w=0.5u l=13.5u
-xrlo11 rlo11 rlo12 VSS rhigh w=0.5u l=13.5u
-xrlo12 rlo12 rlo13 VSS rhigh w=0.5u l=13.5u
-xrlo13 rlo13 rlo14 VSS rhigh w=0.5u l=13.5u
-xrlo14 rlo14 rlo15 VSS rhigh w=0.5u l=13.5u
-xrlo15 rlo15 rlo16 VSS rhigh w=0.5u l=13.5u
-xrlo16 rlo16 rlo17 VSS rhigh w=0.5u l=13.5u
-xrlo17 rlo17 rlo18 VSS rhigh w=0.5u l=13.5u
-xrlo18 rlo18 rlo19 VSS rhigh w=0.5u l=13.5u
-xrlo19 rlo19 rlo20 VSS rhigh w=0.5u l=13.5u
-xrlo20 rlo20 rlo21 VSS rhigh w=0.5u l=13.5u
-xrlo21 rlo21 rlo22 VSS rhigh w=0.5u l=13.5u
-xrlo22 rlo22 rlo23 VSS rhigh w=0.5u l=13.5u
-xrlo23 rlo23 VSS VSS rhigh w=0.5u l=13.5u
+* in-band threshold 24/25 VREF (decoupled by 8 pF) and vin_guard's reference 15/25 VREF
+xvdiv VREF VSS vref_lo vref_g vref_div
 
-* ---- logic: skip_ctrl and wake_seq (rtl/scsupply_ctrl.sv), compiled by `make rtl`
+* ---- VIN guard: strobed by the logic once every 4 periods (gen), tap chosen by gsel
+xguard VIN VDD VSS CLK EN gen gsel3 gsel2 gsel1 gsel0 vref_g gfire vin_guard
+
+* ---- logic: guard_ctrl, wake_seq and skip_ctrl (rtl/scsupply_ctrl.sv), compiled by `make rtl`
 * Bridges at VDD level; 10 ps in and 50 ps out stand for the gates of the FIREP -> TOG path.
-aadc [CLK EN RATIO1 RATIO0 VSS below fire firep] [d_clk d_en d_r1 d_r0 d_over d_below d_fire d_firep] ctrl_in
+* Outputs in three vectors (oa 30, ob 28, oc 8 bits), in the order of rtl/scsupply_ctrl.sv.
+aadc [CLK EN RATIO1 RATIO0 gfire below fire firep vdrv_rdy]
++ [d_clk d_en d_r1 d_r0 d_gfire d_below d_fire d_firep d_vrdy] ctrl_in
 .model ctrl_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-actrl [d_clk d_en d_r1 d_r0 d_over d_below d_fire d_firep]
-+ [d_tog5 d_tog4 d_tog3 d_tog2 d_tog1 d_tog0 d_init5 d_init4
-+ d_init3 d_init2 d_init1 d_init0 d_sela1_bl d_sela1_bg d_sela1_bo d_sela1_bi
-+ d_sela1_to d_sela1_tpn d_sela1_tpp d_selb1_bl d_selb1_bg d_selb1_bo d_selb1_bi d_selb1_to
-+ d_selb1_tpn d_selb1_tpp d_sela2_bl d_sela2_bg d_sela2_bo d_sela2_bi d_sela2_to d_sela2_tpn
-+ d_sela2_tpp d_selb2_bl d_selb2_bg d_selb2_bo d_selb2_bi d_selb2_to d_selb2_tpn d_selb2_tpp
-+ d_sela3_bl d_sela3_bg d_sela3_bo d_sela3_bi d_sela3_to d_sela3_tpn d_sela3_tpp d_selb3_bl
-+ d_selb3_bg d_selb3_bo d_selb3_bi d_selb3_to d_selb3_tpn d_selb3_tpp d_rst_n d_pre
-+ d_dis1 d_dis2 d_pump_en d_pgood_i d_r34] ctrl
+actrl [d_clk d_en d_r1 d_r0 d_gfire d_below d_fire d_firep d_vrdy]
++ [d_tog5 d_tog4 d_tog3 d_tog2 d_tog1 d_tog0 d_init5 d_init4 d_init3 d_init2 d_init1 d_init0
++ d_sela1_bl d_sela1_bg d_sela1_bo d_sela1_bi d_sela1_to d_sela1_tpn d_sela1_tpp d_selb1_bl
++ d_selb1_bg d_selb1_bo d_selb1_bi d_selb1_to d_selb1_tpn d_selb1_tpp d_rst_n d_pre d_dis1 d_dis2
++ d_sela2_bl d_sela2_bg d_sela2_bo d_sela2_bi d_sela2_to d_sela2_tpn d_sela2_tpp d_selb2_bl
++ d_selb2_bg d_selb2_bo d_selb2_bi d_selb2_to d_selb2_tpn d_selb2_tpp d_sela3_bl d_sela3_bg
++ d_sela3_bo d_sela3_bi d_sela3_to d_sela3_tpn d_sela3_tpp d_selb3_bl d_selb3_bg d_selb3_bo
++ d_selb3_bi d_selb3_to d_selb3_tpn d_selb3_tpp d_pgood_i d_r34a d_r34b d_gen d_gsel3 d_gsel2 d_gsel1
++ d_gsel0] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/scsupply_ctrl.vvp"] delay=20p
-adac [d_tog5 d_tog4 d_tog3 d_tog2 d_tog1 d_tog0 d_init5 d_init4
-+ d_init3 d_init2 d_init1 d_init0 d_sela1_bl d_sela1_bg d_sela1_bo d_sela1_bi
-+ d_sela1_to d_sela1_tpn d_sela1_tpp d_selb1_bl d_selb1_bg d_selb1_bo d_selb1_bi d_selb1_to
-+ d_selb1_tpn d_selb1_tpp d_sela2_bl d_sela2_bg d_sela2_bo d_sela2_bi d_sela2_to d_sela2_tpn
-+ d_sela2_tpp d_selb2_bl d_selb2_bg d_selb2_bo d_selb2_bi d_selb2_to d_selb2_tpn d_selb2_tpp
-+ d_sela3_bl d_sela3_bg d_sela3_bo d_sela3_bi d_sela3_to d_sela3_tpn d_sela3_tpp d_selb3_bl
-+ d_selb3_bg d_selb3_bo d_selb3_bi d_selb3_to d_selb3_tpn d_selb3_tpp d_rst_n d_pre
-+ d_dis1 d_dis2 d_pump_en d_pgood_i d_r34]
-+ [tog5 tog4 tog3 tog2 tog1 tog0 init5 init4
-+ init3 init2 init1 init0 SELA1_BL SELA1_BG SELA1_BO SELA1_BI
-+ SELA1_TO SELA1_TPN SELA1_TPP SELB1_BL SELB1_BG SELB1_BO SELB1_BI SELB1_TO
-+ SELB1_TPN SELB1_TPP SELA2_BL SELA2_BG SELA2_BO SELA2_BI SELA2_TO SELA2_TPN
-+ SELA2_TPP SELB2_BL SELB2_BG SELB2_BO SELB2_BI SELB2_TO SELB2_TPN SELB2_TPP
-+ SELA3_BL SELA3_BG SELA3_BO SELA3_BI SELA3_TO SELA3_TPN SELA3_TPP SELB3_BL
-+ SELB3_BG SELB3_BO SELB3_BI SELB3_TO SELB3_TPN SELB3_TPP rst_n pre
-+ dis1 dis2 pump_en pgood_i r34] ctrl_out
+adac [d_tog5 d_tog4 d_tog3 d_tog2 d_tog1 d_tog0 d_init5 d_init4 d_init3 d_init2 d_init1 d_init0
++ d_sela1_bl d_sela1_bg d_sela1_bo d_sela1_bi d_sela1_to d_sela1_tpn d_sela1_tpp d_selb1_bl
++ d_selb1_bg d_selb1_bo d_selb1_bi d_selb1_to d_selb1_tpn d_selb1_tpp d_rst_n d_pre d_dis1 d_dis2
++ d_sela2_bl d_sela2_bg d_sela2_bo d_sela2_bi d_sela2_to d_sela2_tpn d_sela2_tpp d_selb2_bl
++ d_selb2_bg d_selb2_bo d_selb2_bi d_selb2_to d_selb2_tpn d_selb2_tpp d_sela3_bl d_sela3_bg
++ d_sela3_bo d_sela3_bi d_sela3_to d_sela3_tpn d_sela3_tpp d_selb3_bl d_selb3_bg d_selb3_bo
++ d_selb3_bi d_selb3_to d_selb3_tpn d_selb3_tpp d_pgood_i d_r34a d_r34b d_gen d_gsel3 d_gsel2 d_gsel1
++ d_gsel0]
++ [tog5 tog4 tog3 tog2 tog1 tog0 init5 init4 init3 init2 init1 init0 SELA1_BL SELA1_BG SELA1_BO
++ SELA1_BI SELA1_TO SELA1_TPN SELA1_TPP SELB1_BL SELB1_BG SELB1_BO SELB1_BI SELB1_TO SELB1_TPN
++ SELB1_TPP rst_n pre dis1 dis2 SELA2_BL SELA2_BG SELA2_BO SELA2_BI SELA2_TO SELA2_TPN SELA2_TPP
++ SELB2_BL SELB2_BG SELB2_BO SELB2_BI SELB2_TO SELB2_TPN SELB2_TPP SELA3_BL SELA3_BG SELA3_BO
++ SELA3_BI SELA3_TO SELA3_TPN SELA3_TPP SELB3_BL SELB3_BG SELB3_BO SELB3_BI SELB3_TO SELB3_TPN
++ SELB3_TPP pgood_i r34a r34b gen gsel3 gsel2 gsel1 gsel0] ctrl_out
 .model ctrl_out dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p)
-* The logic's own draw on VDD: an estimate, not a simulation (d_cosim draws nothing). About 40
-* flip-flops and 150 gates of sg13g2 cells clocked at 50 MHz: 20 uA while EN is high; leakage
+* The logic's own draw on VDD: an estimate, not a simulation (d_cosim draws nothing). About 55
+* flip-flops and 200 gates of sg13g2 cells clocked at 50 MHz: 25 uA while EN is high; leakage
 * 0.05 uA while EN is low (clock stopped by EN).
-blogic VDD VSS i=50n+20u*(v(EN)>{vdd/2})
+blogic VDD VSS i=50n+25u*(v(EN)>{vdd/2})
 xpg PGOOD pgood_i VDD VSS sg13g2_buf_1
 
 * ---- one clock generator a cell
@@ -88,8 +68,9 @@ xclk4 tog4 rst_n init4 VDD VSS PA1_4 PA2_4 PA3_4 PB1_4 PB2_4 PB3_4 clkgen
 xclk5 tog5 rst_n init5 VDD VSS PA1_5 PA2_5 PA3_5 PB1_5 PB2_5 PB3_5 clkgen
 
 * ---- driver rail, power-down and precharge
-xpump VDD VSS CLK pump_en VDRV vdrv_pump
-xpd dis1 dis2 r34 pre fire VDD VIN VOUT VSS T1A B1A T2A B2A T3A B3A T1B B1B T2B B2B T3B B3B pdown
+* the pump runs while EN is high; its monitor clocks it only while VDRV is low (RDY: ready)
+xpump VDD VSS CLK EN VDRV vdrv_rdy vdrv_pump
+xpd dis1 dis2 r34a r34b pre fire VDD VIN VOUT VSS T1A B1A T2A B2A T3A B3A T1B B1B T2B B2B T3B B3B pdown
 
 * ---- power stage
 xstage VIN VOUT VDD VDRV VSS

@@ -1,22 +1,34 @@
-* vdrv_pump: cross-coupled voltage doubler, VDRV = 2*VDD unregulated (no shunt clamp, DR-6)
+* vdrv_pump: cross-coupled voltage doubler with a VDRV monitor; VDRV = 2*VDD unregulated, no shunt
+* clamp (DR-6); the monitor runs the pump only while VDRV is below its level and tells the logic
+* (RDY) that VDRV is ready
 *
-* The refresh source of the drivers' bootstrap capacitors. Clocked by CLK (50 MHz) while EN is
-* high; with EN low both bottom plates park at VSS, nothing switches, and VDD sees leakage only
-* (VDRV keeps its charge and decays by leakage). Supply VDD 1.08 to 1.32 V; VDRV 2.16 to 2.64 V.
-* lv devices for the clock logic and the bottom-plate drivers (VSS..VDD); hv devices for every
-* device that meets n1, n2 or VDRV (above VDD); nothing sees more than 2*VDD = 2.64 V.
+* The refresh source of the drivers' bootstrap capacitors. Supply VDD 1.08 to 1.32 V; VDRV at most
+* 2*VDD (2.16 to 2.64 V). lv devices for the clock logic and the bottom-plate drivers (VSS..VDD);
+* hv devices for every device that meets n1, n2, VDRV or the monitor's node lvl; nothing sees more
+* than 2*VDD = 2.64 V.
+*   EN high: the monitor runs (0.3 / 0.7 / 1.1 uA at ss_cold / tt / ff_hot); the pump is clocked
+*            by CLK (50 MHz) while lo is high, that is until VDRV rises past the monitor's upper
+*            level, and again once it falls below the lower one; RDY rises the first time VDRV
+*            reaches the upper level and stays high until EN falls.
+*   EN low : parked: no switching, the monitor off, RDY low; VDRV keeps its charge and decays by
+*            leakage.
+* While stopped the pump rests with phi1 high and phi2 low: n1 at VDRV (through xp1), n2 at VDD
+* (through xn2), every switch off. (The first cut rested with both plates low, which turns all
+* four switches partly on and bleeds VDRV into VDD: with EN toggled by the firings this was the
+* 0.6 mA of VDD that did not follow the load, RV-13; design notes.)
 *
-* Figures (bench vdrv_pump.sp; load: 2 pC bursts twice a cycle, 0.2 mA mean):
-*   corner   VDRV at 0.2 mA   2VDD-VDRV  ripple   start-up 0->95%  no load, EN high   EN low
-*   tt        2.345 V          55 mV     30 mV     0.13 us          272 uW            0.17 uA
-*   ss_cold   2.080 V          80 mV     32 mV     0.29 us          196 uW            0.14 uA
-*   ff_hot    2.589 V          51 mV     28 mV     0.09 us          371 uW            0.90 uA
-* The no-load power is far above the 40 uW budget: it is the switching of the n1/n2 parasitics
-* (the hv switch gates, about 0.9 pF a node), the MIM bottom plates (0.4 pF a side) and the
-* drivers, all at 50 MHz, whatever the load. See the notes at the end.
-*
+* Figures (bench vdrv_pump.sp: start from 0 V, then a six-cell firing of 6 x 1.7 pC in every CLK
+* period, then 20 uA, then 9 us idle; signoff sim signoff/scsupply.toml vdrv_pump --corner C):
+*   corner   start 0->95%  RDY      band (20 uA)    under bursts min  idle, EN high  EN low
+*   tt        0.13 us      0.15 us  2.21..2.30 V    2.02 V            1.5 uW         0.14 uA
+*   ss_cold   0.26 us      0.34 us  2.03..2.13 V    1.77 V            0.6 uW         0.11 uA
+*   ff_hot    0.10 us      0.11 us  2.41..2.49 V    2.15 V           10.2 uW         0.71 uA
+* (idle: mean over 8.4 us with the monitor's refills; first cut, clocked: 272 / 196 / 371 uW).
+* Under a six-cell firing in every cycle the pump cannot hold its band at ss_cold (1.77 V here,
+* 1.93 V in the cell bench, where the cells' own draw is simulated): see drv_rsbd_n.
+
 * How it works:
-*   phi1 = CLK & EN, phi2 = !CLK & EN drive the bottom plates of C1 and C2 (0 <-> VDD).
+*   run = EN & lo; phi2 = !CLK & run and phi1 = not phi2 drive the bottom plates of C1 and C2.
 *   phi1 low : n1 ~ VDD, charged through xn1 (gate n2 = 2*VDD); xp1 off (gate n2 above n1).
 *   phi1 high: n1 ~ 2*VDD, delivered to VDRV through xp1 (gate n2 = VDD); xn1 off (gate VDD).
 *   C2 does the same in the other half period, so VDRV is fed on both edges.
@@ -24,40 +36,71 @@
 *   CLK   ___/~~~~~~~~~\_________/~~~~~~~~~\____
 *   n1    VDD  /~2VDD~~~\  VDD    /~2VDD~~~\  VDD   (C1 delivers while phi1 is high)
 *   n2    ~2VDD\  VDD   /~~2VDD~~~\  VDD   /~~~~   (C2 delivers while phi1 is low)
+*   lo    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_______   (VDRV past the upper level: pump rests)
+*
+* Monitor: xms (source VDRV, gate VDD) against xmr (source VDD, gate VSS) into a 1:1 mirror: lvl
+* rises once VDRV - VDD exceeds VDD less the offset the widths set (1.4u against 0.6u), i.e. at
+* 2*VDD - 30..100 mV; the hysteresis device (a quarter of the mirror) sets the lower level about
+* 100 mV below. Both levels track 2*VDD, so the pump stops near its own ceiling at every corner.
 *
 * Sizing at ss_cold (the weakest: hv devices with |Vgs| = VDD = 1.08 V, the NMOS also with 1.08 V
 * of body bias, give about 25 kohm*um): output resistance = SSL 1/(2 f C) ~ 140 ohm (C 0.9 x 79 pF)
-* plus the path xn + driver + xp + driver ~ 125 + 25 + 125 + 30 ohm; 80 mV at 0.2 mA (limit 100).
+* plus the path xn + driver + xp + driver ~ 125 + 25 + 125 + 30 ohm.
 * Storage capacitor: 61 pF as hv NMOS gate (273 units of 10u x 5u, 13,650 um^2 of gate, about
-* 0.018 mm^2 with its contacts), ripple 30 mV for the 2 pC bursts; it sets the start-up time
-* (0.29 us at ss_cold) together with the output resistance.
+* 0.018 mm^2 with its contacts); it sets the start-up time together with the output resistance.
 * Flying capacitors: cap_cmim, 2 x 21 units of 50u x 50u (2 x 78.8 pF, 0.105 mm^2 of MIM); MIM
-* rather than MOS, since a flying node parks at VDRV when EN falls (2.6 V across it) and a MOS
-* capacitor at VDD across would lose half its value in the off state. The MIM may sit above the
+* rather than MOS, since a flying node rests at VDRV (2.6 V across it). The MIM may sit above the
 * storage capacitor and the switches.
 *
-* Notes for the lead (not design choices here):
-* - The idle power scales with the clock, not the load. Clocking CLK from the firings (FIREP) in
-*   the top would make it scale with the load: the drivers draw a fixed charge a toggle, and the
-*   pump delivers a fixed charge an edge, so the droop stays as it is. Start-up still needs CLK.
-* - lv switches (an NMOS whose junctions to VSS see 2*VDD, a PMOS in an n-well at VDRV; neither
-*   oxide ever sees more than VDD) would need about a tenth of the gate charge; the house rule
-*   (hv wherever a node exceeds VDD) rules them out.
-*
-* Ports: VDD VSS CLK EN VDRV
-.subckt vdrv_pump VDD VSS CLK EN VDRV
+* Ports: VDD VSS CLK EN VDRV RDY
+.subckt vdrv_pump VDD VSS CLK EN VDRV RDY
 
-* --- clock gating: phi1 = CLK & EN, phi2 = !CLK & EN (one extra inverter, about 20 ps of skew)
+* --- VDRV monitor: a current comparator with hysteresis, about 0.3 / 0.7 / 1.1 uA from VDD at
+*     ss_cold / tt / ff_hot while EN is high (nothing while EN is low: xmr's gate is enb).
+*     xms (source VDRV, gate VDD) senses VDRV - VDD; xmr (source VDD, gate VSS) the reference VDD;
+*     both hv PMOS at L = 4u, their n-wells on their sources (no body effect). xmr's current is
+*     mirrored (xmd, xmm) against xms on node lvl: lvl is high (VDRV) once VDRV - VDD exceeds
+*     VDD less the offset the widths set (1.4u against 0.6u into a 1:1 mirror), that is once
+*     VDRV > 2*VDD - 40..170 mV (the corner spread of a PMOS threshold difference in weak
+*     inversion). While lo is high, xmh/xmhs add a quarter of the mirror current: the rising
+*     threshold sits about 110 mV above the falling one (hysteresis, hand runs of the monitor).
+*     lo = not lvl at VDD level (hv inverter: its gate meets lvl, up to VDRV).
+xenn enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ minimal: drives one gate
+xenp enb EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xms lvl VDD VDRV VDRV sg13_hv_pmos w=1.4u l=4u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u   $ sense: 1.4u/0.6u sets the trip offset (40..170 mV below 2*VDD)
+xmr ref enb VDD VDD sg13_hv_pmos w=0.6u l=4u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u     $ reference current, 0.3..1.1 uA (corner), off with EN low
+xmd ref ref VSS VSS sg13_hv_nmos w=1.2u l=4u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u     $ mirror input; L = 4u for matching and a small current
+xmm lvl ref VSS VSS sg13_hv_nmos w=1.2u l=4u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u     $ mirror output (1:1), hv: lvl reaches VDRV
+xmh hys ref VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ hysteresis: +25 % pull-down while lo is high (about 110 mV)
+xmhs lvl lo hys VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ its switch, minimal
+xlon lo lvl VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ lo = not lvl, VDD level; hv: gate up to VDRV
+xlop lo lvl VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* --- RDY: set once lvl has risen (VDRV ready) while EN is high, held until EN falls:
+*     rdyb = not(EN & (lvl | RDY)) (OAI21; the lvl inputs hv, they see VDRV), RDY = not rdyb
+xron1 rdyb EN rx VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimal logic
+xron2 rx lvl VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xron3 rx RDY VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrop1 rdyb EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrop2 ry lvl VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrop3 rdyb RDY ry VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrdn RDY rdyb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives the logic's input bridge
+xrdp RDY rdyb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* --- clock gating: run = EN & lo; phi2 = !CLK & run, phi1 = not phi2 (= CLK | !run). While the
+*     pump is stopped (VDRV at its level, or EN low) it rests with phi1 high and phi2 low: n1 sits
+*     at VDRV through xp1 and n2 at VDD through xn2, and every switch is off. (Resting with both
+*     plates low, as the first cut did, turns xp1, xp2, xn1 and xn2 partly on together and
+*     bleeds VDRV into VDD: about 180 uA at tt, design notes.)
 xckn ckb CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimal: CLK pin load about 1 fF
 xckp ckb CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xg1n1 g1b CLK g1s VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ NAND2: g1b = !(CLK & EN)
-xg1n2 g1s EN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xg1p1 g1b CLK VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xg1p2 g1b EN VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xg2n1 g2b ckb g2s VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ NAND2: g2b = !(!CLK & EN)
-xg2n2 g2s EN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xg2n1 g2b ckb g2s VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u  $ NAND3: g2b = !(!CLK & EN & lo); series NMOS 1.5x
+xg2n2 g2s EN g2t VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xg2n3 g2t lo VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
 xg2p1 g2b ckb VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xg2p2 g2b EN VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xg2p3 g2b lo VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xg1n g1b g2b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ g1b = not g2b: phi1 = not phi2
+xg1p g1b g2b VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
 * --- bottom-plate drivers: three stages, taper 4; the last one has about 25 ohm (NMOS) and 30 ohm
 *     (PMOS) at ss_cold, which the output resistance counts twice

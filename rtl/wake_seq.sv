@@ -1,23 +1,36 @@
-// wake_seq: start, restart, power-down and power-good of libscrationalsupply (first cut).
+// wake_seq: start, restart, power-down and power-good of libscrationalsupply.
 //
-// EN low parks the stage at once (asynchronous): every switch open, pump and precharge off,
-// PGOOD low. The flying capacitors are then discharged once, B before T (T3 before B3 in 3:4,
-// design review DR-9): 5 cycles of DIS1, 5 of DIS2, then every node is released (DR-8) and the
-// logic's clock may stop. That count is armed while EN is high and runs after EN falls, so it
-// needs no reset of its own; EN itself resets the run state.
+// EN low parks the stage at once (asynchronous): every switch open, precharge off, PGOOD low. The
+// flying capacitors are then discharged once, B before T (T3 before B3 after 3:4, design review
+// DR-9): 5 cycles of DIS1, 5 of DIS2, then every node is released (DR-8) and the logic's clock
+// may stop. That count is armed while EN is high and runs after EN falls; EN itself resets the
+// run state.
 //
 // From EN high, counted in CLK cycles (20 ns):
-//   PUMP   until cycle 15 (0.3 us): VDRV charging, precharge holding VOUT (design review DR-11);
-//          afterwards the pump is clocked only in cycles whose strobe fired
+//   PUMP   VDRV charging (vdrv_pump's monitor clocks the pump while VDRV is low and raises
+//          vdrv_rdy when it is ready), precharge holding VOUT (DR-11), vin_guard deciding. Left
+//          when vdrv_rdy is high, or after 15 cycles (a time-out), once vin_guard has decided
+//          that VIN is within the ratio's ceiling (guard_ok): the stage never switches before.
 //   RUN    clock generators and skip control running; precharge still fired by the comparator
 //   GOOD   PGOOD high after 8 strobes in a row with VOUT at or above the in-band threshold
 //          (about 1.046 V, a second comparator); precharge off. PGOOD falls after 4 strobes in a
-//          row below it, on EN low, on a ratio change (restart) and on OVER.
+//          row below it, after 16 firings in a row at the most cells the ratio allows (the stage
+//          is out of capacity: VIN or the load has left the range, DR-11), on EN low, on a ratio
+//          change (restart) and on OVER (park).
 // PGOOD comes from the in-band comparison, not from skips: at 3:4, VIN 1.0 V, 3 mA the stage may
-// fire on every strobe with VOUT in band (second review of the plan, case 2).
+// fire on many strobes with VOUT in band (second review of the plan, case 2).
 // A RATIO change while running restarts: stage parked with precharge on, DIS1 and DIS2 as at
 // power-down, then PUMP. RATIO = 11 or OVER park the stage (no switching, no precharge, PGOOD low)
 // until they clear, then restart the same way.
+//
+// r34a, r34b (pdown's discharge order for cell 3 of copies a and b): T3 goes before B3 when the
+// capacitors were charged in 3:4 and that cell was left in phase B, where V_C3 = VOUT - VIN, down
+// to -0.6 V at VIN 1.7 V; left in phase A, V_C3 = VIN - B2 is positive (+0.7 V seen at VIN 1.7 V,
+// tt), and B3 goes first as in the other ratios. The 3:4 flag is set while the stage runs in 3:4,
+// cleared while it runs in another ratio, and otherwise held until a discharge has ended (design
+// review RV-4), whatever EN and the RATIO pins do meanwhile; the phases come from skip_ctrl, held
+// likewise. The flag has no reset of its own: a finished discharge clears it, and until the first
+// one it may be unknown in simulation, which the top's bridge reads as 0 (nothing is charged).
 `default_nettype none
 `timescale 1ns/1ps
 
@@ -25,59 +38,75 @@ module wake_seq (
     input  wire       clk,
     input  wire       en,       // high: run; low: power down (asynchronous)
     input  wire [1:0] ratio,    // RATIO pins: 00 2:1, 01 4:3, 10 3:4, 11 parked
-    input  wire       over,     // VIN above the selected ratio's ceiling (vin_guard)
+    input  wire       over,     // vin_guard: VIN above the selected ratio's ceiling
+    input  wire       guard_ok, // vin_guard: decided, and VIN within the ceiling
+    input  wire       vdrv_rdy, // vdrv_pump: VDRV ready
     input  wire       inband,   // VOUT at or above the in-band threshold at the last strobe
     input  wire       fire,     // the regulation comparator's decision of this cycle (latched)
+    input  wire       k_full,   // skip_ctrl: this cycle's firing toggled the most cells allowed
+    input  wire       ph3a,     // skip_ctrl: cell 3 of copy a last in phase B
+    input  wire       ph3b,     // skip_ctrl: cell 3 of copy b last in phase B
     output logic      rst_n,    // high: clock generators and skip control run
     output logic      pre,      // precharge path enabled (fired by the comparator)
     output logic      dis1,     // discharge step 1
     output logic      dis2,     // discharge step 2
-    output logic      pump_en,  // driver-rail pump on
     output logic      pgood,
     output logic [1:0] ratio_q, // ratio sampled at start
-    output logic      r34       // 3:4 in use (pdown's discharge order)
+    output logic      r34a,     // cell 3a: T3 before B3 (pdown's discharge order)
+    output logic      r34b      // cell 3b: T3 before B3
 );
     localparam logic [2:0] S_DIS1 = 3'd0, S_DIS2 = 3'd1, S_PUMP = 3'd2, S_RUN = 3'd3,
                            S_GOOD = 3'd4, S_PARK = 3'd5;
     localparam logic [4:0] DIS1_END = 5'd5, DIS2_END = 5'd10, PUMP_END = 5'd15;
     localparam logic [3:0] GOOD_IN = 4'd8;
     localparam logic [2:0] GOOD_OUT = 3'd4;
+    localparam logic [4:0] FULL_OUT = 5'd16;
+    localparam logic [3:0] OFF_END = 4'd10;
 
     logic [2:0] state;
     logic [4:0] count;      // cycles since the start or restart (saturates at 31)
     logic [3:0] run_in;     // strobes in a row in band (saturates)
     logic [2:0] run_out;    // strobes in a row out of band (saturates)
+    logic [4:0] run_full;   // firings in a row at full k (saturates at 16)
     logic [3:0] off_count;  // cycles since EN fell (armed at 0 while EN is high, stops at 10)
+    logic       r34_q;
 
     wire park_req = (ratio == 2'b11) || over;
     wire [4:0] next_count = (count == 5'd31) ? count : count + 5'd1;
+    wire running = (state == S_RUN || state == S_GOOD);
+    wire full_now = fire && k_full;
+    wire out_of_capacity = full_now && (run_full + 5'd1 >= FULL_OUT);
 
     // Run state: reset by EN low.
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
-            state   <= S_PUMP;
-            count   <= 5'd0;
-            run_in  <= 4'd0;
-            run_out <= 3'd0;
-            ratio_q <= 2'b11;
+            state    <= S_PUMP;
+            count    <= 5'd0;
+            run_in   <= 4'd0;
+            run_out  <= 3'd0;
+            run_full <= 5'd0;
+            ratio_q  <= 2'b11;
         end else begin
             count <= next_count;
+            run_full <= !running ? 5'd0 :
+                        full_now ? ((run_full == FULL_OUT) ? run_full : run_full + 5'd1) : 5'd0;
             case (state)
                 S_DIS1:  if (next_count >= DIS1_END) state <= S_DIS2;
                 S_DIS2:  if (next_count >= DIS2_END) state <= S_PUMP;
                 S_PUMP: begin
                     ratio_q <= ratio;
-                    if (next_count >= PUMP_END) state <= S_RUN;
+                    if (guard_ok && (vdrv_rdy || next_count >= PUMP_END)) state <= S_RUN;
                 end
                 S_RUN: begin
                     run_in <= inband ? ((run_in == 4'd15) ? run_in : run_in + 4'd1) : 4'd0;
-                    if (inband && run_in + 4'd1 >= GOOD_IN) state <= S_GOOD;
+                    if (inband && run_in + 4'd1 >= GOOD_IN && !out_of_capacity) state <= S_GOOD;
                 end
                 S_GOOD: begin
                     run_out <= inband ? 3'd0 : ((run_out == 3'd7) ? run_out : run_out + 3'd1);
-                    if (!inband && run_out + 3'd1 >= GOOD_OUT) begin
-                        state  <= S_RUN;
-                        run_in <= 4'd0;
+                    if ((!inband && run_out + 3'd1 >= GOOD_OUT) || out_of_capacity) begin
+                        state   <= S_RUN;
+                        run_in  <= 4'd0;
+                        run_out <= 3'd0;
                     end
                 end
                 default: ;  // S_PARK: left below
@@ -85,33 +114,38 @@ module wake_seq (
             // A park request parks; its end, or a ratio change once running, restarts.
             if (park_req && state != S_PARK) begin
                 state <= S_PARK;
-            end else if (!park_req && (state == S_PARK ||
-                         ((state == S_RUN || state == S_GOOD) && ratio != ratio_q))) begin
-                state   <= S_DIS1;
-                count   <= 5'd0;
-                run_in  <= 4'd0;
-                run_out <= 3'd0;
+            end else if (!park_req && (state == S_PARK || (running && ratio != ratio_q))) begin
+                state    <= S_DIS1;
+                count    <= 5'd0;
+                run_in   <= 4'd0;
+                run_out  <= 3'd0;
             end
         end
     end
 
     // Power-down discharge: armed while EN is high, runs once after EN falls.
     always_ff @(posedge clk or posedge en) begin
-        if (en)                    off_count <= 4'd0;
-        else if (off_count != 4'd10) off_count <= off_count + 4'd1;
+        if (en)                      off_count <= 4'd0;
+        else if (off_count != OFF_END) off_count <= off_count + 4'd1;
+    end
+
+    // The ratio the capacitors hold: follows the running ratio, held from the moment the stage
+    // stops until a discharge has ended (the restart's DIS2, or the power-down's count).
+    wire dis_done = en ? (state == S_DIS2 && next_count >= DIS2_END)
+                       : (off_count == OFF_END - 4'd1);
+    always_ff @(posedge clk) begin
+        if (en && running)  r34_q <= (ratio_q == 2'b10);
+        else if (dis_done)  r34_q <= 1'b0;
     end
 
     always_comb begin
-        rst_n   = en && (state == S_RUN || state == S_GOOD);
+        rst_n   = en && running;
         pre     = en && (state == S_DIS1 || state == S_DIS2 || state == S_PUMP || state == S_RUN);
         dis1    = en ? (state == S_DIS1) : (off_count < 4'd5);
-        dis2    = en ? (state == S_DIS2) : (off_count >= 4'd5 && off_count < 4'd10);
-        // the pump runs through its start-up slot, and then only in cycles whose strobe fired,
-        // when the drivers draw on VDRV: its switching at 50 MHz is most of the no-load power
-        pump_en = en && (state == S_PUMP || ((state == S_RUN || state == S_GOOD) && fire));
+        dis2    = en ? (state == S_DIS2) : (off_count >= 4'd5 && off_count < OFF_END);
         pgood   = en && (state == S_GOOD);
-        // the ratio the capacitors were charged in: the latched one, or the pins while EN is low
-        r34     = en ? (ratio_q == 2'b10) : (ratio == 2'b10);
+        r34a    = r34_q && ph3a;
+        r34b    = r34_q && ph3b;
     end
 endmodule
 

@@ -165,3 +165,101 @@ Figures name the bench and corner that showed them.
   run. Cause: the loosened options: with reltol 2e-3 and xtrtol 20 a 0.15 us check run at tt stops
   at the same 50.8 ns; with reltol 1e-3 or with xtrtol 7 it runs on. Not fixed in this cut: the
   faster options keep the whole signoff run inside CI's time; the rows at that point are listed open.
+
+## avfi_cell layout (layout/avfi_cell.py)
+- Symptom: Slt.c on Metal2 to Metal5 (BG's source column, 38 x 34 um). Cause: metal wider than
+  30 um outside MIM needs slits. Fix: a rail column wider than 28 um drops to its strap as two legs.
+- Symptom: CntB.a1 (contact bar too short) on the tie rings. Cause: two rings share a strip, and
+  their contact rows, each centred on its own ring, overlapped into non-square contacts. Fix:
+  ring contacts on a 0.4 um grid of the cell, so shared rows fall on each other.
+- Symptom: TV1.a (via 0.415 or 0.425 um wide) in a split column. Cause: a via array centred on a
+  half-grid point; each edge was snapped alone. Fix: the array's origin is snapped, then the vias.
+- Symptom: LVS found 3 bootstrap capacitors where the schematic has 6 (two plates shorted). Cause: a
+  58 um square capacitor over its strip overlapped the next strip's. Fix: the capacitors are
+  stacked in a column of their own (one for each side's strips), with Metal4 legs to their tracks.
+- Symptom: LVS counted 105 nets against 104. Cause: SPICE names are case-insensitive, and a driver
+  named two nets X and x (one net in ngspice); the script kept them apart. Fix: the script reads
+  net names in lower case, as ngspice does.
+- Symptom: a script that stopped on its own check still left `make layout` passing. Cause:
+  `klayout -zz` returns 0 on SystemExit with a message. Fix: the script raises ValueError; the
+  recipe deletes the old GDS first.
+- Symptom: the cell bench printed iout_ma = -0.12 from a run that had stopped at 80 ns. Cause:
+  ngspice goes on with the control script after a stopped transient, and the measures take the
+  part that ran. Fix: the bench fails when the last time point is short of the stop time.
+- Symptom: the cell bench stopped at 80 ns with "timestep too small" (schematic, tt, drivers of the
+  second cut) at reltol 1e-3, and at 2e-3 with KLU. Fix: reltol 2e-4 in signoff/avfi_cell.toml.
+
+## skip_ctrl, wake_seq, guard_ctrl (rtl/)
+- Symptom (found by reading the first cut): after a firing at k = 4 in 2:1 the next firing would
+  toggle no cell, and k stay 0 until a skip. Cause: `(k << 1) > k_max` is evaluated in three
+  bits, so 4 doubled wrapped to 0. Fix: the doubling in four bits (`k2`).
+- Symptom (same reading): the 2:1 round robin skipped cells (ptr 2 + k 6 gave ptr 0). Cause:
+  `ptr + k` in three bits. Fix: the sum in four bits (`pk`).
+- Symptom (first cut, RV-4): a host that parks (RATIO 11) or changes RATIO with EN falling got B3
+  grounded before T3 after 3:4. Cause: r34 was read from the RATIO pins while EN was low. Fix: r34
+  is a register set while running in 3:4 and cleared only when a discharge ends.
+- Symptom: with r34 latched, 3:4 at VIN 1.7 V, RATIO to 11 then EN low still pushed B3B to -0.58 V
+  (powerdown bench, pdcase 1, tt). Cause: T3-first is right only for a cell 3 left in phase B
+  (V_C3 = VOUT - VIN = -0.6 V); one left in phase A holds V_C3 = VIN - B2 = +0.7 V, and copies a
+  and b sit in opposite phases, so one R34 for both was always wrong for one copy. Fix: skip_ctrl
+  keeps each cell's phase (the toggles since the run started), and pdown takes R34A and R34B.
+
+## vin_guard, vref_div
+- Symptom: with the tap decoupled by 0.4 pF and the reference by 2 pF the guard comparator needed
+  10 to 20 mV of overdrive at the tap (hand run, tt). Cause: each strobe pulls about 37 fC from
+  each input; unequal capacitors turn that into a differential kick. Fix: 1 pF on both inputs
+  (common-mode kick); the logic takes the fourth decision after each tap change, as the 1 pF
+  settles through the tap in about 80 ns.
+
+## benches (converter, loadstep, powerdown, comparator_inband)
+- Symptom: the converter deck wrote a file named "half" and its PGOOD figure was empty. Cause: in
+  a .control `let`, `a < b` is read as input redirection. Fix: `lt` and `gt` in `let`.
+- Symptom: the converter deck printed VOUT, ripple and powers from a run stopped at 0.69 us by a
+  rejected time step (schematic, tt, 2:1, VIN 2.6 V). Cause: ngspice runs the control block on
+  the part that ran. Fix: every whole-circuit deck quits when its last time point is short of the
+  stop time.
+- Symptom: the efficiency measure failed ("no such vector as 'p_out'"). Cause: the load's switch
+  v(lon) was not among the saved nodes (probes.inc limits what is saved). Fix: `.save v(lon)`.
+- Symptom: "vector exp is not available" in the comparator_inband deck. Cause: `exp` is one of
+  ngspice's functions. Fix: renamed.
+
+## Lean drive, second cut (drv_rsbd_*, avfi_cell, vdrv_pump, clkgen benches)
+- Symptom: about 0.6 mA from VDD that does not follow the load (RV-13). Cause: vdrv_pump, stopped
+  with both flying-capacitor bottom plates low (EN low between the fired cycles the first cut's
+  wake_seq clocked it in), turns xp1, xp2, xn1 and xn2 partly on together and bleeds VDRV into VDD;
+  the next enabled cycle refills it. A hand run of the first cut's pump with EN high every other
+  cycle and no load drew 665 uA from VDD at tt (VDRV 2.17 V); the same run of the second cut's
+  pump: under 1 uA. Fix: the pump rests with phi1 high and phi2 low (every switch off), and a
+  VDRV monitor, not FIRE, starts and stops it.
+- Symptom: drv_rsbd_n's on level 1.62 V at tt, and the drivers' VDRV drew 180 uA 15 ns after each
+  turn-off. Cause: the bootstrap capacitor's refresh ran through a 0.5 um/unit bottom-plate
+  switch (kept weak against shoot-through), tau = 7 ns: CB entered each on time at 1.77 V of 2.2.
+  Fix: 2 um/unit (mpb) and 4 um/unit (mpt), tau about 1.5 ns.
+- Symptom: with VDRV collapsing and IN low, drv_rsbd_n's gate rose to 1.97 V. Cause: as in the
+  first cut, bt was pushed below VSS and xg followed VDRV down, so mpg opened and mbs bootstrapped
+  G. Fix: mpb2 (bt to VSS, gate inb, VDD level) and mxh2 (xg tied to tp while G is low).
+- Symptom: drv_rsbd_nc (TO) on level 1.52 V at ss_cold; its gate rested 0.3 V below VOUT. Cause:
+  the clamp to VOUT turned on while CB was still coupling the gate down, took charge from it, and
+  at Vgs = VDRV - VOUT ~ 0.9 V could not give it back within the off phase. Fix: the clamp is
+  three in series, gated by VDRV, x (off early at turn-on) and not cbot (on only after cbot has
+  fallen at turn-off).
+- Symptom: the cell bench stopped at 140 ns with "timestep too small" on a VDRV source branch in
+  a quiet stretch (tt). Cause: a breakpoint reached with the default maximum step (5.2 ns) on the
+  Gear method; not the circuit. Fix: the deck's tran takes a 0.1 ns maximum step.
+- Symptom: the cell's VDRV energy a toggle scattered from 0.06 to 4.8 pC a toggle window. Cause:
+  the idle drivers' bootstrap capacitors (about 23 pF a cell) hang on VDRV through mpt and follow
+  the pump's 0.1..0.2 V band. Fix: the post script takes the window to the moment VDRV is back at
+  its starting level, or takes out C*dV with C read in the idle window.
+- Symptom: net names `x` and `X` in one subcircuit were one node (ngspice folds case). Fix: cbot.
+- Open (second cut): at VIN 3.3 V, 2:1 (cell bench, tt) the plate pair is still kicked ~0.1 V
+  above VIN at the A -> B change (T 3.40 V: TP_N's gate-drain 3.40 V) and B dips to -0.27 V
+  entering phase B (BI's drain-source 3.57 V); the TP_P driver's VIN-level shifter nodes are
+  kicked ~0.3 V below VSS (3.64 V across its PMOS loads). Cause of the first: BO opens together
+  with TP_P, so TP_P's channel charge lifts the floating pair; BO must stay closed until TP_P's
+  gate is at VIN. Cause of the second: BG is sized for conduction (0.7x TO's R_on); a 0.6 ns
+  slower TO edge moved B by 20 mV only. Not fixed in this cut.
+- Open (second cut): 7.33 pJ a cell toggle at 2:1, VIN 2.6 V, tt (budget 7): VDD 0.21, clkgen 0.53,
+  VDRV at 2*VDD 3.85, TP_P's drive from VIN 2.74 (cell bench). Shifters of 8u/1.4u in place of
+  12u/2u gave 7.22 pJ and 0.18 ns more TOG to gate (tt): not kept. TOG to the last gate is 5.1 ns at
+  ss_cold (target about 4): clkgen 0.68 + its RC gap 1.32 + two class steps 0.82 + the bottom-plate
+  driver's turn-on 1.73; the gap is 0.85 ns longer than ss_cold's dead time needs.

@@ -54,7 +54,9 @@ together; phase B's enables rise only after all of phase A's have fallen, and th
 | `clkgen` | `TOG RST_B INIT VDD VSS PA1 PA2 PA3 PB1 PB2 PB3` |
 | `comparator` | `INP INN CLK VDD VSS FIRE FIREP` |
 | `vdrv_pump` | `VDD VSS CLK EN VDRV` |
-| `pdown` | `DIS1 DIS2 R34 PRE FIRE VDD VIN VOUT VSS T1A B1A T2A B2A T3A B3A T1B B1B T2B B2B T3B B3B` |
+| `pdown` | `DIS1 DIS2 R34A R34B PRE FIRE VDD VIN VOUT VSS T1A B1A T2A B2A T3A B3A T1B B1B T2B B2B T3B B3B` |
+| `vin_guard` | `VIN VDD VSS CLK EN GEN GSEL3 GSEL2 GSEL1 GSEL0 VREFG GFIRE` |
+| `vref_div` | `VREF VSS VREF_LO VREF_G` |
 
 - `avfi_cell`: switch s gets `IN = (PAc & SELA_s) | (PBc & SELB_s)`, c its class. The cell holds its
   flying capacitor (100 pF, cap_cmim units), the seven switches and their drivers.
@@ -64,8 +66,15 @@ together; phase B's enables rise only after all of phase A's have fallen, and th
   until the next decision. `FIREP` is the same decision return-to-zero: it rises when the strobe
   resolves "fire" and falls when CLK falls. `FIREP` clocks the toggles, so a decision reaches the
   cells with no clock stage between.
-- `pdown`: `DIS1` grounds each B node (and T3 instead of B3 when `R34`, 3:4 selected, where V_C3 can
-  be negative), `DIS2` grounds every T and B node; both low releases the nodes. `PRE & FIRE` opens
+- `vin_guard`: a divider of VIN (on while `EN`), four taps, one passed by the one-hot `GSEL` to one
+  `comparator` against `VREFG`; strobed at the CLK rises while `GEN` is high; `GFIRE` = 1 when
+  the tap is above `VREFG`. Taps: `GSEL3` trips at VIN 1.76 V (3:4 ceiling), `GSEL2` 2.57 V (4:3),
+  `GSEL1` 3.35 V (2:1), `GSEL0` 2.91 V (2:1 VIN-high, one cell a firing).
+- `vref_div`: 25 equal units from VREF; `VREF_LO` = 24/25 VREF (in-band threshold, 8 pF),
+  `VREF_G` = 15/25 VREF (vin_guard's reference, 1 pF).
+- `pdown`: `DIS1` grounds each B node (and T3 instead of B3 in copy a when `R34A`, in copy b when
+  `R34B`: the capacitors were charged in 3:4 and that cell 3 was left in phase B, where V_C3 =
+  VOUT - VIN is negative), `DIS2` grounds every T and B node; both low releases the nodes. `PRE & FIRE` opens
   the current-limited precharge path VIN → VOUT.
 
 ## Parents (not listed as cells; included by the decks)
@@ -75,13 +84,23 @@ together; phase B's enables rise only after all of phase A's have fallen, and th
   d_cosim with Icarus). Pins: `VIN VOUT VDD VSS CLK VREF EN RATIO1 RATIO0 PGOOD`.
 
 ## Logic (rtl/)
-- `skip_ctrl.sv`: `clk rst_n run ratio[1:0] fire firep` → `tog[5:0] init[5:0] sela/selb` for the
-  three positions. `tog = firep ? seg : 0` with `seg` chosen on the CLK rise from the previous
-  decisions (k = 1 after a skip, doubling on each firing in a row: 2:1 single cells round robin;
-  4:3 and 3:4 cascades a and b, alternating, both at k = 2).
-- `wake_seq.sv`: `clk en ratio[1:0] over inband fire` → `rst_n pre dis1 dis2 pump_en pgood
-  ratio_q[1:0] r34`. EN is the logic's reset: it must be low for at least one CLK rising edge after
-  power-up. EN low parks the stage at once; the flying capacitors are then discharged (DIS1 for 5
-  cycles, DIS2 for 5) and released. After start-up the pump is clocked only in cycles whose strobe
-  fired.
-- `scsupply_ctrl.sv`: both, with one input vector and one output vector for d_cosim.
+- `skip_ctrl.sv`: `clk rst_n ratio[1:0] fire firep vin_hi` → `k_full phase[5:0] tog[5:0] init[5:0] sela/selb`
+  for the three positions. `tog = firep ? seg : 0` with `seg` chosen on the CLK rise from the
+  previous decisions (k = 1 after a skip, doubling on each firing in a row: 2:1 single cells round
+  robin, up to 6, but 1 while `vin_hi` (VIN above about 2.9 V, design review RV-9); 4:3 and 3:4
+  cascades a and b, alternating, both at k = 2). `k_full`: k is at its bound.
+- `guard_ctrl.sv`: `clk en ratio[1:0] gfire` → `gen gsel[3:0] over ok vin_hi`, on CLK falls:
+  strobes vin_guard once every 4 periods, takes the fourth decision after each change of tap (the
+  input settles), alternates the 2:1 ceiling and VIN-high taps, and keeps OVER and VIN-high (both
+  1 until decided).
+- `wake_seq.sv`: `clk en ratio[1:0] over guard_ok vdrv_rdy inband fire k_full ph3a ph3b` → `rst_n
+  pre dis1 dis2 pgood ratio_q[1:0] r34a r34b`. EN is the logic's reset: it must be low for at least one CLK
+  rising edge after power-up. EN low parks the stage at once; the flying capacitors are then
+  discharged (DIS1 for 5 cycles, DIS2 for 5) and released. The pump slot ends when `vdrv_rdy` is
+  high (or after 15 cycles) and vin_guard has decided VIN within the ceiling. PGOOD falls on EN
+  low, a restart, OVER, 4 strobes below the in-band threshold, or 16 firings in a row at full k.
+  `r34a`, `r34b`: the capacitors were charged in 3:4 and cell 3 of copy a (b) was left in phase B
+  (from skip_ctrl's `phase`, the toggles since the run started), held from the stage's stop until
+  a discharge ends (RV-4).
+- `scsupply_ctrl.sv`: the three, with one input vector and three output vectors for d_cosim.
+- The pump's EN is the macro's EN; its own VDRV monitor clocks it, and its RDY is `vdrv_rdy`.
