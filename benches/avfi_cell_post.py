@@ -12,7 +12,7 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from spicepost import crossings, fail, flatten, read_netlist, read_raw  # noqa: E402
+from spicepost import crossings, fail, flatten, read_netlist, read_raw, si  # noqa: E402
 
 V_ON = 0.5
 T0, T1 = 80e-9, 160e-9          # cycles 3 and 4: four toggles
@@ -23,6 +23,21 @@ SW = {"tpp": ("xcell.g_tpp", "t", "vin", "p"), "tpn": ("xcell.g_tpn", "t", "vin"
       "to": ("xcell.g_to", "t", "vout", "n"), "bi": ("xcell.g_bi", "b", "vin", "n"),
       "bo": ("xcell.g_bo", "b", "vout", "n"), "bg": ("xcell.g_bg", "b", "0", "n"),
       "bl": ("xcell.g_bl", "b", "bnext", "n")}
+
+
+def cb_of(cell_inst, s):
+    """Bootstrap capacitor of driver s: kb*nu pF from the schematic's instance, or the drawn
+    cap_cmim between its tp and bt (1.5 fF/um^2) in the extracted cell."""
+    if f"xdrv_{s}" in cell_inst:
+        prm = cell_inst[f"xdrv_{s}"][2]
+        return float(prm["kb"]) * float(prm["nu"]) * 1e-12
+    plates = {f"xdrv_{s}_tp", f"xdrv_{s}_bt"}
+    c = sum(si(p["w"]) * si(p["l"]) * 1.5e-3
+            for nodes, model, p in cell_inst.values()
+            if model.lower() == "cap_cmim" and {x.lower() for x in nodes[:2]} == plates)
+    if c <= 0:
+        fail(f"no bootstrap capacitor of xdrv_{s} in the netlist")
+    return c
 
 
 def main():
@@ -37,6 +52,14 @@ def main():
         if name not in v:
             fail(f"no vector {name}")
         return v[name]
+
+    def drv_node(inst, name):
+        # a driver's inner node: xcell.INST.NAME in the schematic, xcell.INST_NAME in the
+        # extracted (flat) cell
+        for full in (f"xcell.{inst}.{name}", f"xcell.{inst}_{name}"):
+            if full in v:
+                return v[full]
+        fail(f"no vector for {inst}.{name}")
 
     def window(a, b):
         return (t >= a) & (t <= b)
@@ -55,13 +78,11 @@ def main():
     # cell; CB = kb*nu pF from the netlist).
     q_vdrv = np.trapezoid(v["i(vmdrv)"][m], t[m])
     subckts, top = read_netlist(run)
-    cell_inst = {n: p for n, nodes, model, p in subckts["avfi_cell"]["inst"]}
+    cell_inst = {n: (nodes, model, p) for n, nodes, model, p in subckts["avfi_cell"]["inst"]}
     dq_cb = 0.0
     for s_ in ("tpn", "bi", "bo", "bl"):
-        prm = cell_inst[f"xdrv_{s_}"]
-        cb = float(prm["kb"]) * float(prm["nu"]) * 1e-12
-        vcb = node(f"xcell.xdrv_{s_}.tp") - node(f"xcell.xdrv_{s_}.bt")
-        dq_cb += cb * (np.interp(T1, t, vcb) - np.interp(T0, t, vcb))
+        vcb = drv_node(f"xdrv_{s_}", "tp") - drv_node(f"xdrv_{s_}", "bt")
+        dq_cb += cb_of(cell_inst, s_) * (np.interp(T1, t, vcb) - np.interp(T0, t, vcb))
     q_vdrv -= dq_cb
     dv_win = np.interp(T1, t, node("vdrv")) - np.interp(T0, t, node("vdrv"))
     e_vdrv = q_vdrv * 2 * vdd / 4
@@ -75,7 +96,7 @@ def main():
     sel = {}
     lvl = {}
     for s, (g, a, b, pol) in SW.items():
-        ins = node(f"xcell.xdrv_{s}.in") > vdd / 2
+        ins = drv_node(f"xdrv_{s}", "in") > vdd / 2
         sel[s] = ins
         va, vb, vg = node(a), node(b), node(g)
         lvl[s] = (vg - np.minimum(va, vb)) if pol == "n" else (node("vin") - vg)

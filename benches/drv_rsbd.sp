@@ -3,17 +3,18 @@ drv_rsbd: the four switch drivers on their switches, IN 25 MHz, VDRV at the pump
 * own. Every driver decodes in = (PA & SELA) | (PB & SELB): here PA pulses (high 20 ns of 40 ns,
 * from 10 ns), SELA = VDD, PB = SELB = 0. VDRV ramps from 0 in 2..7 ns (as from the pump at
 * power-up) to 2*VDD - dvl: dvl = the drop below 2*VDD the cell bench saw at each corner under a
-* six-cell firing in every cycle (avfi_cell vdrv_min_v: 1.915 / 2.074 / 2.231 V at ss_cold / tt /
-* ff_hot, rounded up; the corner is told by its VDD). Figures from cycles 2 and 3 (PA rising at 50
-* and 90 ns).
+* six-cell firing in every cycle (avfi_cell vdrv_min_v, extracted cell, third cut: 1.932 / 2.174 /
+* 2.249 V at ss_cold / tt / ff_hot; the schematic's 1.915 / 2.074 / 2.231 V are lower and kept;
+* the drops rounded up; the corner is told by its VDD). Figures from cycles 2 and 3 (PA rising at
+* 50 and 90 ns).
 *   1 n     drv_rsbd_n nu=2.4 kb=2.0 (BO, BL) on 120 um: plate 100 pF and rail 1 nF at 1.1 V;
 *           10 mA through the switch 55.5..67.5 ns (ron_n_ohm)
 *   2 nvin  drv_rsbd_n nu=2.8 kb=2.4 (TP_N, BI) on 140 um, SB = 1.8 V (VIN at the top of 3:4: the
 *           lowest k*(SB + VDRV) - SB)
-*   3 nc    drv_rsbd_nc nu=2.4 kb=2.0 (TO) on 120 um, SB = VOUT 1.1 V, plate at 1.1 V, gate starting
+*   3 nc    drv_rsbd_nc nu=2.0 kb=2.0 (TO) on 100 um, SB = VOUT 1.1 V, plate at 1.1 V, gate starting
 *           at its rest level VOUT; 10 mA
 *           (ron_nc_ohm)
-*   4 ng    drv_rsbd_ng nu=2.4 (BG) on 120 um, SB = VSS, plate at 0
+*   4 ng    drv_rsbd_ng nu=2.8 (BG) on 140 um, SB = VSS, plate at 0
 *   5 p     drv_rsbd_p on 360 um TP_P at VIN = vinp (2.6 V): energy and delay
 *   6 p17   drv_rsbd_p at VIN 1.7 V, 10 mA from T (ron_p_ohm)
 *   7 dis   drv_rsbd_n: one cycle, then VDRV to 0 (130..180 ns) with PA low, then plate and rail to
@@ -60,8 +61,8 @@ rrl2 sb2 rail2 5
 * ---- copy 3: nc
 vdd3 vdd3 0 {vdd}
 vdrv3 vdrv3 0 pwl(0 0 2n 0 7n {2*vdd-dvl})
-xd3 pa sel 0 0 vdd3 vdrv3 0 sa3 sb3 g3 drv_rsbd_nc nu=2.4 kb=2.0
-xsw3 sa3 g3 sb3 0 sg13_hv_nmos w=120u l=0.45u ng=12 as=23.8p ad=20.4p ps=144.8u pd=124.1u
+xd3 pa sel 0 0 vdd3 vdrv3 0 sa3 sb3 g3 drv_rsbd_nc nu=2.0 kb=2.0
+xsw3 sa3 g3 sb3 0 sg13_hv_nmos w=100u l=0.45u ng=10 as=20.4p ad=17.0p ps=124.1u pd=103.4u
 cgw3 g3 0 20f
 cpl3 sa3 0 100p
 crl3 sb3 0 1n
@@ -71,8 +72,8 @@ iload3 0 sa3 pwl(0 0 55n 0 55.5n 10m 67.5n 10m 68n 0)
 * ---- copy 4: ng
 vdd4 vdd4 0 {vdd}
 vdrv4 vdrv4 0 pwl(0 0 2n 0 7n {2*vdd-dvl})
-xd4 pa sel 0 0 vdd4 vdrv4 0 sa4 0 g4 drv_rsbd_ng nu=2.4
-xsw4 sa4 g4 0 0 sg13_hv_nmos w=120u l=0.45u ng=12 as=23.8p ad=20.4p ps=144.8u pd=124.1u
+xd4 pa sel 0 0 vdd4 vdrv4 0 sa4 0 g4 drv_rsbd_ng nu=2.8
+xsw4 sa4 g4 0 0 sg13_hv_nmos w=140u l=0.45u ng=14 as=27.2p ad=23.8p ps=165.4u pd=144.8u
 cgw4 g4 0 20f
 cpl4 sa4 0 100p
 

@@ -1,5 +1,5 @@
 * loadstep: lowest VOUT through a 0.5 to 4 mA load step with a 1 ns edge, 4:3, VIN 1.8 V
-* From steady state by .ic at 0.5 mA. The step comes just after the first strobe after 0.6 us that
+* From steady state by .ic at 0.5 mA. The step comes just after the first strobe after 0.605 us that
 * skipped (design review RV-7: the worst case, a whole period before the next chance to fire):
 * 3 ns after that CLK rise (the decision has resolved by then), found in the run by a flip-flop
 * clocked by the delayed CLK while FIRE is low. VOUT is watched to 1.0 us; the precharge path must
@@ -16,8 +16,9 @@
 vinsrc VIN 0 {vin}
 * EN low through the first strobe (10 ns): the logic takes its reset from EN at a CLK edge
 ven EN 0 pwl(0 0 15n 0 15.1n {vdd})
-* the step: armed at 0.6 us; set by the first CLK rise (delayed 3 ns) with FIRE low
-varm arm 0 pwl(0 0 0.6u 0 0.6001u {vdd})
+* the step: armed at 0.605 us (while the delayed CLK is low, so that the arming edge itself can
+* clock nothing); set by the first CLK rise after it (delayed 3 ns) with FIRE low
+varm arm 0 pwl(0 0 0.605u 0 0.6051u {vdd})
 abr_in [CLK xdut.fire arm] [d_clk d_fire d_arm] ls_in
 .model ls_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 adel d_clk d_clkd ls_del

@@ -6,7 +6,7 @@
 *             0.5 us, EN low at 0.6 us: the discharge order of each cell 3 (T3 first where it
 *             was left in phase B, r34a / r34b) must hold through the park and the power-down
 *   pdcase 2  as 1, with RATIO changed to 2:1 in the same edge as EN falling (0.6 us)
-* vnode_min_v is the lowest plate from 20 ns before the first change to the end (DR-9: >= -0.3 V).
+* vnode_min_v is the lowest plate from the first change to the end (DR-9: >= -0.3 V).
 * In cases 1 and 2 i_pd_ua is printed too (from 0.95 to 1.05 us), for information.
 * The in-band divider's current comes from the bench reference and is not counted.
 .param rsel = 0
@@ -41,9 +41,12 @@ let ta = p_t_end - 0.2e-6
 let tb = p_t_end
 meas tran i_pd avg i_tot from=$&ta to=$&tb
 meas tran i_vin avg i(vinsrc) from=$&ta to=$&tb
-let t0 = p_t_off - 20e-9
+* from the first change (the stage's last toggle, 4 to 10 ns after a CLK rise, has ended by then:
+* RATIO and EN change on a CLK fall), so that switching in regulation (the converter's vnode rows)
+* is not counted here
+let t0 = p_t_off
 if p_t_rat < p_t_off
-  let t0 = p_t_rat - 20e-9
+  let t0 = p_t_rat
 end
 meas tran v1 min v(xdut.t1a) from=$&t0 to=$&tb
 meas tran v2 min v(xdut.b1a) from=$&t0 to=$&tb

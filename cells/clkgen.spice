@@ -3,30 +3,34 @@
 * Ports: TOG RST_B INIT VDD VSS PA1 PA2 PA3 PB1 PB2 PB3 (docs/ports.md). VDD logic, lv devices.
 * TOG rising toggles the flip-flop (q); the cell's phase is ph = q xor INIT (0: A, 1: B), so
 * RST_B low (q = 0) puts the cell in phase INIT with every enable low.
-* Enables: PX1 (class 1: bg) rises first, PX2 (tpp, tpn, to) after an RC delay, PX3 (bo, bi, bl)
-* after a longer one; all three fall with PX1 (each later one is an AND with PX1). A phase's PX1
-* rises only after the other phase's PX1 and PX3 are low and an RC delay more (the non-overlap).
+* Enables: PX1 (class 1: bg) rises first, PX2 (tpp, tpn, to) after an RC step, PX3 (bo, bi, bl)
+* after two; all three fall one gate after the phase's master EB rises. A phase's EB falls (the
+* phase starts) only once the other phase's PX3 is low and an RC delay more (the non-overlap).
 *
 *   ph     ____/~~~~~~~~~~~~~~~~
-*   PA1    ~~~~~\_______________
-*   PA3    ~~~~~~\______________     (falls one gate after PA1)
-*   PB1    ___________/~~~~~~~~~    (NOR(PA1, PA3), RC delay, AND: the non-overlap)
+*   PA1    ~~~~~\_______________     (PA1..PA3 fall together, one gate after EB_A)
+*   PB1    ___________/~~~~~~~~~    (not PA3, RC delay, NAND3: the non-overlap)
 *   PB2    _____________/~~~~~~~
 *   PB3    _______________/~~~~~
-* Delays are rppd resistors into cap_cmim (linear: cheap to simulate, and they track only R and C,
-* not the lv corner). clkgen bench (signoff sim signoff/scsupply.toml clkgen): non-overlap 0.82,
-* 1.32, 0.59 ns and class steps >= 0.40, 0.41, 0.39 ns at tt, ss_cold, ff_hot; TOG to first edge
-* 0.41, 0.67, 0.29 ns (rerun in the second cut: 0.82 / 1.32 / 0.59, steps >= 0.40 / 0.41 / 0.39,
-* first edge 0.41 / 0.68 / 0.29 ns; energy a toggle 0.68 / 0.51 / 0.95 pJ; VDD with TOG idle
-* 0.007 / 0.001 / 0.12 uA: no static draw; signoff sim signoff/scsupply.toml clkgen --corner C).
-* Through a cell (avfi_cell bench, 2:1) TOG to the last switch gate on is 3.3 / 5.1 / 2.6 ns, the
-* dead time at the gates 0.57 / 1.15 / 0.31 ns: the RC gap tracks R and C, the drivers the MOS
-* corner, so ss_cold has 0.85 ns more dead time than it needs (open, second cut).
-* Sizes: minimum lv (0.5/0.13 NMOS, 1/0.13 PMOS) except the output ANDs, which drive the seven
-* decode gates of the cell (about 20 fF): 1.5/0.13 and 3/0.13.
+* Delays are rppd resistors into cap_cmim (linear: cheap to simulate; they track only R and C, not
+* the lv corner). 70 MOS (the second cut's 84: each phase a NAND3 master, an inverter and two NORs
+* in place of a request NOR, three AND2s and an idle NOR; two phase muxes in place of mux and
+* inverter).
+* clkgen bench (10 fF on each enable; signoff sim signoff/scsupply.toml avfi_cell drv_rsbd clkgen
+* vdrv_pump --corner tt,ss_cold,ff_hot --out build/helperA2/final), tt / ss_cold / ff_hot:
+*   non-overlap 0.85 / 1.26 / 0.65 ns (second cut 0.82 / 1.32 / 0.59), class steps >= 0.36 / 0.47 /
+*   0.30 ns, TOG to first edge 0.43 / 0.73 / 0.30 ns, TOG to the new phase's PX1 1.31 / 2.07 /
+*   0.97 ns (1.37 / 2.25 / 0.97), energy a toggle 0.74 / 0.55 / 1.06 pJ (0.68 / 0.51 / 0.95), VDD
+*   with TOG idle 0.003 / 0.0002 / 0.11 uA. Through the extracted cell (avfi_cell bench, same run):
+*   dead time at the gates 0.65 / 1.00 / 0.41 ns, TOG to the last gate 4.7 / 6.8 / 3.7 ns. The gap
+*   tracks R and C and the drivers the MOS corner, so ss_cold keeps about 0.6 ns more dead time than
+*   it needs (open).
+* Sizes: minimum lv (0.5/0.13 NMOS, 1/0.13 PMOS) where a node drives a few gates; the flip-flop's
+* outputs and the muxes 1u/2u (they carry the TOG edge); the enables' drivers 1.5/0.13 and 3/0.13
+* (P1) or two 4/0.13 in series (P2, P3) for the seven decode gates and the line across the cell.
 .subckt clkgen TOG RST_B INIT VDD VSS PA1 PA2 PA3 PB1 PB2 PB3
 * ---- reset and clock inverters
-xrstn rst RST_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum: drives 4 gates (the NORs' reset inputs)
+xrstn rst RST_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum: drives the flip-flop NORs' reset inputs (4 gates)
 xrstp rst RST_B VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xckn ckb TOG VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum: ckb drives the four transmission gates
 xckp ckb TOG VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -46,68 +50,74 @@ xm2p mf ckb m VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68
 * slave: s takes mb while TOG is high, held from qb while TOG is low; q = NOR(s, rst)
 xs1n mb TOG s VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum transmission gate into the slave
 xs1p mb ckb s VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xqn1 q s VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ NOR with reset: q is 0 while RST_B is low
-xqn2 q rst VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xqp1 qx s VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.2p ps=2.68u pd=1.4u
-xqp2 q rst qx VDD sg13_lv_pmos w=1u l=0.13u as=0.2p ad=0.34p ps=1.4u pd=2.68u
-xqbn qb q VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ qb drives D (the toggle) and the slave keeper
-xqbp qb q VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xqn1 q s VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ NOR with reset: q is 0 while RST_B is low; 1u/2u: q drives both muxes and qb (the TOG path)
+xqn2 q rst VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xqp1 qx s VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.4p ps=4.68u pd=2.4u
+xqp2 q rst qx VDD sg13_lv_pmos w=2u l=0.13u as=0.4p ad=0.68p ps=2.4u pd=4.68u
+xqbn qb q VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ qb drives D (the toggle), the slave keeper and both muxes: 1u/2u
+xqbp qb q VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xs2n qb ckb s VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs2p qb TOG s VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* ---- phase: ph = INIT ? qb : q (transmission-gate mux; INIT is static)
+* ---- phase: ph = INIT ? qb : q and phb = INIT ? q : qb (two transmission-gate muxes; INIT is
+* static), so that neither phase waits for an inverter after the flip-flop
 xinn initb INIT VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ INIT is static: minimum
 xinp initb INIT VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xx1n q initb ph VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ phase mux, minimum: ph drives three gates
-xx1p q INIT ph VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xx2n qb INIT ph VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xx2p qb initb ph VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xphn phb ph VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum
-xphp phb ph VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* ---- requests: a_req = NOR(ph, rst), b_req = NOR(phb, rst)
-xran1 a_req ph VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ request NOR: minimum, drives one AND input
-xran2 a_req rst VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrap1 rax ph VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.2p ps=2.68u pd=1.4u
-xrap2 a_req rst rax VDD sg13_lv_pmos w=1u l=0.13u as=0.2p ad=0.34p ps=1.4u pd=2.68u
-xrbn1 b_req phb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ request NOR: minimum
-xrbn2 b_req rst VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrbp1 rbx phb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.2p ps=2.68u pd=1.4u
-xrbp2 b_req rst rbx VDD sg13_lv_pmos w=1u l=0.13u as=0.2p ad=0.34p ps=1.4u pd=2.68u
-* ---- the two phases' enables (one subcircuit a phase)
-xpha a_req b_idle_d PA1 PA2 PA3 a_idle VDD VSS clkgen_phase
-xphb b_req a_idle_d PB1 PB2 PB3 b_idle VDD VSS clkgen_phase
-* non-overlap delay: idle of one phase through 6 um of rppd (about 3.1 kohm) into 63 fF; with the
-* NOR and AND delays the gap is 0.59 to 1.32 ns over the corners (clkgen bench)
-xrna a_idle a_idle_d VSS rppd w=0.5u l=6u
+xx1n q initb ph VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ phase mux, 1u: ph drives one NAND3 input (6 um of gate)
+xx1p q INIT ph VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xx2n qb INIT ph VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xx2p qb initb ph VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xy1n qb initb phb VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ as ph's mux
+xy1p qb INIT phb VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xy2n q INIT phb VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xy2p q initb phb VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ---- the two phases' enables (one subcircuit a phase). Phase A is asked for while ph = 0 (input
+* phb), phase B while ph = 1; RST_B enters each phase's NAND3, so reset holds every enable low.
+xpha phb RST_B b_idle_d PA1 PA2 PA3 a_idle VDD VSS clkgen_phase
+xphb ph RST_B a_idle_d PB1 PB2 PB3 b_idle VDD VSS clkgen_phase
+* non-overlap delay: one phase's idle (not PX3, high once its last enable is down) through 14 um of
+* rppd (about 7.3 kohm) into 63 fF before the other phase may start (dead time at the gates >= 0.3 ns
+* at ff_hot, extracted cell and schematic: 8 um gave 0.27 ns extracted, 12 um 0.29 ns on the schematic)
+xrna a_idle a_idle_d VSS rppd w=0.5u l=14u
 xcna a_idle_d VSS cap_cmim w=6.5u l=6.5u
-xrnb b_idle b_idle_d VSS rppd w=0.5u l=6u
+xrnb b_idle b_idle_d VSS rppd w=0.5u l=14u
 xcnb b_idle_d VSS cap_cmim w=6.5u l=6.5u
 .ends clkgen
 
-* One phase: P1 = REQ & OTHER_IDLE_D; P2, P3 = P1 & P1 delayed (RC); IDLE = NOR(P1, P3).
-* RC steps: 5 um then 8 um of rppd (about 2.6 and 4.2 kohm) each into a 7u x 7u cap_cmim (74 fF):
-* about 0.4 ns a step, for the class steps the drivers need (>= 0.3 ns). IDLE NOR minimum.
-.subckt clkgen_phase REQ OK P1 P2 P3 IDLE VDD VSS
-xg1 REQ OK P1 VDD VSS clkgen_and2
-xr2 P1 d2 VSS rppd w=0.5u l=5u
-xc2 d2 VSS cap_cmim w=7u l=7u
-xg2 P1 d2 P2 VDD VSS clkgen_and2
-xr3 d2 d3 VSS rppd w=0.5u l=8u
-xc3 d3 VSS cap_cmim w=7u l=7u
-xg3 P1 d3 P3 VDD VSS clkgen_and2
-xin1 IDLE P1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xin2 IDLE P3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xip1 ix P1 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.2p ps=2.68u pd=1.4u
-xip2 IDLE P3 ix VDD sg13_lv_pmos w=1u l=0.13u as=0.2p ad=0.34p ps=1.4u pd=2.68u
+* One phase, 18 MOS: EB = NAND3(REQ, RSTB, OK) is the phase's master (low: the phase runs).
+* P1 = not EB; P2 = NOR(EB, d2b), P3 = NOR(EB, d3b), d2b and d3b EB delayed by two RC steps: the
+* three rise in class order and all fall one gate after EB rises (the fast turn-off).
+* IDLE = not P3, taken from the loaded enable itself: in the cell each enable carries 60..80 fF of
+* line, so an IDLE taken from EB let the other phase start before this one's enables were down.
+* RC steps: 6 um then 9 um of rppd (about 3.1 and 4.7 kohm) each into a 7u x 7u cap_cmim (74 fF):
+* about 0.4 ns a step, for the class steps the drivers need (>= 0.3 ns).
+.subckt clkgen_phase REQ RSTB OK P1 P2 P3 IDLE VDD VSS
+* NAND3: series NMOS 3u (the turn-on edge through three in series), PMOS 3u on REQ (the turn-off edge,
+* one device, into about 25 fF of gates and the two RC inputs)
+xen1 eb REQ e1 VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=0.6p ps=6.68u pd=3.4u  $ 3u: three in series
+xen2 e1 RSTB e2 VSS sg13_lv_nmos w=3u l=0.13u as=0.6p ad=0.6p ps=3.4u pd=3.4u
+xen3 e2 OK VSS VSS sg13_lv_nmos w=3u l=0.13u as=0.6p ad=1.02p ps=3.4u pd=6.68u
+xep1 eb REQ VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ 3u: the turn-off edge (REQ falls), one device
+xep2 eb RSTB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 1u: RSTB is static
+xep3 eb OK VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 1u: OK is an RC ramp (less crowbar); the turn-off edge comes from REQ
+* P1 = not EB: 1.5u/3u for the seven decode gates of the cell and their wire
+xo1n P1 eb VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as the first cut's output inverters
+xo1p P1 eb VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xr2 eb d2b VSS rppd w=0.5u l=6u
+xc2 d2b VSS cap_cmim w=7u l=7u
+xr3 d2b d3b VSS rppd w=0.5u l=9u
+xc3 d3b VSS cap_cmim w=7u l=7u
+* P2, P3 = NOR(EB, dNb): NMOS 1.5u on EB (pulls the output down: the fast turn-off), 0.5u on dNb,
+* series PMOS 4u each (2u in effect)
+xo2n1 P2 eb VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ 1.5u: as P1's
+xo2n2 P2 d2b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 0.5u: holds P2 low once EB's device has pulled it down; small against the RC ramp's crowbar
+xo2p1 o2x eb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=0.8p ps=8.68u pd=4.4u  $ 4u: two in series (2u in effect)
+xo2p2 P2 d2b o2x VDD sg13_lv_pmos w=4u l=0.13u as=0.8p ad=1.36p ps=4.4u pd=8.68u
+xo3n1 P3 eb VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as P2
+xo3n2 P3 d3b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as xo2n2
+xo3p1 o3x eb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=0.8p ps=8.68u pd=4.4u
+xo3p2 P3 d3b o3x VDD sg13_lv_pmos w=4u l=0.13u as=0.8p ad=1.36p ps=4.4u pd=8.68u
+* IDLE = not P3: high once the last enable (class 3, loaded by its line across the cell) is down;
+* P1 and P2 fall with it (same gate from eb, like loads). Minimum: it drives the gap's RC only
+xidn IDLE P3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum: drives the gap's rppd and 63 fF
+xidp IDLE P3 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends clkgen_phase
-
-* AND2 (NAND and inverter) sized for the cell's decode load
-* NAND 1u/1u (two inputs in series), output inverter 1.5u/3u for about 20 fF of decode gates
-* at < 100 ps
-.subckt clkgen_and2 A B Y VDD VSS
-xn1 yb A nx VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.2p ps=2.68u pd=1.4u
-xn2 nx B VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.2p ad=0.34p ps=1.4u pd=2.68u
-xp1 yb A VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp2 yb B VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xon Y yb VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xop Y yb VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-.ends clkgen_and2

@@ -26,16 +26,20 @@
 *
 * Figures (bench drv_rsbd: VDRV held at the lowest level the cell bench saw under a six-cell firing
 * in every cycle, 1.91 / 2.07 / 2.23 V at ss_cold / tt / ff_hot; n = this driver on BO's 120 um,
-* nvin = on TP_N's 140 um with SB = VIN = 1.8 V, lift = BO as B comes down onto VOUT, nc = TO's,
-* ng = BG's; energy with VDRV's charge at 2*VDD; signoff sim signoff/scsupply.toml drv_rsbd
-* --corner C, post script benches/drv_rsbd_post.py):
+* nvin = on TP_N's 140 um with SB = VIN = 1.8 V, lift = BO as B comes down onto VOUT, nc = TO's
+* (nu 2.0 on 100 um), ng = BG's (nu 2.8 on 140 um); energy with VDRV's charge at 2*VDD; no wiring
+* (the drawn cell's is in the avfi_cell bench); signoff sim signoff/scsupply.toml avfi_cell drv_rsbd
+* clkgen vdrv_pump --corner tt,ss_cold,ff_hot --out build/helperA2/final; post script
+* benches/drv_rsbd_post.py):
 *   corner   on level above the lower terminal (V)   in->on/off (ns)            pJ an on-off
 *            n     nvin  lift  nc    ng             n         nc        ng        n    nc   ng
-*   ss_cold  1.69  1.64  1.70  1.79  1.91          1.73/1.40 1.24/1.19 1.19/1.20 2.4  1.5  1.5
-*   tt       1.86  1.84  1.86  1.94  2.07          1.31/1.11 0.94/0.96 0.91/0.95 3.1  1.9  1.9
-*   ff_hot   2.01  1.99  2.01  2.09  2.23          1.08/0.98 0.79/0.85 0.76/0.82 3.9  2.5  2.4
-*   Open: at ss_cold with VDRV at 1.91 V the on level is 1.64..1.70 V (limit 1.8): G = k(SB + VDRV)
-*   falls short of SB + 1.8 V by (1-k)*SB; in the cell (VDRV from the pump) BO reaches 1.80 V.
+*   ss_cold  1.70  1.67  1.70  1.79  1.91          1.66/1.34 1.12/1.09 1.17/1.23 2.3  1.2  1.6
+*   tt       1.86  1.85  1.86  1.94  2.07          1.26/1.07 0.85/0.88 0.89/0.96 3.0  1.6  2.1
+*   ff_hot   2.01  2.00  2.01  2.09  2.23          1.04/0.94 0.71/0.78 0.76/0.84 3.8  2.0  2.6
+*   Open: at ss_cold with VDRV at 1.91 V the on level is 1.67..1.70 V (limit 1.8): G = k(SB + VDRV)
+*   falls short of SB + 1.8 V by (1-k)*SB with k about 0.93; 1.8 V at SB = 1.8 V needs k = 0.97,
+*   CB 2.3 times larger, or VDRV >= 2.07 V from the pump. In the cell (VDRV from the pump) BO
+*   reaches 1.80 V at ss_cold.
 *   Off levels <= 5 mV; with VDRV gone G stays at VSS (copy dis); no device above 2.98 V; no static
 *   current with IN low.
 *
@@ -67,7 +71,7 @@
 *
 * Unit (nu = 1): a 50 um switch, Cg about 90 fF (1.6..1.8 fF/um at L = 0.45u, measured in the
 * first cut). Sizes scale by nu, not by m= (ngspice's m= does not scale the C inside cap_cmim).
-* Estimated wire capacitances (cestw_*) are estimates, to be removed when the cell is drawn.
+* No wire estimates: the cell is drawn (layout/avfi_cell.py); the models configuration simulates it extracted.
 
 * ==== drv_rsbd_n: bootstrapped driver, gate parked at VSS, on level SB + VDRV*k taken through CB
 *      (TP_N, BI, BO, BL: switches whose lower terminal moves between ratios and phases)
@@ -109,11 +113,4 @@ xmcs G VDRV m VSS sg13_hv_nmos w={4u*nu} l=0.45u ng=2 as={1.36p*nu} ad={0.68p*nu
 xmpd m x VSS VSS sg13_hv_nmos w={2u*nu} l=0.45u ng=1 as={0.68p*nu} ad={0.68p*nu} ps={4.68u*nu} pd={4.68u*nu}  $ 2u a unit (x rises late): G falls in ~0.4 ns; BO still opens with TP_P, not after it (the pair is kicked 0.1 V above VIN at 3.3 V: open, design notes)
 xmcs2 G VDD m VSS sg13_hv_nmos w={1u*nu} l=0.45u ng=1 as={0.34p*nu} ad={0.34p*nu} ps={2.68u*nu} pd={2.68u*nu}  $ 1u a unit, VDD-gated: the off state without VDRV
 xmpd2 m inb VSS VSS sg13_hv_nmos w={1u*nu} l=0.45u ng=1 as={0.34p*nu} ad={0.34p*nu} ps={2.68u*nu} pd={2.68u*nu}
-* estimated wire capacitance (to be removed when the cell is drawn)
-cestw_bbp bt VSS {5f*nu*kb}   $ estimate: CB bottom plate to substrate, 0.5 % of CB
-cestw_tp tp VSS {5f*nu}       $ estimate: wire and the n-wells of mpt and mpg
-cestw_x x VSS 3f              $ estimate: LS wire
-cestw_xb xb VSS 3f            $ estimate: LS wire
-cestw_xg xg VSS 2f            $ estimate
-cestw_m m VSS 2f              $ estimate
 .ends drv_rsbd_n

@@ -24,7 +24,7 @@
 * Voltages: G <= VOUT + k*VDRV = 3.4 V at ff_hot; mk1 sees G - VDRV <= 1.0 V, mk2 and mk3 <= VDRV -
 * Vt.
 * Figures: see drv_rsbd_n (bench drv_rsbd, copy nc).
-* Estimated wire capacitances (cestw_*) are estimates, to be removed when the cell is drawn.
+* No wire estimates: the cell is drawn (layout/avfi_cell.py); the models configuration simulates it extracted.
 
 * ==== drv_rsbd_nc: coupled driver, gate parked at SB (a fixed rail at or below the other terminal)
 *      and lifted by k*VDRV through CB (TO: SB = VOUT)
@@ -54,10 +54,4 @@ xncp ncb cbot VDRV VDRV sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u
 xmk1 G VDRV m1 VSS sg13_hv_nmos w={3u*nu} l=0.45u ng=1 as={1.02p*nu} ad={1.02p*nu} ps={6.68u*nu} pd={6.68u*nu}  $ 3u a unit each: restores G to SB (1.1 V, Vgs ~0.9 V at ss_cold) within the off phase
 xmk2 m1 x m2 VSS sg13_hv_nmos w={3u*nu} l=0.45u ng=1 as={1.02p*nu} ad={1.02p*nu} ps={6.68u*nu} pd={6.68u*nu}
 xmk3 m2 ncb SB VSS sg13_hv_nmos w={3u*nu} l=0.45u ng=1 as={1.02p*nu} ad={1.02p*nu} ps={6.68u*nu} pd={6.68u*nu}
-* estimated wire capacitance (to be removed when the cell is drawn)
-cestw_cbp cbot VSS {5f*nu*kb}    $ estimate: CB bottom plate to substrate, 0.5 % of CB
-cestw_x x VSS 3f              $ estimate: LS wire
-cestw_xb xb VSS 3f            $ estimate: LS wire
-cestw_m1 m1 VSS 2f            $ estimate
-cestw_m2 m2 VSS 2f            $ estimate
 .ends drv_rsbd_nc

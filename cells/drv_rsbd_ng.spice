@@ -8,7 +8,7 @@
 *   fast one (break before make); xok (gate inb, VDD level) holds G at VSS when VDRV is absent.
 * Voltages: at most VDRV across any device.
 * Figures: see drv_rsbd_n (bench drv_rsbd, copy ng).
-* Estimated wire capacitances (cestw_*) are estimates, to be removed when the cell is drawn.
+* No wire estimates: the cell is drawn (layout/avfi_cell.py); the models configuration simulates it extracted.
 
 * ==== drv_rsbd_ng: direct driver for BG (lower terminal always VSS): G = VSS or VDRV
 .subckt drv_rsbd_ng PA SELA PB SELB VDD VDRV VSS SA SB G nu=1
@@ -25,6 +25,4 @@ xbp xo xb VDRV VDRV sg13_hv_pmos w=2.5u l=0.4u ng=1 as=0.85p ad=0.85p ps=5.68u p
 xop G xo VDRV VDRV sg13_hv_pmos w={4u*nu} l=0.4u ng=2 as={1.36p*nu} ad={0.68p*nu} ps={9.36u*nu} pd={4.68u*nu}  $ 4u a unit: a unit gate (0.09 pF) in ~0.15 ns at ss_cold
 xon G xo VSS VSS sg13_hv_nmos w={2u*nu} l=0.45u ng=1 as={0.68p*nu} ad={0.68p*nu} ps={4.68u*nu} pd={4.68u*nu}  $ 2u a unit: the turn-off edge
 xok G inb VSS VSS sg13_hv_nmos w={0.5u*nu} l=0.45u ng=1 as={0.17p*nu} ad={0.17p*nu} ps={1.68u*nu} pd={1.68u*nu}  $ VDD-gated: holds G at VSS with VDRV absent
-cestw_x x VSS 3f              $ estimate: LS wire
-cestw_xb xb VSS 3f            $ estimate: LS wire
 .ends drv_rsbd_ng

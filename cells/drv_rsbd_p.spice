@@ -14,21 +14,22 @@
 * The n-well of the switch is at VIN: in buck T <= VIN; in 3:4 at VIN 1.0 V T can rise ~0.15 V
 * above VIN while TP_P is off, far below conduction of the p+/n-well diode.
 * Energy: the gate charge Cg*VIN from VIN each on-off, Cg*VIN^2 (about 0.62 pF: 4.2 pJ at VIN 2.6
-* V),
-* plus the shifters'. Figures (bench drv_rsbd, copies p and p17; signoff sim signoff/scsupply.toml
-* drv_rsbd --corner C):
+* V), plus the shifters'. Figures (bench drv_rsbd, copies p and p17, no wiring; signoff sim
+* signoff/scsupply.toml avfi_cell drv_rsbd clkgen vdrv_pump --corner tt,ss_cold,ff_hot --out
+* build/helperA2/final):
 *   corner   in->on/off at 2.6 V   at 1.7 V    pJ an on-off (2.6 V)   R_on at 1.7 V, 10 mA
-*   ss_cold  1.53/1.41 ns         2.15/1.68   5.6                    27.9 ohm
-*   tt       1.29/1.16 ns         1.89/1.42   6.0                    26.2 ohm
-*   ff_hot   1.20/1.03 ns         1.77/1.26   6.5                    24.5 ohm
-* Open: at VIN 3.3 V the stage-2 nodes are kicked ~0.3 V below VSS at turn-off (3.64 V across
-* the PMOS loads in the cell bench; design notes).
+*   ss_cold  1.50/1.40 ns         2.12/1.68   5.6                    27.9 ohm
+*   tt       1.27/1.16 ns         1.86/1.42   6.0                    26.2 ohm
+*   ff_hot   1.18/1.03 ns         1.74/1.26   6.4                    24.5 ohm
+* Open: at VIN 3.3 V the stage-2 nodes are kicked ~0.2 V below VSS (extracted cell, avfi_cell
+* bench): at turn-off x2 by xl2n1's channel charge as xb1 falls, at turn-on xb1 by xl1n2's as inb
+* falls; 3.45..3.52 V across xl2n1 and the PMOS loads at tt..ff_hot (design notes).
 *
 *   in -> shifter VDD -> VDRV (x1, xb1) -> shifter VDRV -> VIN (x2, xb2) -> G (G = not xb2 = not in)
 * 23 devices (10 of them the decode). Stage 2 is driven by xb1 and s = not xb1, so the turn-off
 * (xb1 falls first) does not wait for stage 1's slow edge: TP_P opens faster than it closes.
 *
-* Estimated wire capacitances (cestw_*) are estimates, to be removed when the cell is drawn.
+* No wire estimates: the cell is drawn (layout/avfi_cell.py); the models configuration simulates it extracted.
 
 .subckt drv_rsbd_p PA SELA PB SELB VDD VDRV VSS SA SB G
 xdec PA SELA PB SELB in inb VDD VSS drv_rsbd_dec
@@ -55,7 +56,4 @@ xl2k xb2 inb VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u
 * within ~0.3 ns of stage 2; it closes on xb2's slower rise (break before make against TO)
 xgn G xb2 VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  $ 6u: turn-on edge ~0.5 ns at VIN 1.7 V, ss_cold
 xgp G xb2 SA SA sg13_hv_pmos w=20u l=0.4u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u  $ 20u: the turn-off edge, ~0.3 ns (break before make against TO)
-* estimated wire capacitance (to be removed when the cell is drawn)
-cestw_x2 x2 VSS 2f    $ estimate
-cestw_xb2 xb2 VSS 2f  $ estimate
 .ends drv_rsbd_p

@@ -222,6 +222,18 @@ Figures name the bench and corner that showed them.
   v(lon) was not among the saved nodes (probes.inc limits what is saved). Fix: `.save v(lon)`.
 - Symptom: "vector exp is not available" in the comparator_inband deck. Cause: `exp` is one of
   ngspice's functions. Fix: renamed.
+- Symptom: the load step came 11.5 ns after a skipping strobe, not 3 ns (loadstep, tt). Cause: the
+  arming edge (0.6 us) fell while the delayed CLK was high, so it clocked the step itself. Fix:
+  armed at 0.605 us, while the delayed CLK is low.
+- Symptom: the powerdown bench's RATIO-with-EN case read -0.469 V at ff_hot. Cause: its window
+  began 20 ns before EN fell and caught a regulation toggle (B1B at 594 ns, 3:4, VIN 1.7 V), not
+  the discharge (-0.179 V from 600 ns on). Fix: the window starts at the first change; the
+  toggle's undershoot belongs to the converter's vnode rows.
+- Symptom: the wake-up deck's run was voided at 3:4, VIN 1.0 V ("the measure t_hi found
+  nothing"). Cause: VOUT never crossed 1.155 V falling, and signoff voids a run whose failed
+  measure other lines use. Fix: the band entry and the precharge's last turn-off are measured on
+  vectors forced to cross at the run's end, so no measure can fail; a forced crossing fails the
+  figure (1000 us).
 
 ## Lean drive, second cut (drv_rsbd_*, avfi_cell, vdrv_pump, clkgen benches)
 - Symptom: about 0.6 mA from VDD that does not follow the load (RV-13). Cause: vdrv_pump, stopped
@@ -263,3 +275,48 @@ Figures name the bench and corner that showed them.
   12u/2u gave 7.22 pJ and 0.18 ns more TOG to gate (tt): not kept. TOG to the last gate is 5.1 ns at
   ss_cold (target about 4): clkgen 0.68 + its RC gap 1.32 + two class steps 0.82 + the bottom-plate
   driver's turn-on 1.73; the gap is 0.85 ns longer than ss_cold's dead time needs.
+
+## Drive on the drawn cell (avfi_cell extracted, clkgen, drv_rsbd_*; third cut)
+- Symptom: the cell bench's post stopped on the extracted cell (KeyError 'xdrv_tpn'). Cause: it
+  read each bootstrap capacitor from its driver instance's kb and nu, and the drivers' nodes as
+  xcell.xdrv_s.node; the extraction is flat (xcell.xdrv_s_node, no driver instances). Fix: the post
+  reads either form, CB from the drawn cap_cmim between the driver's tp and bt.
+- Symptom: with the wire estimates (cestw_*) removed, the schematic at VIN 3.3 V, tt gave T 3.50 V,
+  B -0.32 V and 3.74 V across TP_P's driver's stage-2 loads (3.40, -0.29, 3.64 V with them).
+  Cause: the estimates' 0.5 pF on B and 0.1 pF on T were part of the floating pair's capacitance
+  that takes the gates' kicks. The extracted cell (its real plate wiring) gave T 3.32 V, B -0.28 V.
+- Symptom: on the extracted cell TOG to the last gate is 4.6 ns at tt and 6.8 ns at ss_cold (3.2 and
+  5.1 on the schematic), and a toggle costs 8.7 pJ at tt (7.0). Cause: wiring: each class enable
+  line carries about 60 fF across the cell (clkgen's energy a toggle 0.53 -> 0.79 pJ), and the gate
+  and bootstrap lines add about 1.4 pJ of VDRV charge a toggle; the drivers' turn-on (1.7 to 1.9 ns
+  at tt, extracted) is the largest part of TOG to gate. Not fixed (third cut).
+- Symptom: B -0.33 V at VIN 3.3 V, ff_hot (extracted; row cell_vnode_min). Cause: as TO pulls T
+  down entering phase B, B dips by I*R_BG, about R_BG/(R_BG + R_TO) of the plate's excess over
+  VOUT; TO's slew hardly changes it. Fix: TO 120 -> 100 um, BG 120 -> 140 um (drivers nu 2.0 and
+  2.8): B -0.25 V at ff_hot, -0.21 V at tt. Open: at VIN 3.3 V any B below VSS is more than 3.3 V
+  across the parked BI (VIN - B: 3.51 V at tt); holding B at or above VSS would need BI stacked or
+  a bottom-plate path far stronger than TO.
+- Symptom: a lean clkgen whose idle signal was the phase's NAND3 master gave 0.68 ns of gap on the
+  clkgen bench but 0.23 ns of dead time at the gates (extracted cell, tt). Cause: the bench loads
+  each enable with 10 fF; in the cell each line's 60..80 fF makes the enables fall about 0.4 ns
+  after the master, and the other phase started before they were down. Fix: idle = not PX3, the
+  loaded enable itself (as the second cut's NOR of PX1 and PX3).
+- Symptom: the lean clkgen's TOG to first edge 0.64 ns at tt against 0.41. Cause: the flip-flop's
+  minimum NOR and the phase mux drove the NAND3s' 5 um inputs, and phb came through one more
+  inverter. Fix: q and qb 1u/2u, a second mux for phb: 0.43 ns.
+- Symptom: class step 0.29 ns at ff_hot (clkgen bench) once the NOR inputs on the RC nodes were
+  cut from 1.5 to 0.5 um (to cut the crowbar current of the slow RC ramp). Cause: the weaker NMOS
+  moves the NOR's switching point up the falling ramp. Fix: RC steps of 6 and 9 um of rppd.
+- Symptom: dead time 0.27 ns at ff_hot (extracted) with the lean clkgen's gap of 8 um of rppd,
+  and 0.29 ns on the schematic (no wiring) with 12 um. Fix: 14 um. The gap still tracks R and C,
+  so ss_cold keeps its excess: a gap that tracks the drivers' MOS corner is open.
+
+## ratio change and discharge, whole circuit (found by the new benches; the fix is in the cell)
+- Symptom: a change from 4:3 to 2:1 at VIN 2.5 V, 3 mA pulled VOUT from 1.09 to 0.88 V with the
+  precharge path firing at 8 mA (ratio_change bench, tt, schematic cells of 08:56). Cause: VOUT
+  fell during DIS2, when every T plate is grounded: TO's driver parks its gate at VOUT, so with T
+  at 0 V each TO conducts VOUT into the discharge pull-downs (already weakly in DIS1, T1 at
+  0.4 V). The same park level lets TO conduct a little whenever VOUT is precharged over
+  discharged plates (guard_park bench: 0.59 V of gate drive, plates lifted to 0.34 V). Fix (not
+  made here: the driver is the cell's): TO's off level at the lower of T and VOUT, or at VSS
+  while DIS1 or DIS2 is high.
