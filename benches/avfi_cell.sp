@@ -17,7 +17,7 @@ avfi_cell: one rational cell through its clkgen, VDRV from the pump loaded as by
 *   e_toggle_pj = e_vdd_pj + e_clk_pj + e_vdrv_pj + e_vin_pj, a cell toggle:
 *     e_vdd_pj   from the cell's VDD pin (decode, shifters); e_clk_pj from clkgen's VDD
 *     e_vdrv_pj  the cell's VDRV charge at 2*VDD (what a doubler costs VDD), less what the
-*                bootstrap capacitors of the four drv_rsbd_n store more at 160 ns than at 80 ns
+*                bootstrap capacitors of the five drv_rsbd_n store more at 160 ns than at 80 ns
 *                (dq_cb_pc: the idle ones hang on VDRV and follow the pump's band; dvdrv_window_mv
 *                is VDRV's change over the window); e_pump_pj: the pump's VDD energy over the
 *                window / 6 / 4, for comparison only (it counts the storage capacitor's swing too)

@@ -80,7 +80,7 @@ def main():
     subckts, top = read_netlist(run)
     cell_inst = {n: (nodes, model, p) for n, nodes, model, p in subckts["avfi_cell"]["inst"]}
     dq_cb = 0.0
-    for s_ in ("tpn", "bi", "bo", "bl"):
+    for s_ in ("tpn", "to", "bi", "bo", "bl"):
         vcb = drv_node(f"xdrv_{s_}", "tp") - drv_node(f"xdrv_{s_}", "bt")
         dq_cb += cb_of(cell_inst, s_) * (np.interp(T1, t, vcb) - np.interp(T0, t, vcb))
     q_vdrv -= dq_cb

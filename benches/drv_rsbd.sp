@@ -1,4 +1,4 @@
-drv_rsbd: the four switch drivers on their switches, IN 25 MHz, VDRV at the pump's lowest level under a six-cell burst
+drv_rsbd: the switch drivers on their switches, IN 25 MHz, VDRV at the pump's lowest level under a six-cell burst
 * Each copy has its own VDD, VDRV and (P driver) VIN sources, so that each driver's energy is its
 * own. Every driver decodes in = (PA & SELA) | (PB & SELB): here PA pulses (high 20 ns of 40 ns,
 * from 10 ns), SELA = VDD, PB = SELB = 0. VDRV ramps from 0 in 2..7 ns (as from the pump at
@@ -11,9 +11,8 @@ drv_rsbd: the four switch drivers on their switches, IN 25 MHz, VDRV at the pump
 *           10 mA through the switch 55.5..67.5 ns (ron_n_ohm)
 *   2 nvin  drv_rsbd_n nu=2.8 kb=2.4 (TP_N, BI) on 140 um, SB = 1.8 V (VIN at the top of 3:4: the
 *           lowest k*(SB + VDRV) - SB)
-*   3 nc    drv_rsbd_nc nu=2.0 kb=2.0 (TO) on 100 um, SB = VOUT 1.1 V, plate at 1.1 V, gate starting
-*           at its rest level VOUT; 10 mA
-*           (ron_nc_ohm)
+*   3 to    drv_rsbd_n nu=2.0 kb=2.0 (TO) on 100 um, SB = VOUT 1.1 V, plate at 1.1 V, gate parked
+*           at VSS as BO's; 10 mA (ron_to_ohm)
 *   4 ng    drv_rsbd_ng nu=2.8 (BG) on 140 um, SB = VSS, plate at 0
 *   5 p     drv_rsbd_p on 360 um TP_P at VIN = vinp (2.6 V): energy and delay
 *   6 p17   drv_rsbd_p at VIN 1.7 V, 10 mA from T (ron_p_ohm)
@@ -58,10 +57,10 @@ cpl2 sa2 0 100p
 crl2 sb2 0 1n
 rrl2 sb2 rail2 5
 
-* ---- copy 3: nc
+* ---- copy 3: to
 vdd3 vdd3 0 {vdd}
 vdrv3 vdrv3 0 pwl(0 0 2n 0 7n {2*vdd-dvl})
-xd3 pa sel 0 0 vdd3 vdrv3 0 sa3 sb3 g3 drv_rsbd_nc nu=2.0 kb=2.0
+xd3 pa sel 0 0 vdd3 vdrv3 0 sa3 sb3 g3 drv_rsbd_n nu=2.0 kb=2.0
 xsw3 sa3 g3 sb3 0 sg13_hv_nmos w=100u l=0.45u ng=10 as=20.4p ad=17.0p ps=124.1u pd=103.4u
 cgw3 g3 0 20f
 cpl3 sa3 0 100p
@@ -127,9 +126,6 @@ saux8 sa8 aux8 ctl8 0 swaux
 .option rshunt=1e12
 .ic v(t5)={vinp} v(t6)=1.7 v(sa1)=1.1 v(sb1)=1.1 v(sa2)=1.8 v(sb2)=1.8 v(sa3)=1.1 v(sb3)=1.1
 .ic v(sa4)=0 v(sa7)=1.1 v(sb7)=1.1 v(sa8)=1.4 v(sb8)=1.1
-* copy 3's gate at its rest level (VOUT): its clamp sets it within the pump's start slot in the
-* macro (CB, about 5 pF, through the clamp: ~0.1 us), longer than this bench's first cycle
-.ic v(g3)=1.1
 
 .control
 set num_threads=1

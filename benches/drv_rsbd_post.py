@@ -15,7 +15,7 @@ from spicepost import crossings, fail, flatten, read_netlist, read_raw  # noqa: 
 
 V_ON = 0.5
 CYC = [(50e-9, 90e-9), (90e-9, 130e-9)]     # cycles 2 and 3: PA rises at the start, falls +20 ns
-NCOPIES = {"n": 1, "nvin": 2, "nc": 3, "ng": 4, "lift": 8}
+NCOPIES = {"n": 1, "nvin": 2, "to": 3, "ng": 4, "lift": 8}
 
 
 def main():
@@ -91,7 +91,7 @@ def main():
     # on-resistance with 10 mA, 60..67 ns
     mr = win(60e-9, 67e-9)
     ron_n = float(np.mean(node("sa1")[mr] - node("sb1")[mr])) / 10e-3
-    ron_nc = float(np.mean(node("sa3")[mr] - node("sb3")[mr])) / 10e-3
+    ron_to = float(np.mean(node("sa3")[mr] - node("sb3")[mr])) / 10e-3
     ron_p = float(np.mean(node("vsup6")[mr] - node("t6")[mr])) / 10e-3
 
     # disable: G of copy 7 once VDRV is gone
@@ -121,7 +121,7 @@ def main():
     for name, e in energy.items():
         print(f"e_{name}_pj = {e*1e12:.4g}")
     print(f"ron_n_ohm = {ron_n:.4g}")
-    print(f"ron_nc_ohm = {ron_nc:.4g}")
+    print(f"ron_to_ohm = {ron_to:.4g}")
     print(f"ron_p_ohm = {ron_p:.4g}")
     print(f"vdis_max_v = {vdis:.4g}")
     print(f"vdev_max_v = {vdev:.4g}")

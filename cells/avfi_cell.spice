@@ -12,12 +12,15 @@
 *   class 1: bg     class 2: tpp, tpn, to     class 3: bo, bi, bl
 *
 * Second cut (lean drive, review RV-2, RV-3): 7 switches and their drivers, 23 (TP_P) + 19 (BG) +
-* 23 (TO) + 4 x 28 = 184 devices in all, each driver with its own decode (first cut 340).
+* 5 x 28 driver devices and the 7 switches = 189 devices in all, each driver with its own decode
+* (first cut 340).
 *   name  terminals     W       rest level / on level (driver)
 *   TP_P  T - VIN       360 um  VIN / VSS (drv_rsbd_p): Cg*VIN^2 from VIN; sized for 4:3 at 1.7 V
 *   TP_N  T - VIN       140 um  VSS / k(VIN + VDRV) (drv_rsbd_n nu=2.8 kb=2.4)
-*   TO    T - VOUT      100 um  VOUT / VOUT + k*VDRV (drv_rsbd_nc nu=2.0 kb=2.0): T >= VOUT - 0.1 V
-*                               in every ratio, so its gate rests at VOUT and swings only k*VDRV
+*   TO    T - VOUT      100 um  VSS / k(VOUT + VDRV) (drv_rsbd_n nu=2.0 kb=2.0): T falls below VOUT
+*                               in the discharge (pdown grounds T) and at a ratio change, so the gate
+*                               rests at VSS, as every other NMOS switch's (a gate parked at VOUT
+*                               drained VOUT into the grounded plates: design notes)
 *   BI    B - VIN       140 um  VSS / k(VIN + VDRV) (drv_rsbd_n nu=2.8 kb=2.4)
 *   BO    B - VOUT      120 um  VSS / k(VOUT + VDRV) (drv_rsbd_n nu=2.4 kb=2.0): B < VOUT while off
 *   BG    B - VSS       140 um  VSS / VDRV (drv_rsbd_ng nu=2.8): its lower terminal is always VSS
@@ -34,24 +37,33 @@
 * above VIN while TP_P is off: Vsg <= 0.26 V, the p+/n-well junction far from conduction).
 *
 * Figures (bench avfi_cell: the cell through its clkgen, VDRV from vdrv_pump loaded as by six cells
-* firing every cycle; 2:1, VIN 2.6 and 3.3 V; post script benches/avfi_cell_post.py). Third cut, on
-* the extracted cell (signoff sim signoff/scsupply.toml avfi_cell drv_rsbd clkgen vdrv_pump
-* --corner tt,ss_cold,ff_hot --out build/helperA2/final):
+* firing every cycle; 2:1, VIN 2.6 and 3.3 V; post script benches/avfi_cell_post.py). Third cut with
+* TO on drv_rsbd_n, on the extracted cell (signoff sim signoff/scsupply.toml avfi_cell --corner C
+* --out build/helperA3/leaf_tt2, leaf_ss, leaf_ff, one corner each):
 *   corner   VIN  e_toggle (vdd+clk+vdrv+vin) pJ   on level min  dead time  TOG->gate  B min   T max  dev max
-*   tt       2.6  8.76 (0.30+0.83+4.92+2.72)      1.94 V (TO)   0.65 ns    4.73 ns    -0.11   2.61   2.79 V
-*   ss_cold  2.6  7.42 (0.22+0.63+4.01+2.56)      1.80 V (BO)   1.00 ns    6.78 ns    -0.10   2.62   2.79 V
-*   ff_hot   2.6  10.4 (0.40+1.10+5.98+2.89)      2.05 V (BO)   0.41 ns    3.74 ns    -0.12   2.61   2.82 V
-*   tt       3.3  10.7                            1.95 V (TO)   0.64 ns    4.72 ns    -0.21   3.32   3.51 V
-*   ss_cold  3.3  9.26                            1.80 V (BO)   0.99 ns    6.75 ns    -0.15   3.32   3.49 V
-*   ff_hot   3.3  12.4                            2.05 V (BO)   0.42 ns    3.72 ns    -0.25   3.32   3.55 V
-*   VDRV at its lowest 2.17 / 1.93 / 2.25 V (tt / ss_cold / ff_hot); cell and clkgen VDD current with
-*   TOG idle within +-0.07 uA (leakage; no static draw).
-* The same bench on the schematic (no wiring at all; --schematic, build/helperA2/fs2_C), tt / ss_cold
+*   tt       2.6  9.23 (0.31+0.83+5.38+2.72)      1.87 V (BO)   0.63 ns    4.82 ns    -0.11   2.61   2.79 V
+*   ss_cold  2.6  7.82 (0.23+0.63+4.40+2.56)      1.69 V (TO)   0.94 ns    6.80 ns    -0.09   2.62   2.78 V
+*   ff_hot   2.6  11.0 (0.41+1.10+6.57+2.89)      2.07 V (BO)   0.39 ns    3.73 ns    -0.12   2.61   2.87 V
+*   tt       3.3  11.2                            1.87 V (BO)   0.62 ns    4.79 ns    -0.20   3.32   3.51 V
+*   ss_cold  3.3  9.66                            1.69 V (TO)   0.93 ns    6.77 ns    -0.15   3.32   3.48 V
+*   ff_hot   3.3  13.0                            2.07 V (BO)   0.41 ns    3.71 ns    -0.26   3.32   3.56 V
+*   VDRV at its lowest 2.05 / 1.87 / 2.25 V (tt / ss_cold / ff_hot); cell and clkgen VDD current with
+*   TOG idle within +-0.16 uA (leakage; no static draw). 4:3 position 1 at VIN 1.7 V, tt (--at pos=1
+*   --at vin=1.7, build/helperA3/leaf_p1): 8.15 pJ, on level 1.87 V (BO), dead time 1.81 ns, plates
+*   -0.00..1.98 V, dev max 2.57 V; 3:4 position 1 at VIN 1.0 V, tt (--at pos=2 --at vin=1.0,
+*   build/helperA3/leaf_p2): 7.98 pJ, on level 1.85 V (TO), dead time 0.65 ns, plates -0.09..1.33 V,
+*   dev max 2.54 V.
+*   Against TO's former drv_rsbd_nc (gate parked at VOUT; build/helperA2/final): 0.5 pJ more a
+*   toggle at tt (8.76 -> 9.23 at 2.6 V): TO's gate now swings from VSS; TO's on level at ss_cold
+*   1.83 -> 1.69 V, and VDRV's low 1.93 -> 1.87 V with a fifth bootstrapped driver on the pump.
+* The same bench on the schematic, TO still on drv_rsbd_nc (no wiring at all; --schematic,
+* build/helperA2/fs2_C), tt / ss_cold
 * / ff_hot: VIN 2.6 V 7.04 (0.21+0.58+3.54+2.71) / 5.96 / 8.69 pJ, dead time 0.52 / 0.92 / 0.34 ns,
 * TOG->gate 3.16 / 4.59 / 2.53 ns; VIN 3.3 V: B min -0.27 / -0.32 / -0.26, T max 3.51 / 3.51 / 3.41,
 * dev max 3.73 / 3.70 / 3.72 V (without the plates' wiring the pair takes the gates' kicks alone;
 * the models configuration simulates the extracted cell).
-* Open (third cut): the 7 pJ budget at tt (8.76 extracted, 7.04 schematic); TOG to gate at ss_cold
+* Open (third cut): the 7 pJ budget (9.23 pJ at tt, extracted); the on level at ss_cold (1.69 V,
+* DR-6 1.8 V: k(VOUT + VDRV) with VDRV at 1.87 V); TOG to gate at ss_cold
 * (6.8 ns extracted, target about 4: the drivers' turn-on through the drawn gate lines); at VIN
 * 3.3 V more than 3.3 V across the parked BI (VIN - B, B below VSS entering phase B) and across the
 * TP_P driver's stage-2 devices (its nodes kicked about 0.2 V below VSS by the NMOS channel charge
@@ -69,7 +81,7 @@
 * ---- drivers (ports PA SELA PB SELB VDD VDRV VSS SA SB G); each decodes its own enable
 xdrv_tpp PA2 SELA_TPP PB2 SELB_TPP VDD VDRV VSS VIN T g_tpp drv_rsbd_p
 xdrv_tpn PA2 SELA_TPN PB2 SELB_TPN VDD VDRV VSS T VIN g_tpn drv_rsbd_n nu=2.8 kb=2.4
-xdrv_to  PA2 SELA_TO  PB2 SELB_TO  VDD VDRV VSS T VOUT g_to drv_rsbd_nc nu=2.0 kb=2.0
+xdrv_to  PA2 SELA_TO  PB2 SELB_TO  VDD VDRV VSS T VOUT g_to drv_rsbd_n nu=2.0 kb=2.0
 xdrv_bi  PA3 SELA_BI  PB3 SELB_BI  VDD VDRV VSS B VIN g_bi drv_rsbd_n nu=2.8 kb=2.4
 xdrv_bo  PA3 SELA_BO  PB3 SELB_BO  VDD VDRV VSS B VOUT g_bo drv_rsbd_n nu=2.4 kb=2.0
 xdrv_bg  PA1 SELA_BG  PB1 SELB_BG  VDD VDRV VSS B VSS g_bg drv_rsbd_ng nu=2.8
@@ -78,7 +90,7 @@ xdrv_bl  PA3 SELA_BL  PB3 SELB_BL  VDD VDRV VSS B BNEXT g_bl drv_rsbd_n nu=2.4 k
 * ---- switches (fingers of 10 um)
 xtp_p T g_tpp VIN VIN sg13_hv_pmos w=360u l=0.4u ng=36 as=64.6p ad=61.2p ps=392.9u pd=372.2u  $ TP_P 360 um: 29 ohm at VIN 1.7 V, ss_cold (tau 5 ns with BO in 4:3); ~13 ohm at 2.6 V
 xtp_n T g_tpn VIN VSS sg13_hv_nmos w=140u l=0.45u ng=14 as=27.2p ad=23.8p ps=165.4u pd=144.8u  $ TP_N 140 um: ~17 ohm at VIN 1.0..1.8 V (3:4 only), on level >= 1.8 V
-xto T g_to VOUT VSS sg13_hv_nmos w=100u l=0.45u ng=10 as=20.4p ad=17.0p ps=124.1u pd=103.4u  $ TO 100 um: ~26 ohm at 1.1 V, ss_cold; narrower than BO so that B's dip entering phase B (-I*R_BG) stays above -0.3 V at VIN 3.3 V
+xto T g_to VOUT VSS sg13_hv_nmos w=100u l=0.45u ng=10 as=20.4p ad=17.0p ps=124.1u pd=103.4u  $ TO 100 um: 34 ohm at 1.1 V, ss_cold (drv_rsbd bench, 10 mA; gate k(VOUT + VDRV)); narrower than BO so that B's dip entering phase B (-I*R_BG) stays above -0.3 V at VIN 3.3 V
 xbi B g_bi VIN VSS sg13_hv_nmos w=140u l=0.45u ng=14 as=27.2p ad=23.8p ps=165.4u pd=144.8u  $ BI 140 um: as TP_N (3:4 position 3 only)
 xbo B g_bo VOUT VSS sg13_hv_nmos w=120u l=0.45u ng=12 as=23.8p ad=20.4p ps=144.8u pd=124.1u  $ BO 120 um: as TO
 xbg B g_bg VSS VSS sg13_hv_nmos w=140u l=0.45u ng=14 as=27.2p ad=23.8p ps=165.4u pd=144.8u  $ BG 140 um: Vgs = VDRV, no body effect: ~0.5x TO's R_on, so B dips entering phase B by about a quarter of the excess (DR-5)

@@ -4,7 +4,7 @@
 *   IN = (PA & SELA) | (PB & SELB), INB = not IN. PA, PB: the cell's class enables of the switch's
 *   class (clkgen); SELA, SELB: the switch's selects (skip_ctrl), static while it runs.
 * An AOI22 gives INB, one inverter IN: 10 devices, about 40 ps. Each driver (drv_rsbd_n,
-* drv_rsbd_nc, drv_rsbd_ng, drv_rsbd_p) holds one, so a switch costs its driver and nothing more.
+* drv_rsbd_ng, drv_rsbd_p) holds one, so a switch costs its driver and nothing more.
 * Current: none static; about 10 fF switched a toggle.
 
 * ==== decode and input: in = (PA & SELA) | (PB & SELB), inb = not in (AOI22 and one inverter, lv)

@@ -1,24 +1,23 @@
-* drv_rsbd_n: bootstrapped gate driver for the sg13_hv_nmos switches TP_N, BI, BO, BL of the
+* drv_rsbd_n: bootstrapped gate driver for the sg13_hv_nmos switches TP_N, TO, BI, BO, BL of the
 * rational cell
 *
-* One of three NMOS drivers (second cut, lean), with one decode (drv_rsbd_dec). Each takes its
+* One of two NMOS drivers (second cut, lean), with one decode (drv_rsbd_dec). Each takes its
 * switch's phase enable and select pair and decodes
 * in = (PA & SELA) | (PB & SELB) itself (AOI22 and an inverter, 10 lv devices), then shifts it to
 * VDRV (4 hv devices). What follows depends on where the switch's gate may rest (docs/ports.md):
-*   drv_rsbd_n   TP_N, BI, BO, BL: the lower terminal moves between ratios and phases, so the gate
-*                rests at VSS; CB (precharged to VDRV while off) is put between SB and G while on:
-*                G = k*(SB + VDRV), following SB. 28 devices.
-*   drv_rsbd_nc  TO: its lower terminal is always VOUT (T >= VOUT - 0.1 V in every ratio), so the
-*                gate rests at SB = VOUT and CB couples k*VDRV onto it: 18 devices, and a gate swing
-*                of k*VDRV instead of VOUT + k*VDRV.
+*   drv_rsbd_n   TP_N, TO, BI, BO, BL: the lower terminal moves between ratios and phases, so the
+*                gate rests at VSS; CB (precharged to VDRV while off) is put between SB and G while
+*                on: G = k*(SB + VDRV), following SB. 28 devices. TO had a driver of its own
+*                (drv_rsbd_nc, gate parked at VOUT) until T below VOUT - Vt (the discharge's
+*                grounded plates, a ratio change) turned it on and drained VOUT (design notes).
 *   drv_rsbd_ng  BG: its lower terminal is always VSS: a plain VDRV inverter, no bootstrap. 17 devices.
 *
 * Ports: PA SELA PB SELB VDD VDRV VSS SA SB G
 *   PA, PB     the cell's class enables of phase A and B (clkgen), VDD level
 *   SELA, SELB the switch's selects (skip_ctrl), static while it runs
 *   VDD        1.08..1.32 V;  VDRV from vdrv_pump, held by its monitor 2*VDD - (0.03..0.25) V
-*   SA, SB     the switch's terminals: SB is the on-level reference (drv_rsbd_n) or the rest level
-*              (drv_rsbd_nc); SA is the plate side (unused by the circuit, kept for the netlist's
+*   SA, SB     the switch's terminals: SB is the on-level reference (drv_rsbd_n; VSS for
+*              drv_rsbd_ng); SA is the plate side (unused by the circuit, kept for the netlist's
 *              reading and for the bench's level checks)
 *   G          the switch gate
 * Parameters: nu = switch width in 50 um units (the sizes marked "a unit" scale with it);
@@ -26,21 +25,24 @@
 *
 * Figures (bench drv_rsbd: VDRV held at the lowest level the cell bench saw under a six-cell firing
 * in every cycle, 1.91 / 2.07 / 2.23 V at ss_cold / tt / ff_hot; n = this driver on BO's 120 um,
-* nvin = on TP_N's 140 um with SB = VIN = 1.8 V, lift = BO as B comes down onto VOUT, nc = TO's
-* (nu 2.0 on 100 um), ng = BG's (nu 2.8 on 140 um); energy with VDRV's charge at 2*VDD; no wiring
-* (the drawn cell's is in the avfi_cell bench); signoff sim signoff/scsupply.toml avfi_cell drv_rsbd
-* clkgen vdrv_pump --corner tt,ss_cold,ff_hot --out build/helperA2/final; post script
-* benches/drv_rsbd_post.py):
+* nvin = on TP_N's 140 um with SB = VIN = 1.8 V, lift = BO as B comes down onto VOUT, to = TO's
+* (nu 2.0 kb 2.0 on 100 um, SB = VOUT), ng = BG's (drv_rsbd_ng nu 2.8 on 140 um); energy with
+* VDRV's charge at 2*VDD; no wiring (the drawn cell's is in the avfi_cell bench); signoff sim
+* signoff/scsupply.toml drv_rsbd --corner C --out build/helperA3/drv_tt, drv_ss, drv_ff, one
+* corner each; post script benches/drv_rsbd_post.py):
 *   corner   on level above the lower terminal (V)   in->on/off (ns)            pJ an on-off
-*            n     nvin  lift  nc    ng             n         nc        ng        n    nc   ng
-*   ss_cold  1.70  1.67  1.70  1.79  1.91          1.66/1.34 1.12/1.09 1.17/1.23 2.3  1.2  1.6
-*   tt       1.86  1.85  1.86  1.94  2.07          1.26/1.07 0.85/0.88 0.89/0.96 3.0  1.6  2.1
-*   ff_hot   2.01  2.00  2.01  2.09  2.23          1.04/0.94 0.71/0.78 0.76/0.84 3.8  2.0  2.6
+*            n     nvin  lift  to    ng             n         to        ng        n    to   ng
+*   ss_cold  1.70  1.67  1.70  1.70  1.91          1.66/1.34 1.65/1.28 1.17/1.23 2.3  2.0  1.6
+*   tt       1.86  1.85  1.86  1.86  2.07          1.26/1.07 1.25/1.03 0.89/0.96 3.0  2.6  2.1
+*   ff_hot   2.01  2.00  2.01  2.01  2.23          1.04/0.94 1.03/0.91 0.76/0.84 3.8  3.3  2.6
+*   TO on this driver against its former drv_rsbd_nc (gate parked at VOUT, build/helperA2/final):
+*   on level 1.86 against 1.94 V at tt, turn-on 1.25 against 0.85 ns, 2.6 against 1.6 pJ; R_on
+*   29.2 ohm at tt, 33.8 at ss_cold (10 mA, SB 1.1 V).
 *   Open: at ss_cold with VDRV at 1.91 V the on level is 1.67..1.70 V (limit 1.8): G = k(SB + VDRV)
 *   falls short of SB + 1.8 V by (1-k)*SB with k about 0.93; 1.8 V at SB = 1.8 V needs k = 0.97,
 *   CB 2.3 times larger, or VDRV >= 2.07 V from the pump. In the cell (VDRV from the pump) BO
 *   reaches 1.80 V at ss_cold.
-*   Off levels <= 5 mV; with VDRV gone G stays at VSS (copy dis); no device above 2.98 V; no static
+*   Off levels <= 3 mV; with VDRV gone G stays at VSS (copy dis); no device above 3.07 V; no static
 *   current with IN low.
 *
 * How drv_rsbd_n works (the switched bootstrap capacitor, "constant Vgs" form):
@@ -56,15 +58,11 @@
 *   xb   _____/~~~~~~~~~~~~~~~~\_______   (slow rise, fast fall)
 *   bt   _____/~~ SB ~~~~~~~~~~~\______
 *   G    ______/~~ k(SB+VDRV) ~~~\_____
-* drv_rsbd_nc: cbot = not x drives CB's bottom plate 0 -> VDRV; G, held at SB by the cascoded clamp
-*   mk1/mk2 (gate x) while off, rises by k*VDRV, and returns to SB when X falls.
 * drv_rsbd_ng: G = not x between VSS and VDRV; mok (gate inb, VDD level) leads the turn-off and
 *   holds G at VSS when VDRV is absent.
 *
 * Off state with VDRV absent (power-down with the pump's charge gone): drv_rsbd_n and drv_rsbd_ng
-* hold G at VSS from VDD alone (mcs2/mpd2, mok). drv_rsbd_nc's gate is then held by nothing: X
-* cannot rise without VDRV, so G stays where it rested (VOUT) and drifts with VOUT by leakage;
-* TO, between T and VOUT, carries no VIN current in power-down (design notes).
+* hold G at VSS from VDD alone (mcs2/mpd2, mok).
 *
 * Voltages: G reaches k*(SB + VDRV) <= 3.9 V (TP_N at VIN 1.8 V): every device between G and VSS
 * is cascoded (mcs/mcs2 gates at VDRV/VDD); mpg sees k*VDRV gate-source; tp <= 3.9 V on an n-well.
@@ -74,7 +72,7 @@
 * No wire estimates: the cell is drawn (layout/avfi_cell.py); the models configuration simulates it extracted.
 
 * ==== drv_rsbd_n: bootstrapped driver, gate parked at VSS, on level SB + VDRV*k taken through CB
-*      (TP_N, BI, BO, BL: switches whose lower terminal moves between ratios and phases)
+*      (TP_N, TO, BI, BO, BL: switches whose lower terminal moves between ratios and phases)
 .subckt drv_rsbd_n PA SELA PB SELB VDD VDRV VSS SA SB G nu=1 kb=1.5
 xdec PA SELA PB SELB in inb VDD VSS drv_rsbd_dec
 * level shifter VDD -> VDRV: x = not IN, xb = IN at VDRV level. Pull-downs see VDD on their gates

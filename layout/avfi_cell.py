@@ -46,7 +46,7 @@ L_N, L_P = 0.45, 0.40    # sg13_hv minimum lengths
 SWITCHES = [
     ("tp_p", "p", 360.0, "VIN",   "T"),   # T - VIN, 29 ohm at VIN 1.7 V, ss_cold
     ("tp_n", "n", 140.0, "VIN",   "T"),   # T - VIN, 3:4 only
-    ("to",   "n", 100.0, "VOUT",  "T"),   # T - VOUT, 26 ohm at 1.1 V, ss_cold
+    ("to",   "n", 100.0, "VOUT",  "T"),   # T - VOUT, 34 ohm at 1.1 V, ss_cold (gate parked at VSS)
     ("bi",   "n", 140.0, "VIN",   "B"),   # B - VIN, as TP_N
     ("bo",   "n", 120.0, "VOUT",  "B"),   # B - VOUT, as TO
     ("bg",   "n", 140.0, "VSS",   "B"),   # B - VSS, Vgs = VDRV, no body effect: ~0.5x TO's R_on

@@ -78,6 +78,16 @@ Figures name the bench and corner that showed them.
   sensitivity rose to 0.68 and the 2 nm length mismatch matters at 0.13 um. Fix: 8u/0.25u.
 - Symptom: comp_offset took 3.5 minutes a sample. Cause: `.tran 20p` capped the step. Fix: `.tran 1n`
   (offsets unchanged).
+- Finding, not a failure: what the in-band (PGOOD) comparator's offset does to PGOOD's threshold.
+  It is the same cell as the regulation comparator, so its untrimmed offset is the one the
+  comp_offset bench gives (tt, 30 fixed-seed samples: mean -0.51 mV, sigma 3.66 mV, mean +- 3
+  sigma -11.5 to +10.5 mV). The threshold, 24/25 of VREF (1.0464 V), moves with it to 1.035 to
+  1.057 V at mean +- 3 sigma. At the low end PGOOD may stay high with VOUT up to 10 mV under the
+  1.045 V edge of the band; at the high end a ripple valley between 1.046 and 1.057 V reads
+  "below", and PGOOD falls only after 4 such strobes in a row (wake_seq), so a valley alone does
+  not clear it. The divider's own ratio error (equal rhigh units; resistor mismatch is not
+  simulated here) adds to this. The regulation comparator's offset moves VOUT's mean by the same
+  amount, within the +-20 mV that the regulation band leaves (architecture, Budgets).
 
 ## clkgen
 - Symptom: a first clkgen from the kit's standard cells (flip-flop, delay cells) made the whole
@@ -310,6 +320,17 @@ Figures name the bench and corner that showed them.
 - Symptom: dead time 0.27 ns at ff_hot (extracted) with the lean clkgen's gap of 8 um of rppd,
   and 0.29 ns on the schematic (no wiring) with 12 um. Fix: 14 um. The gap still tracks R and C,
   so ss_cold keeps its excess: a gap that tracks the drivers' MOS corner is open.
+- Symptom: TO conducted whenever T fell below VOUT - Vt: the discharge's second step drained VOUT
+  into the pull-downs and a 4:3 to 2:1 change pulled VOUT to 0.88 V (see "ratio change and
+  discharge" below). Cause: drv_rsbd_nc parked TO's gate at VOUT on the assumption T >= VOUT - 0.1 V,
+  which holds while the cell runs but not in the discharge, a ratio change or power-down. Fix: TO
+  on drv_rsbd_n nu=2.0 kb=2.0 (gate parked at VSS, on at k(VOUT + VDRV), as BO); drv_rsbd_nc
+  deleted. Cost (cell bench, extracted, tt, VIN 2.6 V): 9.23 against 8.76 pJ a toggle; TO's on
+  level at ss_cold 1.69 against 1.83 V, BO's 1.76 against 1.80 V (VDRV's low 1.87 against 1.93 V:
+  a fifth bootstrapped driver loads the pump). Open: on level below 1.8 V at ss_cold.
+- Symptom: e_vdrv_pj of the cell bench counted TO's bootstrap charge once TO had a drv_rsbd_n.
+  Cause: the post took the stored-charge correction (dq_cb_pc) over a fixed list of four drivers.
+  Fix: TO added to the list.
 
 ## ratio change and discharge, whole circuit (found by the new benches; the fix is in the cell)
 - Symptom: a change from 4:3 to 2:1 at VIN 2.5 V, 3 mA pulled VOUT from 1.09 to 0.88 V with the

@@ -50,8 +50,7 @@ together; phase B's enables rise only after all of phase A's have fallen, and th
 |---|---|
 | `avfi_cell` | `VIN VOUT VDD VDRV VSS T B BNEXT PA1 PA2 PA3 PB1 PB2 PB3 SELA_TPP SELA_TPN SELA_TO SELA_BI SELA_BO SELA_BG SELA_BL SELB_TPP SELB_TPN SELB_TO SELB_BI SELB_BO SELB_BG SELB_BL` |
 | `drv_rsbd_dec` | `PA SELA PB SELB IN INB VDD VSS` (a driver's decode: IN = (PA & SELA) \| (PB & SELB), INB its inverse; VDD logic) |
-| `drv_rsbd_n` | `PA SELA PB SELB VDD VDRV VSS SA SB G` (bootstrapped NMOS switch driver, TP_N, BI, BO, BL: G rests at VSS, on at k(SB + VDRV); SB the on-level reference) |
-| `drv_rsbd_nc` | `PA SELA PB SELB VDD VDRV VSS SA SB G` (TO's driver: G rests at SB = VOUT and is lifted by k·VDRV) |
+| `drv_rsbd_n` | `PA SELA PB SELB VDD VDRV VSS SA SB G` (bootstrapped NMOS switch driver, TP_N, TO, BI, BO, BL: G rests at VSS, on at k(SB + VDRV); SB the on-level reference) |
 | `drv_rsbd_ng` | `PA SELA PB SELB VDD VDRV VSS SA SB G` (BG's driver: G = VSS or VDRV; SB = VSS) |
 | `drv_rsbd_p` | `PA SELA PB SELB VDD VDRV VSS SA SB G` (TP_P's driver: G = VIN off, VSS on; SA is its VIN side and supply) |
 | `clkgen` | `TOG RST_B INIT VDD VSS PA1 PA2 PA3 PB1 PB2 PB3` |
@@ -63,7 +62,7 @@ together; phase B's enables rise only after all of phase A's have fallen, and th
 
 - `avfi_cell`: switch s gets `IN = (PAc & SELA_s) | (PBc & SELB_s)`, c its class. The cell holds its
   flying capacitor (100 pF, cap_cmim units), the seven switches and their drivers; each driver
-  (`drv_rsbd_p`, `_n`, `_nc`, `_ng`) takes its class's PA/PB and the switch's SELA/SELB and decodes
+  (`drv_rsbd_p`, `_n`, `_ng`) takes its class's PA/PB and the switch's SELA/SELB and decodes
   IN itself (`drv_rsbd_dec`). Drawn: layout/avfi_cell.py; the models configuration simulates it
   extracted.
 - `clkgen`: `TOG` rising toggles the cell's phase flip-flop; `RST_B` low sets it to `INIT`
