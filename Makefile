@@ -25,11 +25,15 @@ $(VVP): $(RTL) rtl/ratio_decode.svh
 decode:
 	$(PYTHON) model/gen_decode.py
 
-# nominal points: 2:1 at VIN 2.6 V (the efficiency point), 4:3 at 1.8 V, 3:4 at 1.2 V; 3 mA
-main: rtl
-	signoff sim signoff/scsupply.toml converter --corner tt --at rsel=0 --at vin=2.6 --at iload=3e-3 --out $(BUILD)/main/2to1
-	signoff sim signoff/scsupply.toml converter --corner tt --at rsel=1 --at vin=1.8 --at iload=3e-3 --out $(BUILD)/main/4to3
-	signoff sim signoff/scsupply.toml converter --corner tt --at rsel=2 --at vin=1.2 --at iload=3e-3 --out $(BUILD)/main/3to4
+# nominal points: 2:1 at VIN 2.6 V (the efficiency point), 4:3 at 1.8 V, 3:4 at 1.2 V; 3 mA.
+# Each point runs and prints its figures, a failing one too; the target fails at the end if any did.
+MAIN_POINTS := 2to1:0:2.6 4to3:1:1.8 3to4:2:1.2
+main: rtl layout
+	@bad=""; for p in $(MAIN_POINTS); do n=$${p%%:*}; r=$${p#*:}; v=$${r#*:}; r=$${r%%:*}; \
+	  echo "== main: converter, $$n, VIN $$v V, 3 mA, tt"; \
+	  signoff sim signoff/scsupply.toml converter --corner tt --at rsel=$$r --at vin=$$v --at iload=3e-3 \
+	    --out $(BUILD)/main/$$n || bad="$$bad $$n"; done; \
+	  if [ -n "$$bad" ]; then echo "main: no figure set at:$$bad (see $(BUILD)/main)"; exit 1; fi
 
 pytest:
 	$(PYTHON) -m pytest -q tests
