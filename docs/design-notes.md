@@ -338,6 +338,31 @@ Figures name the bench and corner that showed them.
   fell during DIS2, when every T plate is grounded: TO's driver parks its gate at VOUT, so with T
   at 0 V each TO conducts VOUT into the discharge pull-downs (already weakly in DIS1, T1 at
   0.4 V). The same park level lets TO conduct a little whenever VOUT is precharged over
-  discharged plates (guard_park bench: 0.59 V of gate drive, plates lifted to 0.34 V). Fix (not
-  made here: the driver is the cell's): TO's off level at the lower of T and VOUT, or at VSS
-  while DIS1 or DIS2 is high.
+  discharged plates (guard_park bench: 0.59 V of gate drive, plates lifted to 0.34 V). Fix: TO on
+  drv_rsbd_n, gate parked at VSS ("Drive on the drawn cell" above): VOUT's lowest through the same
+  change 1.024 V at tt (ratio_change bench, extracted cell), plates of guard_park at most 0.027 V.
+
+## Whole signoff run of the second cut (run E of docs/review.md: .ci/run on a clean clone of b5df279)
+- Symptom: two of the whole-circuit runs stopped with "timestep too small" (a step of 6.25e-22 s,
+  "cause unrecorded"): the converter at 2:1, VIN 2.6 V, tt at 0.47 us (0.86 ns after a CLK rise)
+  and at 3:4, VIN 1.7 V, tt at 0.73 us; helper runs of the same week stopped likewise at 4:3, VIN
+  2.5 V, tt and in a 3:4 wake-up at ss_cold, always 0.5 to 3 ns after a CLK rise. The stops are
+  deterministic: `make main` on another clean clone stopped the 2:1, 2.6 V point at the same
+  4.70864e-07 s. Cause: not found. A retry in the same deck after `reset` is no way out: a second
+  `tran` after `reset` did not repeat the first (VOUT 1.1017 against 1.0895 V at 59 ns in a
+  60 ns check deck with the same options), so the logic's co-simulation keeps state across it.
+  Not fixed: the rows at those points have no figure there (signoff/pending).
+- Symptom: 6 of comp_offset's 30 mismatch samples stopped with "timestep too small", trouble at
+  the comparator's clock-buffer node clkb, 0.6 ns after a CLK rise (run E, tt). Cause: the
+  configuration's reltol of 2e-3 in part; the same sample (seed 9) stops at the same 1.79059 us
+  with KLU and without it, and runs with reltol 1e-3 or with the trapezoidal method (hand runs of
+  the sample's deck). Fix, in part: the comp_offset deck sets reltol 1e-3 itself (a leaf bench of
+  40 s a sample): 2 of 30 samples still stop (build/lead/co30, tt); reltol 1e-3 with the
+  trapezoidal method left 3 of 30. Open: the stop sits in the comparator's clock buffer at the
+  moment the latch regenerates, and the whole-circuit stops may share it (not shown).
+- Symptom: at ss_cold every NMOS driver's on level in the circuit is 1.29 V (converter, every
+  point), against 1.69 V in the cell bench with the pump's VDRV at 1.87 V. Not yet examined: the
+  converter's post script takes the lowest gate-source level of any conducting switch over the
+  whole window, the cell bench over its own cycles.
+- Symptom: VDD draws 1.2 to 2.1 mW in the cascades (4:3, VIN 1.7 V: 1.23 mW; 3:4, VIN 1.0 V:
+  2.12 mW, tt) against 0.14 mW at 2:1, VIN 3.3 V. Not yet examined (RV-13 in the cascades).
