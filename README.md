@@ -47,7 +47,7 @@ built yet).
 
 **Whole circuit and blocks**: run E: `.ci/run` (pytest, then `signoff run` on each configuration)
 on a clean clone of commit b5df279 with an empty HOME, 8 cores. RESULTS_MD The commits after b5df279 change the order
-of the rows in `signoff/scsupply.toml` (so that the longest runs start first), the Makefile's
+of the rows in `signoff/scsupply.toml` (so that the longest runs start first) and the corners of six project rows (tt only in CI: see Run times), the Makefile's
 `main` target, the pending list and documents, and one bench: comp_offset runs at reltol 1e-3
 (its figures below are from that deck, run G); no cell, no other bench or option. The drawn cell's configuration
 (signoff/avfi_cell.toml) ended `SIGNOFF PASS` in run E; VERDICT_E
@@ -115,7 +115,8 @@ One converter run (1.05 us, the six rational cells extracted, 1,857 MOS) took 14
 runs at once (run E: the first eight started together and ended 14 to 16 min later); a wake-up run
 (2.1 us) about 30 min; the plan asks at most about 8 min. The whole CI of run E took CI_TIME; the
 plan asks at most 45 min (aim 30) and CI's limit is 120 min. The rows now start their longest
-runs first. The first cut's whole circuit had 2,749 MOS.
+runs first, and six project rows (wake-up at 3:4, ratio change, guard park) run at tt only in CI,
+so that CI stays inside its 120 min: their other corners are open in `signoff/pending` (ci_corners). The first cut's whole circuit had 2,749 MOS.
 
 ## Set up and run
 
