@@ -46,11 +46,11 @@ their layout (capacitance only); the other blocks are schematic. None comes from
 built yet).
 
 **Whole circuit and blocks**: run E: `.ci/run` (pytest, then `signoff run` on each configuration)
-on a clean clone of commit b5df279 with an empty HOME, 8 cores. RESULTS_MD The commits after b5df279 change the order
+on a clean clone of commit b5df279 with an empty HOME, 8 cores. Its last runs had not ended when this commit was made, so the table of every row at every corner is CI's log of this commit (signoff prints each row's worst figure and where). The commits after b5df279 change the order
 of the rows in `signoff/scsupply.toml` (so that the longest runs start first) and the corners of six project rows (tt only in CI: see Run times), the Makefile's
 `main` target, the pending list and documents, and one bench: comp_offset runs at reltol 1e-3
 (its figures below are from that deck, run G); no cell, no other bench or option. The drawn cell's configuration
-(signoff/avfi_cell.toml) ended `SIGNOFF PASS` in run E; VERDICT_E
+(signoff/avfi_cell.toml) ended `SIGNOFF PASS` in run E; the models configuration's run had not ended when this commit was made.
 
 Main figures of the converter bench in run E, 3 mA, each cell tt / ss_cold / ff_hot; "stop": the run
 stopped with "timestep too small" and gave no figure (RV-1); "PRE": the precharge path came back on in
@@ -80,12 +80,13 @@ at every corner: comparator resolution 1.19 / 1.83 / 0.95 ns (<= 2), in-band tap
 7.2 mV (<= 10) with no wrong decision, vin_guard thresholds 1.761-1.767 / 2.572-2.578 /
 3.347-3.353 V and VIN-high 2.912 V, precharge 6.46 to 7.62 mA, discharge plate >= -0.180 V, pump
 start 0.10 to 0.26 us, clkgen gap >= 0.65 ns, cell dead time >= 0.39 ns, driver on level 1.85 /
-1.67 / 2.00 V (missed at ss_cold). The rows whose runs had not ended when this README was written
-(wake-up at 3:4, VIN 1.0 V; ratio change; guard park; the discharge cases; the wake-up peak at 2:1,
-3.3 V, ff_hot) are in CI's log of this commit; the helpers' runs of this cut gave: ratio change
-lowest VOUT 1.024 V at tt (limit 1.0), guard park 3.301 V across BI (limit 3.3) with no switch
-turning on, discharge cases -0.179 V at ff_hot, wake-up at 3:4, VIN 1.0 V 1.90 us at tt (on the
-schematic cell before TO's driver changed).
+1.67 / 2.00 V (missed at ss_cold). Later rows of run E: ratio change 4:3 to 2:1 at VIN 2.5 V, 3 mA: lowest VOUT 1.024 / 1.006 /
+1.031 V (limit 1.0, met), PGOOD back 0.51 us after the change (limit 1 us, met); guard park (3:4
+selected at VIN 3.3 V): no switch turns on, PGOOD stays low, largest switch voltage 3.301 / 3.302 /
+3.302 V (limit 3.3: missed by 1 to 2 mV); discharge cases at ff_hot: lowest plate -0.180 V (met);
+wake-up peak at 2:1, VIN 3.3 V, no load, ff_hot: 1.172 V (limit 1.155, missed). The wake-up at
+3:4, VIN 1.0 V (three runs of about 40 min) had not ended when this commit was made; a helper run
+gave 1.90 us at tt on the schematic cell before TO's driver changed.
 
 **The drawn rational cell** (`signoff run signoff/avfi_cell.toml`, run E): 287.0 × 557.5 um
 (0.160 mm²), zero DRC errors in the kit's KLayout deck, LVS matched (210 devices, 28 ports),
@@ -113,7 +114,8 @@ What the in-band comparator's offset does to PGOOD's threshold: `docs/design-not
 
 One converter run (1.05 us, the six rational cells extracted, 1,857 MOS) took 14 to 16 min with 8
 runs at once (run E: the first eight started together and ended 14 to 16 min later); a wake-up run
-(2.1 us) about 30 min; the plan asks at most about 8 min. The whole CI of run E took CI_TIME; the
+(2.1 us) 25 to 40 min; the plan asks at most about 8 min. The whole CI of run E had run 117 min and was in its last wake-up runs when
+this commit was made (with about 100 core-minutes of other checks sharing the machine); the
 plan asks at most 45 min (aim 30) and CI's limit is 120 min. The rows now start their longest
 runs first, and six project rows (wake-up at 3:4, ratio change, guard park) run at tt only in CI,
 so that CI stays inside its 120 min: their other corners are open in `signoff/pending` (ci_corners). The first cut's whole circuit had 2,749 MOS.
