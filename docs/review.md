@@ -62,7 +62,8 @@ another run is named; rows whose runs had not ended when this table was written 
   benches/converter_post.py on its raw file.
 - D: the same check deck at 3:4, VIN 1.0 V and at 4:3, VIN 1.7 V, tt.
 - E: `.ci/run` (pytest, then `signoff run` on signoff/avfi_cell.toml and signoff/scsupply.toml) on a
-  clean clone of commit b5df279 with an empty HOME, 8 cores; its table is `docs/results.md`.
+  clean clone of commit b5df279 with an empty HOME, 8 cores (its last wake-up runs had not ended
+  when this table was written; docs/gen_results.py writes docs/results.md from such a run).
 - F: the README's `make main` on a clean clone with an empty HOME.
 - G: `signoff sim signoff/scsupply.toml comp_offset -j 3 --corner tt` on the comp_offset deck at
   reltol 1e-3 (this commit's), 30 samples.
