@@ -155,5 +155,6 @@ leaf benches at the crossed corners (outside CI).
 - `tests/`: pytest for the model; `tests/cases/` holds the hand-worked AVFI cases;
   `tests/faults/` the planted faults (patches).
 - `docs/`: `ports.md` (the blocks' contract), `review.md` (each review finding, its guard and
-  state), `design-notes.md` (each design failure, its cause and fix), `results.md` (every row at
-  every corner, generated), `crossed-corners.md`, `plots/`.
+  state), `design-notes.md` (each design failure, its cause and fix), `gen_results.py` (writes
+  `results.md`, every row at every corner, from a signoff run's values; not yet written from a
+  whole run), `crossed-corners.md`, `plots/`.
