@@ -50,7 +50,7 @@ on a clean clone of commit b5df279 with an empty HOME, 8 cores. Its last runs ha
 of the rows in `signoff/scsupply.toml` (so that the longest runs start first) and the corners of six project rows (tt only in CI: see Run times), the Makefile's
 `main` target, the pending list and documents, and one bench: comp_offset runs at reltol 1e-3
 (its figures below are from that deck, run G); no cell, no other bench or option. The drawn cell's configuration
-(signoff/avfi_cell.toml) ended `SIGNOFF PASS` in run E; the models configuration's run had not ended when this commit was made.
+(signoff/avfi_cell.toml) ended `SIGNOFF PASS` in run E; the models configuration ended `SIGNOFF OPEN` (34 of 72 spec items passed).
 
 Main figures of the converter bench in run E, 3 mA, each cell tt / ss_cold / ff_hot; "stop": the run
 stopped with "timestep too small" and gave no figure (RV-1); "PRE": the precharge path came back on in
@@ -114,8 +114,10 @@ What the in-band comparator's offset does to PGOOD's threshold: `docs/design-not
 
 One converter run (1.05 us, the six rational cells extracted, 1,857 MOS) took 14 to 16 min with 8
 runs at once (run E: the first eight started together and ended 14 to 16 min later); a wake-up run
-(2.1 us) 25 to 40 min; the plan asks at most about 8 min. The whole CI of run E had run 117 min and was in its last wake-up runs when
-this commit was made (with about 100 core-minutes of other checks sharing the machine); the
+(2.1 us) 25 to 40 min; the plan asks at most about 8 min. The whole CI of run E took 7,828 s (130 min: `ci: make test took 7828 s`), with
+about 100 core-minutes of other checks sharing the machine, and ended `SIGNOFF PASS` (avfi_cell)
+and `SIGNOFF OPEN` (scsupply, 34 of 72 spec items passed, the planted faults caught); its last
+37 min ran only the three wake-ups at 3:4; the
 plan asks at most 45 min (aim 30) and CI's limit is 120 min. The rows now start their longest
 runs first, and six project rows (wake-up at 3:4, ratio change, guard park) run at tt only in CI,
 so that CI stays inside its 120 min: their other corners are open in `signoff/pending` (ci_corners). The first cut's whole circuit had 2,749 MOS.
