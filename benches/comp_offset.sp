@@ -21,10 +21,12 @@ xdut inp inn clk vdd vss fire firep comparator
 cfire fire 0 10f   $ estimate: the logic input that FIRE meets in the top
 cfirep firep 0 10f
 .save v(vdd) v(fire)
-* reltol 1e-3, tighter than the configuration's 2e-3 (the later .option line wins): at 2e-3, 6 of
-* the 30 samples stopped with 'timestep too small' at the clock buffer's node clkb, 0.6 ns after a
-* CLK rise (run E of docs/review.md); at 1e-3, 2 of 30 (sample 9 runs; samples 21 and one more
-* stop); adding the trapezoidal method left 3 of 30 stopping. Open: signoff/pending.
+* reltol 1e-3, tighter than the configuration's 2e-3 (the later .option line wins). With the
+* configuration's abstol of 1 nA: 1 of the 30 samples (12) stops with 'timestep too small' at the
+* clock buffer's node clkb, 0.58 ns after a CLK rise, as the latch regenerates; at reltol 2e-3, 3 of
+* 30; with a 0.25 ns step cap, 5 of 30; with abstol 10 nA, 1 of 30 (sample 20) (signoff sim runs
+* build/ts/co30a..d, tt). With abstol 1 pA (run E): 6 of 30 at 2e-3, 2 of 30 at 1e-3. Open:
+* signoff/pending.
 .option reltol=1e-3
 .tran 1n 5.62u
 .control

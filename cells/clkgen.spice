@@ -16,15 +16,15 @@
 * the lv corner). 70 MOS (the second cut's 84: each phase a NAND3 master, an inverter and two NORs
 * in place of a request NOR, three AND2s and an idle NOR; two phase muxes in place of mux and
 * inverter).
-* clkgen bench (10 fF on each enable; signoff sim signoff/scsupply.toml avfi_cell drv_rsbd clkgen
-* vdrv_pump --corner tt,ss_cold,ff_hot --out build/helperA2/final), tt / ss_cold / ff_hot:
-*   non-overlap 0.85 / 1.26 / 0.65 ns (second cut 0.82 / 1.32 / 0.59), class steps >= 0.36 / 0.47 /
-*   0.30 ns, TOG to first edge 0.43 / 0.73 / 0.30 ns, TOG to the new phase's PX1 1.31 / 2.07 /
-*   0.97 ns (1.37 / 2.25 / 0.97), energy a toggle 0.74 / 0.55 / 1.06 pJ (0.68 / 0.51 / 0.95), VDD
-*   with TOG idle 0.003 / 0.0002 / 0.11 uA. Through the extracted cell (avfi_cell bench, same run):
-*   dead time at the gates 0.65 / 1.00 / 0.41 ns, TOG to the last gate 4.7 / 6.8 / 3.7 ns. The gap
-*   tracks R and C and the drivers the MOS corner, so ss_cold keeps about 0.6 ns more dead time than
-*   it needs (open).
+* clkgen bench (10 fF on each enable; signoff sim signoff/scsupply.toml clkgen --corner
+* tt,ss_cold,ff_hot --out build/ts/clkgen), tt / ss_cold / ff_hot, with the 20 um gap:
+*   non-overlap 1.04 / 1.51 / 0.80 ns (14 um: 0.85 / 1.26 / 0.65), class steps >= 0.36 / 0.46 /
+*   0.30 ns, TOG to first edge 0.43 / 0.73 / 0.30 ns, TOG to the new phase's PX1 1.50 / 2.31 /
+*   1.12 ns (14 um: 1.31 / 2.07 / 0.97), energy a toggle 0.75 / 0.55 / 1.07 pJ, VDD with TOG idle
+*   0.003 / 0.0003 / 0.11 uA. Through the extracted cell (avfi_cell bench, signoff sim ...
+*   avfi_cell --corner tt,ss_cold / ff_hot, build/ts/cell_ts and cell_ff): dead time at the gates
+*   0.80 / 1.23 / 0.56 ns (14 um: 0.65 / 1.00 / 0.41). The gap tracks R and C and the drivers the
+*   MOS corner, so ss_cold keeps about 0.9 ns more dead time than it needs (open).
 * Sizes: minimum lv (0.5/0.13 NMOS, 1/0.13 PMOS) where a node drives a few gates; the flip-flop's
 * outputs and the muxes 1u/2u (they carry the TOG edge); the enables' drivers 1.5/0.13 and 3/0.13
 * (P1) or two 4/0.13 in series (P2, P3) for the seven decode gates and the line across the cell.
@@ -74,12 +74,13 @@ xy2p q initb phb VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * phb), phase B while ph = 1; RST_B enters each phase's NAND3, so reset holds every enable low.
 xpha phb RST_B b_idle_d PA1 PA2 PA3 a_idle VDD VSS clkgen_phase
 xphb ph RST_B a_idle_d PB1 PB2 PB3 b_idle VDD VSS clkgen_phase
-* non-overlap delay: one phase's idle (not PX3, high once its last enable is down) through 14 um of
-* rppd (about 7.3 kohm) into 63 fF before the other phase may start (dead time at the gates >= 0.3 ns
-* at ff_hot, extracted cell and schematic: 8 um gave 0.27 ns extracted, 12 um 0.29 ns on the schematic)
-xrna a_idle a_idle_d VSS rppd w=0.5u l=14u
+* non-overlap delay: one phase's idle (not PX3, high once its last enable is down) through 20 um of
+* rppd (about 10.4 kohm) into 63 fF before the other phase may start (dead time at the switch gates
+* >= 0.3 ns at ff_hot: 8 um gave 0.27 ns in the extracted cell; 14 um gave 0.41 ns in the cell bench
+* but 0.244 ns in the converter at 3:4, VIN 1.0 V, ff_hot and 0.300 ns at 2:1, VIN 2.5 V (run E))
+xrna a_idle a_idle_d VSS rppd w=0.5u l=20u
 xcna a_idle_d VSS cap_cmim w=6.5u l=6.5u
-xrnb b_idle b_idle_d VSS rppd w=0.5u l=14u
+xrnb b_idle b_idle_d VSS rppd w=0.5u l=20u
 xcnb b_idle_d VSS cap_cmim w=6.5u l=6.5u
 .ends clkgen
 
