@@ -26,14 +26,23 @@ decode:
 	$(PYTHON) model/gen_decode.py
 
 # nominal points: 2:1 at VIN 2.6 V (the efficiency point), 4:3 at 1.8 V, 3:4 at 1.2 V; 3 mA.
-# Each point runs and prints its figures, a failing one too; the target fails at the end if any did.
+# Each point runs and prints its figure set (the deck's and its post script's figures, from the
+# run's logs); signoff sim also judges every converter row at the point, rows of other points (no
+# load, 2 mA) too, so its verdict is not the target's. The target fails at the end if a point gave
+# no figure set (the run stopped or did not run).
 MAIN_POINTS := 2to1:0:2.6 4to3:1:1.8 3to4:2:1.2
+MAIN_FIGS := vout_avg_v|ripple_mv|eff_pct|p_in_uw|p_vin_uw|p_vdd_uw|vdrv_min_v|pgood_low_ns|window_us|vnode_min_v|vnode_max_v|vdev_max_v|deadtime_min_ns|von_min_v|t_strobe_gate_ns
 main: rtl layout
-	@bad=""; for p in $(MAIN_POINTS); do n=$${p%%:*}; r=$${p#*:}; v=$${r#*:}; r=$${r%%:*}; \
-	  echo "== main: converter, $$n, VIN $$v V, 3 mA, tt"; \
+	@mkdir -p $(BUILD)/main; bad=""; for p in $(MAIN_POINTS); do n=$${p%%:*}; r=$${p#*:}; v=$${r#*:}; r=$${r%%:*}; \
+	  echo "== main: converter, $$n, VIN $$v V, 3 mA, tt"; rm -rf $(BUILD)/main/$$n; \
 	  signoff sim signoff/scsupply.toml converter --corner tt --at rsel=$$r --at vin=$$v --at iload=3e-3 \
-	    --out $(BUILD)/main/$$n || bad="$$bad $$n"; done; \
-	  if [ -n "$$bad" ]; then echo "main: no figure set at:$$bad (see $(BUILD)/main)"; exit 1; fi
+	    --out $(BUILD)/main/$$n > $(BUILD)/main/$$n.log 2>&1; \
+	  figs=$$(cat $(BUILD)/main/$$n/spec/converter/*/run.log $(BUILD)/main/$$n/spec/converter/*/post.log 2>/dev/null \
+	    | grep -E "^($(MAIN_FIGS)) = " | sort -u); \
+	  if echo "$$figs" | grep -q "^vout_avg_v = " && echo "$$figs" | grep -q "^von_min_v = "; then \
+	    echo "$$figs" | sed 's/^/   /'; else echo "   no figure set: see $(BUILD)/main/$$n.log"; bad="$$bad $$n"; fi; done; \
+	  if [ -n "$$bad" ]; then echo "main: no figure set at:$$bad (see $(BUILD)/main)"; exit 1; fi; \
+	  echo "main: three figure sets (signoff sim's judgement of every converter row: $(BUILD)/main/*.log)"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -366,3 +366,62 @@ Figures name the bench and corner that showed them.
   whole window, the cell bench over its own cycles.
 - Symptom: VDD draws 1.2 to 2.1 mW in the cascades (4:3, VIN 1.7 V: 1.23 mW; 3:4, VIN 1.0 V:
   2.12 mW, tt) against 0.14 mW at 2:1, VIN 3.3 V. Not yet examined (RV-13 in the cascades).
+
+## Third session: the stops, the gap, the park and the power-down (runs in build/ts, then run H)
+- Symptom (RV-1): "timestep too small" 0.5 to 3 ns after a CLK rise, steps of 1e-21 s: in the
+  whole circuit "cause unrecorded" (converter at 3:4, VIN 1.2 V, tt stopped at 70.15 ns; 2:1,
+  VIN 2.6 V at 0.47 us), in comp_offset "trouble with node xdut.clkb" as the latch regenerates.
+  Cause: the current tolerance abstol (1 pA by default) of Newton's test and of the time step's
+  error estimate. ngspice reports "cause unrecorded" when the step falls below its floor through
+  the error estimate, not through a failed Newton step; the estimate's tolerance for a capacitor's
+  current is abstol + reltol x |i|, so a charge of any device whose current stays near zero (a
+  quiet node through a fast edge) can demand steps of 1e-21 s. Hand runs of the stopped decks
+  (build/ts): sample 21 of comp_offset stopped at the same 3.31067 us with KLU or without, gmin
+  1e-10, vntol 1e-5, maxord 2, itl4 100, and ran with abstol 1e-10 or 1e-9 giving the same offset
+  (1.87531 mV), so the trajectory up to the decision is unchanged; the whole-circuit 3:4, 1.2 V
+  deck ran past its stop with abstol 1e-9 (and with the trapezoidal method). Fix: abstol 1 nA in
+  the sign-off options (signoff/scsupply.toml, [spice]): the three nominal converter points and
+  2:1, VIN 2.5 V then ran to the end at tt (signoff sim, build/ts/m_*, 13.6 to 14.4 min each with
+  eight runs at once): 2:1, 2.6 V: VOUT 1.0746 V, ripple 83.5 mV, efficiency 68.4 %; 2:1, 2.5 V:
+  ripple 119.2 mV against 118.7 mV with 1 pA in run E. The smallest current a row judges is the
+  power-down current (microamps).
+- Symptom: comp_offset still loses 1 of its 30 samples (sample 12 at 3.37058 us, clkb) with abstol
+  1 nA and the deck's reltol 1e-3; 3 of 30 at reltol 2e-3, 5 of 30 with a 0.25 ns step cap, 1 of
+  30 (sample 20) with abstol 10 nA (build/ts/co30a..d). Cause: not found beyond the above; the
+  stop always falls as the latch regenerates. Open (signoff/pending).
+- Symptom: dead time at the switch gates 0.244 ns at 3:4, VIN 1.0 V, ff_hot and 0.300 ns at 2:1,
+  VIN 2.5 V, ff_hot (run E; limit 0.3 ns), where the cell bench gave 0.41 ns. Cause: the converter
+  judges every turn-on of every cell, at every VIN; the cell bench one cell at 2:1. Fix: clkgen's
+  gap resistor 14 -> 20 um: cell bench dead time 0.80 / 1.23 / 0.56 ns (tt / ss_cold / ff_hot,
+  extracted cell), TOG to the new phase's first enable +0.2 ns. The planted fault's short gap is
+  now 2 um.
+- Symptom: guard park (3:4 selected at VIN 3.3 V) gives 3.301 V across a parked switch (limit
+  3.3 V). Cause (signoff sim guard_park --corner tt, build/ts/gp, read from its raw file): TP_N
+  of cell 3a, gate parked at VSS, drain on VIN, is kicked to -1.4 mV at 60 ns, as VDRV rises from
+  0 V and the drivers' bootstrap nodes charge: gate to drain 3.3014 V. Any switch between VIN and
+  a node at 0 V with its gate held at VSS sees exactly VIN, so the limit of 3.3 V at VIN 3.3 V
+  leaves no room for a millivolt. Not fixed (signoff/pending).
+- Symptom: power-down current 6.27 uA at ff_hot (limit 5). Split (signoff sim powerdown --corner
+  ff_hot, pdcase 0, build/ts/pd): 0.65 uA from VIN, 5.62 uA from VDD. Cause: leakage of the lv
+  logic on VDD at 85 C (the six clkgens 0.66 uA, the pump 0.71 uA, pdown 0.18 uA in their own
+  benches; the drivers' decode and the comparators make up the rest, not split). Not fixed: a VDD
+  header that cuts the lv blocks while EN is low, or longer lv devices in the idle paths, is the
+  next step (signoff/pending).
+- Symptom: on level 1.29 V in the circuit at ss_cold at every converter point (RV-6), against 1.69 V
+  in the cell bench. Cause (run H's converter at 2:1, VIN 3.3 V, ss_cold, read from its raw file
+  by a hand script over the switches' on-intervals): the lowest level is TO's in cell 2a over the on-interval that opens
+  the stage at 336 ns and lasts to 455 ns (1.29 to 1.32 V all through: no sag), and BO's of cell 1a
+  at 337 ns; VDRV was then 1.49 to 1.54 V and reached 1.92 V only at 0.53 us. The converter deck
+  sets no VDRV (the pump starts from 0 V with EN), the in-circuit ramp at ss_cold is slower than
+  the pump bench's (RDY 0.34 us there), and wake_seq leaves its pump slot after its 15-cycle
+  time-out at about 0.31 us without RDY, so the stage starts on a bootstrap refreshed from 1.5 V.
+  In the window VDRV stays at or above 1.91 V. Not fixed in this cut; the next step is a start that
+  waits for RDY (the precharge path holds VOUT meanwhile; the time-out then parks and reports)
+  or a faster pump start, and a von_min_v taken in the window as well as over the whole run.
+- Symptom: at 2:1, VIN 2.5 V (the bottom of the 2:1 span) PGOOD falls and the precharge path comes
+  back on in the window at ss_cold (670 ns) and ff_hot (690 ns), so the converter gives its failing
+  values (RV-8); at tt PGOOD holds. Cause (run H, raw files of the three corners): at every corner
+  VOUT sags from 0.55 to 0.70 us to 1.008 (ss_cold), 1.029 (ff_hot) and 1.024 V (tt), below PGOOD's
+  1.046 V, as the segment choice k climbs; the stage at VIN/2 = 1.25 V has 0.16 V of headroom at
+  3 mA (R_out at most about 53 ohm), so the bottom of the span runs at full k. Not fixed: the
+  capacity at the span's bottom (segment sizing or switching rate) is the next step.
