@@ -15,6 +15,8 @@ Prints, over the run from 20 ns on:
 - von_min_v: the lowest gate-source on level of a conducting NMOS switch (design review RV-6,
   DR-6: >= 1.8 V), over every on-interval of every NMOS switch of the ratio run, leaving out the
   first T_RISE of each interval (the gate's own rise) and its last T_FALL (its fall).
+A run without switching (no load, VOUT above VREF throughout) prints no deadtime_min_ns, von_min_v
+or t_strobe_gate_ns (stderr says so): a row that asks for one there gets no value and fails.
 A switch is on when its gate is 0.5 V beyond the lower (NMOS) or higher (PMOS) of its two
 terminals. The switches are found by what they connect (T or B to VIN, VOUT, VSS or the next B),
 and the phase each belongs to comes from model/avfi.py's switch table for the ratio run.
@@ -152,15 +154,21 @@ def main():
         fail("no power switch found in the netlist")
     print(f"vdev_max_v = {worst[0]:.4g}")
     print(f"post: largest switch voltage at {worst[1]}", file=sys.stderr)
+    # A run without switching (no load: VOUT above VREF throughout) has no dead time, on level or
+    # strobe-to-gate delay: those figures are left out (a row that asks for one at such a point
+    # gets no value and fails), and the figures above still stand.
     if not deadtimes:
-        fail("no phase change seen at the switch gates")
-    gap, t_at, off_path, on_path = min(deadtimes)
-    print(f"deadtime_min_ns = {1e9 * gap:.4g}")
-    print(f"post: shortest dead time at {1e9 * t_at:.2f} ns, {off_path} off, {on_path} on",
-          file=sys.stderr)
+        print("post: no phase change seen at the switch gates: no deadtime_min_ns", file=sys.stderr)
+    else:
+        gap, t_at, off_path, on_path = min(deadtimes)
+        print(f"deadtime_min_ns = {1e9 * gap:.4g}")
+        print(f"post: shortest dead time at {1e9 * t_at:.2f} ns, {off_path} off, {on_path} on",
+              file=sys.stderr)
     if not von_levels:
-        fail("no NMOS switch conducted long enough to read its on level")
-    print(f"von_min_v = {min(von_levels):.4g}")
+        print("post: no NMOS switch conducted long enough to read its on level: no von_min_v",
+              file=sys.stderr)
+    else:
+        print(f"von_min_v = {min(von_levels):.4g}")
 
     # --- strobe to the last gate of each firing
     strobes = crossings(time, vec["clk"], vdd / 2, rising=True)
@@ -174,8 +182,9 @@ def main():
         if mine.size:
             delays.append(mine.max() - ts)
     if not delays:
-        fail("no firing reached a switch gate")
-    print(f"t_strobe_gate_ns = {1e9 * max(delays):.4g}")
+        print("post: no firing reached a switch gate: no t_strobe_gate_ns", file=sys.stderr)
+    else:
+        print(f"t_strobe_gate_ns = {1e9 * max(delays):.4g}")
 
 
 if __name__ == "__main__":

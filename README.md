@@ -45,50 +45,63 @@ transistors with the logic acting (d_cosim with Icarus) and the six rational cel
 their layout (capacitance only); the other blocks are schematic. None comes from a model (not
 built yet).
 
-**Whole circuit and blocks**: run E: `.ci/run` (pytest, then `signoff run` on each configuration)
-on a clean clone of commit b5df279 with an empty HOME, 8 cores. Its last runs had not ended when this commit was made, so the table of every row at every corner is CI's log of this commit (signoff prints each row's worst figure and where). The commits after b5df279 change the order
-of the rows in `signoff/scsupply.toml` (so that the longest runs start first) and the corners of six project rows (tt only in CI: see Run times), the Makefile's
-`main` target, the pending list and documents, and one bench: comp_offset runs at reltol 1e-3
-(its figures below are from that deck, run G); no cell, no other bench or option. The drawn cell's configuration
-(signoff/avfi_cell.toml) ended `SIGNOFF PASS` in run E; the models configuration ended `SIGNOFF OPEN` (34 of 72 spec items passed).
+**Whole circuit and blocks**: run H: `.ci/run` (pytest, then `signoff run` on each
+configuration) on a clean clone of commit e7648d9 with an empty HOME, 8 cores. Every row at
+every corner is in `docs/results.md` (written by `docs/gen_results.py` from run H's values); every
+miss stands in `signoff/pending`, one row each with its figures. The drawn cell's configuration
+(signoff/avfi_cell.toml) ended `SIGNOFF PASS`; the models configuration ended `SIGNOFF OPEN`
+(32 of 72 spec items passed; the planted clkgen fault caught). The commits after e7648d9 change
+the converter's post script (a run with no switching, the no-load point, now prints its other
+figures: run H's no-load run gave 106.8 uW from VIN and VDD, within 300 uW, but no value, as the
+post script stopped on finding no phase change; the script of this commit, run by hand on run H's
+raw file, prints the same figures and the switches' on level, but no dead time or strobe-to-gate
+delay, as nothing switched), the Makefile's `main` target, the
+pending list, documents and comments (the converter deck's header, the options' note in signoff/scsupply.toml); no cell, no option and no line a simulator reads.
 
-Main figures of the converter bench in run E, 3 mA, each cell tt / ss_cold / ff_hot; "stop": the run
+Main figures of the converter bench in run H, 3 mA, each cell tt / ss_cold / ff_hot; "stop": the run
 stopped with "timestep too small" and gave no figure (RV-1); "PRE": the precharge path came back on in
 the window and the bench gave its failing values (RV-8). The efficiency row is judged at 2.6 V; the
-other rows at both ends of each span.
+other rows at both ends of each span. Table from run H's run logs.
 
 | figure | limit | 2:1, 2.5 V | 2:1, 2.6 V | 2:1, 3.3 V | 4:3, 1.7 V | 4:3, 2.5 V | 3:4, 1.0 V | 3:4, 1.7 V |
 |---|---|---|---|---|---|---|---|---|
-| VOUT mean (V) | 1.045 to 1.155 | 1.07 / PRE / PRE | stop / PRE / 1.08 | 1.09 / 1.08 / 1.09 | 1.08 / 1.07 / 1.08 | 1.11 / 1.1 / 1.11 | 1.08 / PRE / 1.08 | stop / 1.12 / 1.11 |
-| ripple (mV) | <= 100 | 119 / PRE / PRE | stop / PRE / 82.5 | 53.3 / 72.7 / 49.7 | 50.6 / 51 / 48.6 | 99.1 / 116 / 94.3 | 59.5 / PRE / 52.8 | stop / 198 / 99.9 |
-| efficiency (%) | >= 60 at 2.6 V | 67.3 / PRE / PRE | stop / PRE / 66.9 | 61.8 / 56.7 / 60.9 | 59.4 / 59 / 58.8 | 52.5 / 50.1 / 55.2 | 48.1 / PRE / 47 | stop / 41.4 / 43.3 |
-| P from VIN / VDD (uW), tt |  | 4115 / 541 | no figure | 5141 / 140 | 4132 / 1233 | 6007 / 427 | 4440 / 2123 | no figure |
-| lowest plate (V) | >= -0.3 | -0.115 / -0.123 / -0.127 | stop / -0.114 / -0.141 | -0.212 / -0.146 / -0.26 | -0.0832 / -0.0709 / -0.0876 | -0.363 / -0.322 / -0.301 | -0.0849 / -0.069 / -0.0805 | stop / -0.361 / -0.378 |
-| largest switch voltage (V) | <= 3.3 | 2.62 / 2.62 / 2.63 | stop / 2.71 / 2.74 | 3.51 / 3.45 / 3.56 | 2.37 / 2.09 / 2.56 | 2.86 / 2.82 / 2.8 | 2.3 / 1.85 / 2.52 | stop / 2.57 / 2.72 |
-| dead time at the gates (ns) | >= 0.3 | 0.465 / 0.917 / 0.3 | stop / 0.933 / 0.31 | 0.495 / 0.888 / 0.31 | 0.799 / 1.25 / 0.48 | 0.948 / 1.63 / 0.624 | 0.459 / 1.18 / 0.244 | stop / 1.09 / 0.245 |
-| on level in circuit (V) | >= 1.8 | 1.91 / 1.29 / 2.1 | stop / 1.27 / 2.1 | 1.95 / 1.29 / 2.14 | 1.92 / 1.29 / 2.07 | 1.96 / 1.29 / 2.11 | 1.97 / 1.29 / 2.08 | stop / 1.29 / 2.11 |
-| lowest VDRV (V) | >= 1.8 | 2.16 / 1.88 / 2.3 | stop / 1.88 / 2.31 | 2.2 / 1.91 / 2.39 | 2.13 / 1.83 / 2.28 | 2.19 / 1.94 / 2.36 | 2.19 / 1.62 / 2.29 | stop / 1.87 / 2.32 |
-| strobe to last gate (ns) | <= 7.5 (at 2.6 V) | 6.01 / 9.55 / 4.7 | stop / 9.28 / 4.75 | 6 / 9.26 / 4.8 | 6.13 / 9.5 / 4.76 | 6.01 / 9.59 / 4.78 | 6.11 / 10.3 / 4.76 | stop / 9.34 / 4.63 |
+| VOUT mean (V) | 1.045 to 1.155 | 1.071 / PRE / PRE | 1.075 / PRE / 1.084 | 1.092 / 1.085 / 1.093 | 1.080 / 1.075 / 1.082 | 1.115 / stop / 1.111 | 1.076 / PRE / 1.078 | 1.107 / 1.098 / 1.113 |
+| ripple (mV) | <= 100 | 118.7 / PRE / PRE | 83.3 / PRE / 82.4 | 56.2 / 75.0 / 49.6 | 60.5 / 51.6 / 50.7 | 100.6 / stop / 94.4 | 59.6 / PRE / 52.7 | 92.5 / 101.1 / 97.5 |
+| efficiency (%) | >= 60 at 2.6 V | 67.3 / PRE / PRE | 68.2 / PRE / 66.7 | 60.8 / 57.4 / 60.9 | 58.7 / 58.9 / 58.2 | 53.8 / stop / 55.2 | 48.1 / PRE / 47.0 | 44.4 / 42.1 / 44.5 |
+| P from VIN / VDD (uW), tt |  | 4124 / 526 | 4158 / 459 | 5215 / 143 | 4172 / 1248 | 5920 / 389 | 4440 / 2124 | 6996 / 525 |
+| lowest plate (V) | >= -0.3 | -0.116 / -0.115 / -0.127 | -0.129 / -0.112 / -0.142 | -0.213 / -0.144 / -0.260 | -0.084 / -0.070 / -0.089 | -0.363 / stop / -0.322 | -0.086 / -0.068 / -0.087 | -0.345 / -0.425 / -0.361 |
+| largest switch voltage (V) | <= 3.3 | 2.62 / 2.62 / 2.63 | 2.73 / 2.71 / 2.74 | 3.51 / 3.44 / 3.56 | 2.36 / 2.08 / 2.56 | 2.86 / stop / 2.82 | 2.30 / 1.81 / 2.52 | 2.54 / 2.57 / 2.74 |
+| dead time at the gates (ns) | >= 0.3 | 0.70 / 1.00 / 0.48 | 0.71 / 1.08 / 0.49 | 0.74 / 0.90 / 0.47 | 0.94 / 1.49 / 0.63 | 1.20 / stop / 0.80 | 0.65 / 1.30 / 0.31 | 0.65 / 1.12 / 0.35 |
+| on level in circuit (V) | >= 1.8 | 1.92 / 1.29 / 2.10 | 1.95 / 1.27 / 2.10 | 1.95 / 1.29 / 2.14 | 1.93 / 1.29 / 2.10 | 1.95 / stop / 2.11 | 1.97 / 1.29 / 2.08 | 1.94 / 1.29 / 2.11 |
+| lowest VDRV (V) | >= 1.8 | 2.13 / 1.88 / 2.30 | 2.18 / 1.88 / 2.31 | 2.20 / 1.91 / 2.39 | 2.13 / 1.83 / 2.32 | 2.19 / stop / 2.36 | 2.19 / 1.62 / 2.29 | 2.16 / 1.86 / 2.32 |
+| strobe to last gate (ns) | <= 7.5 (at 2.6 V) | 6.1 / 9.6 / 4.8 | 6.2 / 9.6 / 5.1 | 6.6 / 9.5 / 4.9 | 6.5 / 10.0 / 4.9 | 6.2 / stop / 5.0 | 6.3 / 10.2 / 4.9 | 5.9 / 9.6 / 4.8 |
 
-Other rows of run E (tt / ss_cold / ff_hot): load step 0.5 to 4 mA at 4:3, VIN 1.8 V:
-lowest VOUT 1.034 / 1.034 / 1.057 V (limit 1.0 V, met), the step 3 ns after a skipping strobe
-(RV-7); line tone at 2:1, VIN 2.6 V: 14 / failing value (the precharge path on) / 20.8 mV (limit
-10 mV, missed); wake-up at 4:3, VIN 1.7 V, 3 mA from zero: 0.41 / stopped at 1.25 us / 0.39 us
-(limit 3 us); power-down current at ff_hot, VIN 3.3 V, rail 1.32 V: 6.27 uA (limit 5, missed);
-no-load power at 2:1, VIN 2.6 V, tt: 106.8 uW (limit 300, met; VIN 20.6, VDD 86.2 uW); leaf rows
-at every corner: comparator resolution 1.19 / 1.83 / 0.95 ns (<= 2), in-band tap kick 7.1 / 6.8 /
-7.2 mV (<= 10) with no wrong decision, vin_guard thresholds 1.761-1.767 / 2.572-2.578 /
-3.347-3.353 V and VIN-high 2.912 V, precharge 6.46 to 7.62 mA, discharge plate >= -0.180 V, pump
-start 0.10 to 0.26 us, clkgen gap >= 0.65 ns, cell dead time >= 0.39 ns, driver on level 1.85 /
-1.67 / 2.00 V (missed at ss_cold). Later rows of run E: ratio change 4:3 to 2:1 at VIN 2.5 V, 3 mA: lowest VOUT 1.024 / 1.006 /
-1.031 V (limit 1.0, met), PGOOD back 0.51 us after the change (limit 1 us, met); guard park (3:4
-selected at VIN 3.3 V): no switch turns on, PGOOD stays low, largest switch voltage 3.301 / 3.302 /
-3.302 V (limit 3.3: missed by 1 to 2 mV); discharge cases at ff_hot: lowest plate -0.180 V (met);
-wake-up peak at 2:1, VIN 3.3 V, no load, ff_hot: 1.172 V (limit 1.155, missed). The wake-up at
-3:4, VIN 1.0 V (three runs of about 40 min) had not ended when this commit was made; a helper run
-gave 1.90 us at tt on the schematic cell before TO's driver changed.
+What the table shows, with the causes read from run H's raw files (docs/design-notes.md, third
+session): at tt every point regulates and 2:1, VIN 2.6 V gives 68.2 % (limit 60) with 83.3 mV of
+ripple; the dead time now holds at every point (clkgen's gap 20 um; run E: 0.244 ns at 3:4,
+ff_hot). The on level of 1.27 to 1.29 V at ss_cold is the stage's first on-interval, started by
+wake_seq's time-out while VDRV is still at 1.5 V; at the bottom of the 2:1 span (2.5 V) VOUT sags
+to 1.01 to 1.03 V at full k at every corner, and at ss_cold and ff_hot PGOOD falls and the
+precharge path comes back on.
 
-**The drawn rational cell** (`signoff run signoff/avfi_cell.toml`, run E): 287.0 × 557.5 um
+Other rows of run H (tt / ss_cold / ff_hot): load step 0.5 to 4 mA at 4:3, VIN 1.8 V: lowest
+VOUT 1.034 / 1.034 / 1.057 V (limit 1.0 V, met); line tone at 2:1, VIN 2.6 V: 14.2 / failing
+value (the precharge path on) / 21.4 mV (limit 10 mV, missed); wake-up at 4:3, VIN 1.7 V, 3 mA
+from zero: stop at 1.61 us / stop at 1.89 us / 0.385 us (limit 3 us); wake-up at 3:4, VIN 1.0 V,
+3 mA from zero (tt only in CI): 1.95 us (limit 3 us, met); wake-up peak at 2:1, VIN 3.3 V, no
+load, ff_hot: 1.172 V (limit 1.155, missed); power-down current at ff_hot, VIN 3.3 V, rail
+1.32 V: 6.27 uA (limit 5, missed: 0.65 uA from VIN, 5.62 uA from VDD in a hand run of the same
+bench); ratio change 4:3 to 2:1 at VIN 2.5 V, 3 mA (tt): lowest VOUT 1.024 V, PGOOD back after
+0.51 us (met); guard park (tt): no switch turns on, PGOOD stays low, largest switch voltage
+3.301 V (limit 3.3, missed by 1.4 mV: a parked TP_N gate kicked to -1.4 mV); discharge cases at
+ff_hot: lowest plate -0.180 V (met); leaf rows at every corner: comparator resolution 1.18 /
+1.83 / 0.95 ns (<= 2), in-band tap kick 7.1 / 6.8 / 7.2 mV (<= 10) with no wrong decision,
+vin_guard thresholds 1.761-1.767 / 2.572-2.578 / 3.347-3.353 V and VIN-high 2.912 V, precharge
+6.46 to 7.62 mA, pump start 0.10 to 0.26 us, clkgen gap 1.04 / 1.51 / 0.80 ns, cell dead time
+0.80 / 1.23 / 0.56 ns, driver on level 1.85 / 1.67 / 2.00 V (missed at ss_cold), energy a cell
+toggle 9.23 pJ at tt (budget 7).
+
+**The drawn rational cell** (`signoff run signoff/avfi_cell.toml`, run H, as in run E): 287.0 × 557.5 um
 (0.160 mm²), zero DRC errors in the kit's KLayout deck, LVS matched (210 devices, 28 ports),
 3,774 fF of extracted wiring; the cell alone at 2:1, VIN 2.6 V, switching every cycle at 25 MHz
 with VOUT held at 1.1 V: 68.2 to 69.7 % from VIN, VDD and VDRV (row cell_eff_2to1, >= 60 %); the
@@ -104,23 +117,21 @@ The drivers' on level falls to 1.25 V (driver bench) and 1.49 V (in the cell) at
 transistors (8.4 to 9.8 mA, and under 5 mA); both stand in `signoff/pending`.
 
 **Comparator offset** (locked row comparator_offset, comp_offset bench, tt, 30 fixed-seed mismatch
-samples; run G: `signoff sim signoff/scsupply.toml comp_offset -j 3 --corner tt` on the comp_offset
-deck of this commit): 2 of the 30 samples stop with "timestep too small" at the comparator's clock
-buffer, so the row has no figure (pending); the 28 that run give mean -1.15 mV, sigma 3.88 mV,
-mean +- 3 sigma -12.8 to +10.5 mV against +-20 mV. In run E (reltol 2e-3) 6 of 30 stopped.
-What the in-band comparator's offset does to PGOOD's threshold: `docs/design-notes.md`, comparator.
+samples, run H): 1 of the 30 samples (12) stops with "timestep too small" at the comparator's clock
+buffer, so the row has no figure (pending); the 29 that run give mean -1.03 mV, sigma 3.84 mV,
+mean +- 3 sigma -12.6 to +10.5 mV against +-20 mV. What the in-band comparator's offset does to
+PGOOD's threshold: `docs/design-notes.md`, comparator.
 
 ### Run times
 
-One converter run (1.05 us, the six rational cells extracted, 1,857 MOS) took 14 to 16 min with 8
-runs at once (run E: the first eight started together and ended 14 to 16 min later); a wake-up run
-(2.1 us) 25 to 40 min; the plan asks at most about 8 min. The whole CI of run E took 7,828 s (130 min: `ci: make test took 7828 s`), with
-about 100 core-minutes of other checks sharing the machine, and ended `SIGNOFF PASS` (avfi_cell)
-and `SIGNOFF OPEN` (scsupply, 34 of 72 spec items passed, the planted faults caught); its last
-37 min ran only the three wake-ups at 3:4; the
-plan asks at most 45 min (aim 30) and CI's limit is 120 min. The rows now start their longest
-runs first, and six project rows (wake-up at 3:4, ratio change, guard park) run at tt only in CI,
-so that CI stays inside its 120 min: their other corners are open in `signoff/pending` (ci_corners). The first cut's whole circuit had 2,749 MOS.
+One converter run (1.05 us, the six rational cells extracted, 1,857 MOS) took 13.6 to 14.4 min
+with eight runs at once (hand runs of this cut, build/ts/m_*) and 17 to 24 min in run H, where
+the machine also ran `make main`; a wake-up run (2.1 us) 25 to 40 min; the plan asks at most
+about 8 min. The whole CI of run H took 6,544 s (109 min: `ci: make test took 6544 s`), with about
+55 core-minutes of `make main` and 50 of hand runs sharing the machine; run E took 7,828 s. The
+plan asks at most 45 min (aim 30) and CI's limit is 120 min: six project rows (wake-up at 3:4,
+ratio change, guard park) run at tt only in CI, and their other corners are open in
+`signoff/pending` (ci_corners). The first cut's whole circuit had 2,749 MOS.
 
 ## Set up and run
 
@@ -135,9 +146,17 @@ Only a run whose last line is `SIGNOFF PASS` is signed off; this cut's models co
 
 `make main` draws the cell (`make layout`), compiles the logic (`make rtl`) and runs `signoff sim`
 on the converter bench at 2:1 VIN 2.6 V, 4:3 VIN 1.8 V and 3:4 VIN 1.2 V, 3 mA, typical corner,
-each point printing its figure set; it fails at the end if a point gave none. In run F (a clean
-clone with an empty HOME) every point stopped with "timestep too small" (2:1 at 0.47 us, 4:3 at 0.77 us, 3:4 at 0.07 us) and the target failed: the stops are open under RV-1 (docs/review.md). `make test` is what `.ci/run` calls. `make crossed` runs the
-leaf benches at the crossed corners (outside CI).
+one point after another, and prints each point's figure set (VOUT, ripple, efficiency, the powers,
+plates, switch voltage, dead time, on level, strobe to gate); it fails at the end if a point gave
+none. signoff sim's own judgement of every converter row at each point (rows of other points, no
+load and 2 mA, among them) is in `build/main/*.log`. Run I (the README's command on a clean clone of
+e7648d9 with an empty HOME, while run H shared the machine) took 3,282 s and gave all three figure
+sets (2:1, 2.6 V: VOUT 1.075 V, ripple 83.3 mV, efficiency 68.2 %; 4:3, 1.8 V: 1.090 V, 66.8 mV,
+61.6 %; 3:4, 1.2 V: 1.089 V, 64.0 mV, 53.8 %), but that commit's target judged each point by
+signoff sim's exit status, which is non-zero for the rows of other points, and failed; the target
+now judges a point by its figure set (checked with a stand-in for signoff over run I's runs, not
+run again in full). `make test` is what `.ci/run` calls. `make crossed` runs the leaf benches at
+the crossed corners (outside CI).
 
 ## Layout of the project
 
@@ -157,6 +176,6 @@ leaf benches at the crossed corners (outside CI).
 - `tests/`: pytest for the model; `tests/cases/` holds the hand-worked AVFI cases;
   `tests/faults/` the planted faults (patches).
 - `docs/`: `ports.md` (the blocks' contract), `review.md` (each review finding, its guard and
-  state), `design-notes.md` (each design failure, its cause and fix), `gen_results.py` (writes
-  `results.md`, every row at every corner, from a signoff run's values; not yet written from a
-  whole run), `crossed-corners.md`, `plots/`.
+  state), `design-notes.md` (each design failure, its cause and fix), `results.md` (every row at
+  every corner of run H, written by `gen_results.py` from the run's values), `crossed-corners.md`,
+  `plots/`.

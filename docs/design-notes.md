@@ -371,20 +371,23 @@ Figures name the bench and corner that showed them.
 - Symptom (RV-1): "timestep too small" 0.5 to 3 ns after a CLK rise, steps of 1e-21 s: in the
   whole circuit "cause unrecorded" (converter at 3:4, VIN 1.2 V, tt stopped at 70.15 ns; 2:1,
   VIN 2.6 V at 0.47 us), in comp_offset "trouble with node xdut.clkb" as the latch regenerates.
-  Cause: the current tolerance abstol (1 pA by default) of Newton's test and of the time step's
-  error estimate. ngspice reports "cause unrecorded" when the step falls below its floor through
-  the error estimate, not through a failed Newton step; the estimate's tolerance for a capacitor's
-  current is abstol + reltol x |i|, so a charge of any device whose current stays near zero (a
-  quiet node through a fast edge) can demand steps of 1e-21 s. Hand runs of the stopped decks
-  (build/ts): sample 21 of comp_offset stopped at the same 3.31067 us with KLU or without, gmin
-  1e-10, vntol 1e-5, maxord 2, itl4 100, and ran with abstol 1e-10 or 1e-9 giving the same offset
-  (1.87531 mV), so the trajectory up to the decision is unchanged; the whole-circuit 3:4, 1.2 V
-  deck ran past its stop with abstol 1e-9 (and with the trapezoidal method). Fix: abstol 1 nA in
-  the sign-off options (signoff/scsupply.toml, [spice]): the three nominal converter points and
-  2:1, VIN 2.5 V then ran to the end at tt (signoff sim, build/ts/m_*, 13.6 to 14.4 min each with
-  eight runs at once): 2:1, 2.6 V: VOUT 1.0746 V, ripple 83.5 mV, efficiency 68.4 %; 2:1, 2.5 V:
-  ripple 119.2 mV against 118.7 mV with 1 pA in run E. The smallest current a row judges is the
-  power-down current (microamps).
+  ngspice says "cause unrecorded" when the step falls below its floor with no failed Newton step
+  on record: through the truncation-error estimate, or through a breakpoint (the logic's
+  co-simulation sets its own) closer than the floor. Tried (hand runs of the stopped decks,
+  build/ts): sample 21 of comp_offset stopped at the same 3.31067 us with KLU or without, gmin
+  1e-10, vntol 1e-5, maxord 2 and itl4 100, and ran with abstol 1e-10 or 1e-9 to the same offset
+  (1.87531 mV); the whole-circuit 3:4, 1.2 V deck ran past its stop with abstol 1e-9 and with the
+  trapezoidal method. With abstol 1 nA in the sign-off options the three nominal converter points
+  and 2:1, VIN 2.5 V ran to the end at tt (signoff sim, build/ts/m_*, 13.6 to 14.4 min each with
+  eight runs at once; ripple at 2.5 V 119.2 against 118.7 mV with 1 pA in run E), and `make main`
+  gave its three figure sets (run I). Not a fix: run H (abstol 1 nA) stopped three other runs
+  (converter at 4:3, VIN 2.5 V, ss_cold at 0.833 us; the wake-up at 4:3, VIN 1.7 V at tt, 1.61 us,
+  and ss_cold, 1.89 us), against three in run E. On the stopped ss_cold deck (rerun by hand to
+  0.86 us): the stop repeats at the same 0.833426 us alone; abstol 10 nA stops it at 14.8 ns
+  instead; the trapezoidal method runs past it. The stops move with any option, like rare events
+  in the step sequence, and their rate did not fall. abstol stays at 1 nA (the smallest current a
+  row judges is the power-down current, microamps). Open (RV-1): find the event (the logic's
+  breakpoints near a CLK edge are the next suspect), not an option that moves it.
 - Symptom: comp_offset still loses 1 of its 30 samples (sample 12 at 3.37058 us, clkb) with abstol
   1 nA and the deck's reltol 1e-3; 3 of 30 at reltol 2e-3, 5 of 30 with a 0.25 ns step cap, 1 of
   30 (sample 20) with abstol 10 nA (build/ts/co30a..d). Cause: not found beyond the above; the

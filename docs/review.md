@@ -37,19 +37,19 @@ another run is named; rows whose runs had not ended when this table was written 
 
 | ID | guarded by | state now |
 |---|---|---|
-| RV-1 row points give no figure | every row has a figure at every corner in CI's log; `make main` ends with three figure sets; the converter's window is whole firing-to-firing spans (no length rule) | open: in run E the converter stopped with "timestep too small" (a step of 6.25e-22 s, "cause unrecorded", 0.5 to 3 ns after a CLK rise) at 2:1, VIN 2.6 V, tt (0.47 us: efficiency_2to1, ripple_2to1 and strobe_to_gate have no tt figure) and at 3:4, VIN 1.7 V, tt (0.73 us); the window rule no longer stops a run. `make main` therefore gives two of its three figure sets (run F) |
-| RV-2 efficiency, drive energy | `efficiency_2to1` (every corner, extracted); `converter.p_vin_uw` and `p_vdd_uw` apart; `avfi_cell.e_toggle_pj` (project row `cell_energy_toggle`, <= 7 pJ at tt) and the driver bench's energy an on-off cycle | drive lean but over budget: 9.23 pJ a cell toggle at tt on the extracted cell (7.04 on the schematic; first cut 13.8); efficiency at 2:1 67.3 % at VIN 2.5 V and 61.8 % at 3.3 V (tt), 56.7 to 60.9 % at 3.3 V (ss_cold, ff_hot); no tt figure at 2.6 V (RV-1) |
-| RV-3 run time, device count | README records each bench's time and the whole CI's | 1,857 MOS (first cut 2,749; plan about 1,800); a converter run 14 to 16 min with 8 at once on the extracted cells (plan 8); the whole CI in README, Run times (over the 45 min plan) |
+| RV-1 row points give no figure | every row has a figure at every corner in CI's log; `make main` ends with three figure sets; the converter's window is whole firing-to-firing spans (no length rule) | open: abstol 1 nA let the stopped points of run E run (hand runs; `make main` gave its three figure sets in run I), but run H stopped three other runs with "timestep too small" ("cause unrecorded"): the converter at 4:3, VIN 2.5 V, ss_cold (0.833 us) and the wake-up at 4:3, VIN 1.7 V at tt and ss_cold; comp_offset loses 1 of 30 samples. The stops move with any option and their rate did not fall (design notes, third session) |
+| RV-2 efficiency, drive energy | `efficiency_2to1` (every corner, extracted); `converter.p_vin_uw` and `p_vdd_uw` apart; `avfi_cell.e_toggle_pj` (project row `cell_energy_toggle`, <= 7 pJ at tt) and the driver bench's energy an on-off cycle | drive lean but over budget: 9.23 pJ a cell toggle at tt on the extracted cell (first cut 13.8); efficiency at 2:1, VIN 2.6 V 68.2 % (tt) and 66.7 % (ff_hot), failing value at ss_cold (the precharge path back on); 60.8 / 57.4 / 60.9 % at 3.3 V (run H) |
+| RV-3 run time, device count | README records each bench's time and the whole CI's | 1,857 MOS (first cut 2,749; plan about 1,800); a converter run 14 to 24 min with 8 at once (plan 8); the whole CI of run H 6,544 s (plan 45 min), README, Run times |
 | RV-4 discharge order after 3:4 | powerdown cases: `discharge_after_park` (3:4 running, RATIO to 11, then EN low) and `discharge_ratio_with_en` (RATIO changed with EN falling), plates >= -0.3 V at ff_hot | built: r34 latched per copy (r34a, r34b) until the discharge ends; -0.180 V in both cases at ff_hot (run E): met |
 | RV-5 in-band tap kicked | `comparator_inband.kick_mv` (<= 10 mV) and `wrong_decisions` (0); `converter.pgood_low_ns` (project rows `pgood_window_*`, 0) | tap decoupled (8 pF, vref_div): kick 6.8 to 7.2 mV, no wrong decision (helper B, every corner); PGOOD low in the window at 2:1, VIN 2.5 V (ss_cold, ff_hot) and 3:4, VIN 1.0 V (ss_cold) in run E, where the precharge path came back on (see RV-8) |
-| RV-6 VDRV sag, on level in circuit | VDRV monitor gates the pump and gives RDY; `converter.vdrv_min_v` and `von_min_v` (project rows, >= 1.8 V) | built (pump clocked by its monitor, wake_seq leaves its slot on RDY, no held VOUT); on level missed at ss_cold: 1.29 V in the converter (TO's driver, k(VOUT + VDRV) with VDRV 1.83 to 1.94 V); 1.91 to 2.14 V at tt and ff_hot |
+| RV-6 VDRV sag, on level in circuit | VDRV monitor gates the pump and gives RDY; `converter.vdrv_min_v` and `von_min_v` (project rows, >= 1.8 V) | built (pump clocked by its monitor, wake_seq leaves its slot on RDY or a 15-cycle time-out, no held VOUT); on level 1.27 to 1.29 V at ss_cold (run H): the stage's first on-interval, which the time-out starts while VDRV is at 1.5 V (in the window VDRV 1.83 to 1.91 V at ss_cold, 1.62 V at 3:4, VIN 1.0 V); 1.92 to 2.14 V at tt and ff_hot. Next: start on RDY only |
 | RV-7 load step after a skip | loadstep bench: the step 3 ns after the first skipping strobe after 0.6 us | built; lowest VOUT 1.034 / 1.034 / 1.057 V (tt / ss_cold / ff_hot), limit 1.0 V: met |
-| RV-8 figures with PRE on | converter: failing values (VOUT 0 V, ripple 10 V, efficiency 0 %) when PRE is on in the window; no held VOUT | built; it fails 2:1 at VIN 2.5 V (ss_cold, ff_hot) and 3:4 at VIN 1.0 V (ss_cold) in run E: PGOOD fell and the precharge path came back on in the window |
-| RV-9 packet at high VIN | k = 1 in 2:1 while vin_guard's VIN-high flag (2.91 V) is set; project rows `ripple_*` at every regulation point (<= 100 mV) | built; ripple at 2:1, VIN 3.3 V 49.7 to 72.7 mV (first cut 163); missed elsewhere: 118.7 mV at 2:1, 2.5 V (tt), 116.3 mV at 4:3, 2.5 V (ss_cold), 197.6 mV at 3:4, 1.7 V (ss_cold) |
-| RV-10 switch voltage, dead time, strobe to gate | `vdev_*` (<= 3.3 V), `deadtime_*` (>= 0.3 ns), `strobe_to_gate` (<= 7.5 ns), `cell_deadtime` | open: 3.45 to 3.56 V at 2:1, VIN 3.3 V (BI, VIN - B with B below VSS); dead time 0.245 ns at 3:4, 1.7 V, ff_hot, 0.300 ns at 2:1, 2.5 V, ff_hot; strobe to gate 9.3 to 10.3 ns at ss_cold (4.6 to 6.1 ns at tt and ff_hot) |
-| RV-11 catch-all pending row | the pending list itself | open: the catch-all row stays, because run E's last runs (the wake-up at 3:4) had not ended when the list was written; every miss seen in run E stands one a line in the comment lines under it, with its figure |
-| RV-12 start below VIN 1.45 V | project row `wakeup_3to4` (3:4, VIN 1.0 V, 3 mA from zero, <= 3 us) | built; 1.90 us at tt (helper B, schematic cell, before TO's driver changed); run E's runs had not ended |
-| RV-13 VDD draw that does not follow the load | `noload_power_2to1` (<= 300 uW, tt); `converter.p_vdd_uw`; each block bench's `i_idle_vdd_ua` | found and removed in 2:1: the first cut's pump, parked with both plates low between gated cycles, bled VDRV into VDD (665 uA in a hand run; under 1 uA now); VDD at 2:1, 3.3 V, tt 140 uW. Still high in the cascades: 1.23 mW at 4:3, 1.7 V and 2.12 mW at 3:4, 1.0 V (tt): not yet examined |
+| RV-8 figures with PRE on | converter: failing values (VOUT 0 V, ripple 10 V, efficiency 0 %) when PRE is on in the window; no held VOUT | built; it fails 2:1 at VIN 2.5 V (ss_cold, ff_hot), 2.6 V (ss_cold) and 3:4 at VIN 1.0 V (ss_cold) in run H: PGOOD fell and the precharge path came back on in the window (at 2.5 V VOUT sags to 1.01 to 1.03 V at full k at every corner) |
+| RV-9 packet at high VIN | k = 1 in 2:1 while vin_guard's VIN-high flag (2.91 V) is set; project rows `ripple_*` at every regulation point (<= 100 mV) | built; ripple at 2:1, VIN 3.3 V 49.6 to 75.0 mV; missed: 118.7 mV at 2:1, 2.5 V (tt), 100.6 mV at 4:3, 2.5 V (tt), 101.1 mV at 3:4, 1.7 V (ss_cold) (run H) |
+| RV-10 switch voltage, dead time, strobe to gate | `vdev_*` (<= 3.3 V), `deadtime_*` (>= 0.3 ns), `strobe_to_gate` (<= 7.5 ns), `cell_deadtime` | dead time met at every point (clkgen gap 20 um: 0.31 to 1.49 ns, run H; run E 0.244 ns); open: 3.44 to 3.56 V at 2:1, VIN 3.3 V (BI, VIN - B with B below VSS); strobe to gate 9.5 to 10.2 ns at ss_cold (4.8 to 6.6 ns at tt and ff_hot) |
+| RV-11 catch-all pending row | the pending list itself | done: signoff/pending holds one row a miss with its figures from run H (31 rows), no catch-all |
+| RV-12 start below VIN 1.45 V | project row `wakeup_3to4` (3:4, VIN 1.0 V, 3 mA from zero, <= 3 us) | met at tt: 1.95 us (run H; tt only in CI, ci_corners) |
+| RV-13 VDD draw that does not follow the load | `noload_power_2to1` (<= 300 uW, tt); `converter.p_vdd_uw`; each block bench's `i_idle_vdd_ua` | found and removed in 2:1: the first cut's pump, parked with both plates low between gated cycles, bled VDRV into VDD (665 uA in a hand run; under 1 uA now); VDD at 2:1, 3.3 V, tt 143 uW; no-load 106.8 uW at tt (run H's no-load run, whose post script stopped: README). Still high in the cascades: 1.25 mW at 4:3, 1.7 V and 2.12 mW at 3:4, 1.0 V (tt, run H): not yet examined |
 
 ## Runs
 - A: `signoff run signoff/scsupply.toml` on a clean clone of commit 10f129c (CI's command, through
@@ -67,3 +67,11 @@ another run is named; rows whose runs had not ended when this table was written 
 - F: the README's `make main` on a clean clone with an empty HOME.
 - G: `signoff sim signoff/scsupply.toml comp_offset -j 3 --corner tt` on the comp_offset deck at
   reltol 1e-3 (this commit's), 30 samples.
+- H: `.ci/run` on a clean clone of commit e7648d9 with an empty HOME, 8 cores (abstol 1 nA,
+  clkgen gap 20 um), with `make main` (run I) and hand runs sharing the machine: 6,544 s; every
+  row at every corner in docs/results.md.
+- I: the README's `make main` on a clean clone of e7648d9 with an empty HOME (3,282 s): three
+  figure sets; the target failed on signoff sim's exit status (since fixed in the Makefile).
+- J: hand runs of this cut in build/ts (not kept): `signoff sim` of the converter at the three
+  nominal points and 2:1, VIN 2.5 V, tt; comp_offset with option variants; guard_park at tt;
+  powerdown at ff_hot; clkgen and avfi_cell at every corner; stopped decks rerun with options.
