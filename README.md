@@ -154,8 +154,9 @@ e7648d9 with an empty HOME, while run H shared the machine) took 3,282 s and gav
 sets (2:1, 2.6 V: VOUT 1.075 V, ripple 83.3 mV, efficiency 68.2 %; 4:3, 1.8 V: 1.090 V, 66.8 mV,
 61.6 %; 3:4, 1.2 V: 1.089 V, 64.0 mV, 53.8 %), but that commit's target judged each point by
 signoff sim's exit status, which is non-zero for the rows of other points, and failed; the target
-now judges a point by its figure set (checked with a stand-in for signoff over run I's runs, not
-run again in full). `make test` is what `.ci/run` calls. `make crossed` runs the leaf benches at
+now judges a point by its figure set: run L (the README's command on a clean clone of 7877b9c,
+whose Makefile is this commit's, with an empty HOME, while CI shared the machine) took 3,165 s,
+printed the same three figure sets and passed. `make test` is what `.ci/run` calls. `make crossed` runs the leaf benches at
 the crossed corners (outside CI).
 
 ## Layout of the project

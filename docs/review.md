@@ -75,3 +75,5 @@ another run is named; rows whose runs had not ended when this table was written 
 - J: hand runs of this cut in build/ts (not kept): `signoff sim` of the converter at the three
   nominal points and 2:1, VIN 2.5 V, tt; comp_offset with option variants; guard_park at tt;
   powerdown at ff_hot; clkgen and avfi_cell at every corner; stopped decks rerun with options.
+- L: the README's `make main` on a clean clone of 7877b9c (this Makefile) with an empty HOME
+  (3,165 s): the three figure sets of run I, target passed.
