@@ -128,7 +128,11 @@ One converter run (1.05 us, the six rational cells extracted, 1,857 MOS) took 13
 with eight runs at once (hand runs of this cut, build/ts/m_*) and 17 to 24 min in run H, where
 the machine also ran `make main`; a wake-up run (2.1 us) 25 to 40 min; the plan asks at most
 about 8 min. The whole CI of run H took 6,544 s (109 min: `ci: make test took 6544 s`), with about
-55 core-minutes of `make main` and 50 of hand runs sharing the machine; run E took 7,828 s. The
+55 core-minutes of `make main` and 50 of hand runs sharing the machine, and run K (`.ci/run` on a
+clean clone of 7dad1f8, this commit's code, with run L's `make main` sharing the machine for its
+first 40 min) took 6,805 s (113 min), close to CI's limit, and ended as run H did: `SIGNOFF PASS`
+(avfi_cell), `SIGNOFF OPEN` (scsupply, 33 of 72 spec items, the no-load row now met at 106.8 uW,
+every miss on its own pending row; the planted fault caught); run E took 7,828 s. The
 plan asks at most 45 min (aim 30) and CI's limit is 120 min: six project rows (wake-up at 3:4,
 ratio change, guard park) run at tt only in CI, and their other corners are open in
 `signoff/pending` (ci_corners). The first cut's whole circuit had 2,749 MOS.

@@ -77,3 +77,6 @@ another run is named; rows whose runs had not ended when this table was written 
   powerdown at ff_hot; clkgen and avfi_cell at every corner; stopped decks rerun with options.
 - L: the README's `make main` on a clean clone of 7877b9c (this Makefile) with an empty HOME
   (3,165 s): the three figure sets of run I, target passed.
+- K: `.ci/run` on a clean clone of commit 7dad1f8 with an empty HOME, 8 cores, run L sharing the
+  machine for its first 40 min: 6,805 s; SIGNOFF PASS (avfi_cell), SIGNOFF OPEN (scsupply, 33 of
+  72 spec items; every miss on its own pending row; the planted fault caught).
