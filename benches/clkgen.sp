@@ -4,7 +4,9 @@ clkgen: toggles, non-overlap, class steps, reset to INIT = 0 and INIT = 1 (outpu
 * Edges are read at VDD/2.
 *   t_tog_edge_ns        TOG rise to the first output edge (the old phase's fall), worst of 4 toggles
 *   t_nonoverlap_min_ns  last fall of the old phase to the first rise of the new one, least of 4
-*   t_class_step_min_ns  class 1 -> 2 and class 2 -> 3 rises, least of the 6 phase starts
+*   t_class_step_min_ns  the bottom-plate classes (1 and 3, together) to class 2 (the top-plate
+*                        switches): class 2's rise less the later of classes 1 and 3, least of the
+*                        6 phase starts (clkgen's order since the third cut: bottom plate first)
 *   t_fall_spread_ns     spread of the three falls of a phase, worst
 *   t_first_on_ns        TOG rise to the new phase's class-1 rise, worst (loop latency to the drivers)
 *   e_toggle_pj          energy from VDD a toggle, mean of the toggles at 40, 60 and 80 ns
@@ -86,7 +88,7 @@ foreach ts 20n 60n 130n
     echo "clkgen bench: a phase-A rise is missing"
     quit 1
   end
-  let step_min = min(step_min, min(f2 - f1, f3 - f2))
+  let step_min = min(step_min, f2 - max(f1, f3))
 end
 foreach ts 40n 80n 110n
   let f1 = -1
@@ -99,7 +101,7 @@ foreach ts 40n 80n 110n
     echo "clkgen bench: a phase-B rise is missing"
     quit 1
   end
-  let step_min = min(step_min, min(f2 - f1, f3 - f2))
+  let step_min = min(step_min, f2 - max(f1, f3))
 end
 * --- toggles: A -> B at 40 and 80 ns, B -> A at 60 and 130 ns (TOG crosses VDD/2 25 ps after start)
 let edge_max = 0

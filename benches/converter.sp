@@ -1,9 +1,7 @@
 * converter: regulation, ripple, efficiency and input power at ratio rsel, VIN vin, load iload
-* From steady state by .ic (VOUT, the flying capacitors; VDRV is not set and starts at 0 V, so the
-* pump starts with EN): the logic starts as soon as vin_guard has decided (about 0.31 us: its taps
-* settle) and vdrv_pump is ready, or after wake_seq's 15-cycle time-out, whichever is first (at
-* ss_cold the time-out, with VDRV at about 1.5 V: docs/design-notes.md); nothing holds VOUT
-* (design review RV-8). The load (a conductance iload/1.1 V) connects at 0.33 us, as the stage
+* From steady state by .ic (VOUT, the flying capacitors, VDRV within the pump's band: steady.inc):
+* the stage starts once vin_guard has decided (about 0.31 us: its taps settle) and vdrv_pump's
+* monitor says VDRV is ready; nothing holds VOUT (design review RV-8). The load (a conductance iload/1.1 V) connects at 0.33 us, as the stage
 * starts, as a core held in reset until its supply runs would. The figures' window runs from the
 * first firing after 0.5 us (or after the precharge path's first turn-off + 20 ns, if later, up to
 * 0.6 us) to the

@@ -42,6 +42,12 @@ def main():
         "* VIN-domain nodes of pdown at their off state (PRE, FIRE low)",
         ".ic " + " ".join(f"v(xdut.xpd.{n})={{vin}}" for n in
                           ("pre_hb", "f_hb0", "det", "f_hb", "f_hn", "pg", "z", "pdg")),
+        "* VDRV within the pump's band, 2*VDD - 0.15 V (vdrv_pump's bench: 2.21..2.30 V at tt,",
+        "* 2.03..2.13 V at ss_cold, 2.41..2.49 V at ff_hot); the operating point charges the drivers'",
+        "* bootstrap capacitors from it, and the monitor raises RDY with EN, or once the pump has",
+        "* topped VDRV up to its level (the start from 0 V, where the pump also charges those",
+        "* capacitors, is the wake-up bench's)",
+        ".ic v(xdut.vdrv)={2*vdd-0.15}",
     ]
     for (copy, pos), (top, bottom) in PLATES.items():
         cell = f"xdut.xstage.xc{pos}{copy}"

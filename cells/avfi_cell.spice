@@ -10,6 +10,7 @@
 * Switch s is driven with in_s = (PAc & SELA_s) | (PBc & SELB_s), c its class, decoded in its
 * driver:
 *   class 1: bg     class 2: tpp, tpn, to     class 3: bo, bi, bl
+* (clkgen raises classes 1 and 3 together and class 2 one step later: bottom plate first; docs/ports.md)
 *
 * Second cut (lean drive, review RV-2, RV-3): 7 switches and their drivers, 23 (TP_P) + 19 (BG) +
 * 5 x 28 driver devices and the 7 switches = 189 devices in all, each driver with its own decode

@@ -3,31 +3,50 @@
 * Ports: TOG RST_B INIT VDD VSS PA1 PA2 PA3 PB1 PB2 PB3 (docs/ports.md). VDD logic, lv devices.
 * TOG rising toggles the flip-flop (q); the cell's phase is ph = q xor INIT (0: A, 1: B), so
 * RST_B low (q = 0) puts the cell in phase INIT with every enable low.
-* Enables: PX1 (class 1: bg) rises first, PX2 (tpp, tpn, to) after an RC step, PX3 (bo, bi, bl)
-* after two; all three fall one gate after the phase's master EB rises. A phase's EB falls (the
-* phase starts) only once the other phase's PX3 is low and an RC delay more (the non-overlap).
+* Enables: the bottom-plate switches first, PX1 (class 1: bg) and PX3 (class 3: bo, bi, bl)
+* together, then PX2 (class 2, the top-plate switches tpp, tpn, to) one RC step later; all three
+* fall one gate after the phase's master EB rises. A phase's EB falls (the phase starts) only once
+* the other phase's PX3 is low and an RC delay more (the non-overlap).
 *
 *   ph     ____/~~~~~~~~~~~~~~~~
 *   PA1    ~~~~~\_______________     (PA1..PA3 fall together, one gate after EB_A)
 *   PB1    ___________/~~~~~~~~~    (not PA3, RC delay, NAND3: the non-overlap)
-*   PB2    _____________/~~~~~~~
-*   PB3    _______________/~~~~~
+*   PB3    ___________/~~~~~~~~~    (with PB1)
+*   PB2    _____________/~~~~~~~    (one RC step later)
+* Bottom plate first (DR-5): no phase closes a cell's top switch while its bottom plate floats.
+* Class 3 rose last, after the top switches, until the third cut: in 4:3 and 3:4 the cells whose
+* B is held only by the link (bl: position 1 in phase B, position 2 in phase A) or by bi (3:4
+* position 3, phase B) had B floating as T moved, and B followed T down until bl closed and pulled
+* it up again: -0.45 / -0.48 / -0.45 V (tt / ss_cold / ff_hot) at 3:4 position 1, VIN 1.7 V in the
+* cell bench (the next cell's plate as a capacitor), -0.32 to -0.43 V in the whole circuit (4:3 at
+* 2.5 V, 3:4 at 1.7 V). bg and the class-3 switches never share a phase, so they rise together;
+* the top switches follow one RC step later (a step of two gave the same plates in the cell bench
+* and 0.6 ns more from TOG to the last gate). Now -0.11 / -0.10 / -0.12 V there: what is left is
+* the turn-off kick of tpn's and bg's gates into the floating pair in the dead time. The price is
+* on T: with the link closed first, two floating plates ride between two top switches that close
+* together, and the faster one moves the pair; T max at 4:3 position 1, VIN 2.5 V 2.72 / 2.86 /
+* 2.65 V against 2.51 / 2.63 / 2.51 V (TP_P's drain-to-well junction at up to 0.36 V forward).
+* In 2:1 nothing changes: B's dip (-0.21 V at VIN 3.3 V, tt) is TO's charge-sharing current through
+* BG (B = -I*R_BG, about 17 mA through 12.6 ohm), which no order moves.
 * Delays are rppd resistors into cap_cmim (linear: cheap to simulate; they track only R and C, not
-* the lv corner). 70 MOS (the second cut's 84: each phase a NAND3 master, an inverter and two NORs
+* the lv corner). 66 MOS (the second cut's 84: each phase a NAND3 master, two inverters and a NOR
 * in place of a request NOR, three AND2s and an idle NOR; two phase muxes in place of mux and
 * inverter).
-* clkgen bench (10 fF on each enable; signoff sim signoff/scsupply.toml clkgen --corner
-* tt,ss_cold,ff_hot --out build/ts/clkgen), tt / ss_cold / ff_hot, with the 20 um gap:
-*   non-overlap 1.04 / 1.51 / 0.80 ns (14 um: 0.85 / 1.26 / 0.65), class steps >= 0.36 / 0.46 /
-*   0.30 ns, TOG to first edge 0.43 / 0.73 / 0.30 ns, TOG to the new phase's PX1 1.50 / 2.31 /
-*   1.12 ns (14 um: 1.31 / 2.07 / 0.97), energy a toggle 0.75 / 0.55 / 1.07 pJ, VDD with TOG idle
-*   0.003 / 0.0003 / 0.11 uA. Through the extracted cell (avfi_cell bench, signoff sim ...
-*   avfi_cell --corner tt,ss_cold / ff_hot, build/ts/cell_ts and cell_ff): dead time at the gates
-*   0.80 / 1.23 / 0.56 ns (14 um: 0.65 / 1.00 / 0.41). The gap tracks R and C and the drivers the
-*   MOS corner, so ss_cold keeps about 0.9 ns more dead time than it needs (open).
+* clkgen bench (10 fF on each enable; signoff sim signoff/scsupply.toml clkgen --corner C --out
+* build/helperB/clk9_C, one corner each), tt / ss_cold / ff_hot: non-overlap 0.97 / 1.39 / 0.76 ns,
+* class step (PX1 to PX2) 0.36 / 0.46 / 0.31 ns, from the later of PX1 and PX3 to PX2 0.33 / 0.40 /
+* 0.29 ns (t_class_step_min_ns, build/s2/clk_C, this bench since the third cut), TOG to first edge 0.42 /
+* 0.70 / 0.29 ns, TOG to the new phase's PX1 1.41 / 2.14 / 1.06 ns, energy a toggle 0.57 / 0.42 /
+* 0.81 pJ, VDD with TOG idle 0.003 / 0.0002 / 0.12 uA. The order 1, 2, 3 before (build/ts/clkgen):
+* non-overlap 1.04 / 1.51 / 0.80 ns, class steps >= 0.36 / 0.46 / 0.30 ns, TOG to PX1 1.50 / 2.31 /
+* 1.12 ns, 0.75 / 0.55 / 1.07 pJ. Through the extracted cell (avfi_cell bench; table in its header,
+* build/helperB/n9_*): dead time at the gates, 2:1 at VIN 2.6 V, 0.74 / 1.10 / 0.50 ns (before
+* 0.79 / 1.23 / 0.54); TOG to the last gate 4.14 / 6.00 / 3.24 ns (before 4.95 / 7.01 / 3.84 ns).
+* The gap tracks R and C and the drivers the MOS corner, so ss_cold keeps about 0.9 ns more dead
+* time than it needs (open).
 * Sizes: minimum lv (0.5/0.13 NMOS, 1/0.13 PMOS) where a node drives a few gates; the flip-flop's
 * outputs and the muxes 1u/2u (they carry the TOG edge); the enables' drivers 1.5/0.13 and 3/0.13
-* (P1) or two 4/0.13 in series (P2, P3) for the seven decode gates and the line across the cell.
+* (P1, P3) or two 4/0.13 in series (P2) for the seven decode gates and the line across the cell.
 .subckt clkgen TOG RST_B INIT VDD VSS PA1 PA2 PA3 PB1 PB2 PB3
 * ---- reset and clock inverters
 xrstn rst RST_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum: drives the flip-flop NORs' reset inputs (4 gates)
@@ -84,13 +103,17 @@ xrnb b_idle b_idle_d VSS rppd w=0.5u l=20u
 xcnb b_idle_d VSS cap_cmim w=6.5u l=6.5u
 .ends clkgen
 
-* One phase, 18 MOS: EB = NAND3(REQ, RSTB, OK) is the phase's master (low: the phase runs).
-* P1 = not EB; P2 = NOR(EB, d2b), P3 = NOR(EB, d3b), d2b and d3b EB delayed by two RC steps: the
-* three rise in class order and all fall one gate after EB rises (the fast turn-off).
+* One phase, 16 MOS: EB = NAND3(REQ, RSTB, OK) is the phase's master (low: the phase runs).
+* P1 = P3 = not EB (two inverters: separate lines); P2 = NOR(EB, d2b), d2b EB delayed by an RC
+* step: the bottom-plate classes rise first, the top-plate class one step later, and all fall one
+* gate after EB rises (the fast turn-off).
 * IDLE = not P3, taken from the loaded enable itself: in the cell each enable carries 60..80 fF of
 * line, so an IDLE taken from EB let the other phase start before this one's enables were down.
-* RC steps: 6 um then 9 um of rppd (about 3.1 and 4.7 kohm) each into a 7u x 7u cap_cmim (74 fF):
-* about 0.4 ns a step, for the class steps the drivers need (>= 0.3 ns).
+* RC step: 9 um of rppd (about 4.7 kohm) into a 7u x 7u cap_cmim (74 fF): 0.36 / 0.46 / 0.31 ns
+* from PX1 (0.33 / 0.40 / 0.29 ns from the later of PX1 and PX3) at tt / ss_cold / ff_hot, about
+* the class step the drivers need (>= 0.3 ns at ff_hot: 6 um, the old
+* first step, gave 0.23 ns once its node no longer fed the second; the second step, which held
+* class 3 back, is gone).
 .subckt clkgen_phase REQ RSTB OK P1 P2 P3 IDLE VDD VSS
 * NAND3: series NMOS 3u (the turn-on edge through three in series), PMOS 3u on REQ (the turn-off edge,
 * one device, into about 25 fF of gates and the two RC inputs)
@@ -103,22 +126,18 @@ xep3 eb OK VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * P1 = not EB: 1.5u/3u for the seven decode gates of the cell and their wire
 xo1n P1 eb VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as the first cut's output inverters
 xo1p P1 eb VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xr2 eb d2b VSS rppd w=0.5u l=6u
-xc2 d2b VSS cap_cmim w=7u l=7u
-xr3 d2b d3b VSS rppd w=0.5u l=9u
-xc3 d3b VSS cap_cmim w=7u l=7u
-* P2, P3 = NOR(EB, dNb): NMOS 1.5u on EB (pulls the output down: the fast turn-off), 0.5u on dNb,
+xr2 eb d2b VSS rppd w=0.5u l=9u  $ 9 um: the class step >= 0.3 ns at ff_hot (0.31 ns; 8 um 0.29, 6 um 0.23)
+xc2 d2b VSS cap_cmim w=7u l=7u  $ 74 fF, linear
+* P2 = NOR(EB, d2b): NMOS 1.5u on EB (pulls the output down: the fast turn-off), 0.5u on d2b,
 * series PMOS 4u each (2u in effect)
 xo2n1 P2 eb VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ 1.5u: as P1's
 xo2n2 P2 d2b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 0.5u: holds P2 low once EB's device has pulled it down; small against the RC ramp's crowbar
 xo2p1 o2x eb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=0.8p ps=8.68u pd=4.4u  $ 4u: two in series (2u in effect)
 xo2p2 P2 d2b o2x VDD sg13_lv_pmos w=4u l=0.13u as=0.8p ad=1.36p ps=4.4u pd=8.68u
-xo3n1 P3 eb VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as P2
-xo3n2 P3 d3b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as xo2n2
-xo3p1 o3x eb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=0.8p ps=8.68u pd=4.4u
-xo3p2 P3 d3b o3x VDD sg13_lv_pmos w=4u l=0.13u as=0.8p ad=1.36p ps=4.4u pd=8.68u
-* IDLE = not P3: high once the last enable (class 3, loaded by its line across the cell) is down;
-* P1 and P2 fall with it (same gate from eb, like loads). Minimum: it drives the gap's RC only
+xo3n P3 eb VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as P1: falls with P1 and P2 (one gate from eb)
+xo3p P3 eb VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ as P1: rises with P1, an RC step before P2 (bottom plate first)
+* IDLE = not P3: high once class 3's enable (loaded by its line across the cell) is down; P1 and P2
+* fall with it (same gate from eb, like loads). Minimum: it drives the gap's RC only
 xidn IDLE P3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum: drives the gap's rppd and 63 fF
 xidp IDLE P3 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends clkgen_phase

@@ -4,8 +4,8 @@
 *
 * The refresh source of the drivers' bootstrap capacitors. Supply VDD 1.08 to 1.32 V; VDRV at most
 * 2*VDD (2.16 to 2.64 V). lv devices for the clock logic and the bottom-plate drivers (VSS..VDD);
-* hv devices for every device that meets n1, n2, VDRV or the monitor's node lvl; nothing sees more
-* than 2*VDD = 2.64 V.
+* hv devices for every device that meets n1, n2, a1, a2, VDRV or the monitor's node lvl; nothing
+* sees more than 2*VDD = 2.64 V.
 *   EN high: the monitor runs (0.3 / 0.7 / 1.1 uA at ss_cold / tt / ff_hot); the pump is clocked
 *            by CLK (50 MHz) while lo is high, that is until VDRV rises past the monitor's upper
 *            level, and again once it falls below the lower one; RDY rises the first time VDRV
@@ -20,18 +20,29 @@
 * Figures (bench vdrv_pump.sp: start from 0 V, then a six-cell firing of 6 x 1.7 pC in every CLK
 * period, then 20 uA, then 9 us idle; signoff sim signoff/scsupply.toml vdrv_pump --corner C):
 *   corner   start 0->95%  RDY      band (20 uA)    under bursts min  idle, EN high  EN low
-*   tt        0.13 us      0.15 us  2.21..2.30 V    2.02 V            1.5 uW         0.14 uA
-*   ss_cold   0.26 us      0.34 us  2.03..2.13 V    1.77 V            0.6 uW         0.11 uA
-*   ff_hot    0.10 us      0.11 us  2.41..2.49 V    2.15 V           10.2 uW         0.71 uA
-* (idle: mean over 8.4 us with the monitor's refills; first cut, clocked: 272 / 196 / 371 uW).
-* Under a six-cell firing in every cycle the pump cannot hold its band at ss_cold (1.77 V here,
-* 1.93 V in the cell bench, where the cells' own draw is simulated): see drv_rsbd_n.
+*   tt        0.11 us      0.13 us  2.22..2.28 V    2.07 V            1.4 uW         0.14 uA
+*   ss_cold   0.24 us      0.33 us  2.03..2.13 V    1.95 V            0.6 uW         0.11 uA
+*   ff_hot    0.08 us      0.08 us  2.44..2.51 V    2.23 V            3.1 uW         0.71 uA
+* (signoff sim ... vdrv_pump --corner C --out build/s2/p_C, this cut; idle: mean over 8.4 us with
+* the monitor's refills, about 56 pC from VDD each; first cut, clocked: 272 / 196 / 371 uW).
+* With the last driver stage 1.5x wider (hand runs and build/helperC/pump): under bursts 1.97 /
+* 2.07 / 2.24 V, start 0.20 / 0.09 / 0.07 us, but EN low 0.96 uA at ff_hot and 55 % more peak VDD
+* current; not taken. VDD energy a burst period under the six-cell firing (hand runs with the wider
+* stage, charge from VDD over 0.8-1.4 us): 29.1 / 28.4 / 30.9 pJ at ss_cold / tt / ff_hot, against
+* 2*VDD*10.2 pC = 22.0 / 24.5 / 26.9 pJ.
+* Second cut (before the gate boost): start 0.26 / 0.13 / 0.10 us, under bursts min 1.77 / 2.02 /
+* 2.15 V, 25.1 / 27.8 / 29.4 pJ a burst period, EN low 0.11 / 0.14 / 0.71 uA (ss_cold / tt /
+* ff_hot); its charging switches took their gate from the other flying node, whose high level
+* follows VDRV: from 0 V and under bursts they had barely VDD - Vth (design notes).
 
 * How it works:
-*   run = EN & lo; phi2 = !CLK & run and phi1 = not phi2 drive the bottom plates of C1 and C2.
-*   phi1 low : n1 ~ VDD, charged through xn1 (gate n2 = 2*VDD); xp1 off (gate n2 above n1).
-*   phi1 high: n1 ~ 2*VDD, delivered to VDRV through xp1 (gate n2 = VDD); xn1 off (gate VDD).
+*   run = EN & lo; phi2 = !CLK & run and phi1 = not phi2 drive the bottom plates of C1 and C2, and
+*   of the small boost capacitors Ca1 and Ca2 on the same plates.
+*   phi1 low : n1 ~ VDD, charged through xn1 (gate a2 ~ 1.9*VDD); xp1 off (gate n2 above n1).
+*   phi1 high: n1 ~ 2*VDD, delivered to VDRV through xp1 (gate n2 = VDD); xn1 off (gate a2 = VDD).
 *   C2 does the same in the other half period, so VDRV is fed on both edges.
+*   a1, a2: an unloaded copy of the doubler (xa1, xa2, Ca1, Ca2) that only drives xn's gates; it
+*   swings VDD..1.9*VDD from the first cycles on, whatever VDRV is.
 *
 *   CLK   ___/~~~~~~~~~\_________/~~~~~~~~~\____
 *   n1    VDD  /~2VDD~~~\  VDD    /~2VDD~~~\  VDD   (C1 delivers while phi1 is high)
@@ -43,14 +54,18 @@
 * 2*VDD - 30..100 mV; the hysteresis device (a quarter of the mirror) sets the lower level about
 * 100 mV below. Both levels track 2*VDD, so the pump stops near its own ceiling at every corner.
 *
-* Sizing at ss_cold (the weakest: hv devices with |Vgs| = VDD = 1.08 V, the NMOS also with 1.08 V
-* of body bias, give about 25 kohm*um): output resistance = SSL 1/(2 f C) ~ 140 ohm (C 0.9 x 79 pF)
-* plus the path xn + driver + xp + driver ~ 125 + 25 + 125 + 30 ohm.
-* Storage capacitor: 61 pF as hv NMOS gate (273 units of 10u x 5u, 13,650 um^2 of gate, about
-* 0.018 mm^2 with its contacts); it sets the start-up time together with the output resistance.
-* Flying capacitors: cap_cmim, 2 x 21 units of 50u x 50u (2 x 78.8 pF, 0.105 mm^2 of MIM); MIM
-* rather than MOS, since a flying node rests at VDRV (2.6 V across it). The MIM may sit above the
-* storage capacitor and the switches.
+* Sizing at ss_cold (the weakest: hv devices with |Vgs| = VDD = 1.08 V, the NMOS also with about
+* 1 V of body bias): output resistance = SSL 1/(2 f C) ~ 140 ohm (C 0.9 x 79 pF) plus the path
+* xn + driver + xp + driver; under the six-cell firing the pump holds a mean of 2.01 V (about
+* 290 ohm in all at 0.51 mA). Wider switches gain nothing past 600u / 400u (the SSL term and the
+* added gate load), so the rest of the burst minimum comes from the storage capacitor, which
+* takes each 10.2 pC burst alone (the burst lasts 1 ns; the flying path needs several ns).
+* Storage capacitor: 100 pF as hv NMOS gate (448 units of 10u x 5u, 22,400 um^2 of gate, about
+* 0.029 mm^2 with its contacts); it sets the start-up time together with the output resistance.
+* Flying capacitors: cap_cmim, 2 x 21 units of 50u x 50u (2 x 78.8 pF, 0.105 mm^2 of MIM); boost
+* capacitors 2 x 3 units (2 x 11.3 pF, 0.015 mm^2); MIM rather than MOS, since a flying node rests
+* at VDRV (2.6 V across it). The MIM (0.12 mm^2) may sit above the storage capacitor and the
+* switches.
 *
 * Ports: VDD VSS CLK EN VDRV RDY
 .subckt vdrv_pump VDD VSS CLK EN VDRV RDY
@@ -103,7 +118,10 @@ xg1n g1b g2b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.8
 xg1p g1b g2b VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
 * --- bottom-plate drivers: three stages, taper 4; the last one has about 25 ohm (NMOS) and 30 ohm
-*     (PMOS) at ss_cold, which the output resistance counts twice
+*     (PMOS) at ss_cold, which the output resistance counts twice; each drives 79 pF of flying
+*     capacitor plus 11 pF of gate-boost capacitor. Kept at the second cut's sizes: a last stage
+*     1.5x wider gave 17 mV more under bursts at ss_cold but 0.25 uA more leakage with EN low at
+*     ff_hot (the power-down row) and 55 % more peak VDD current (hand runs, design notes)
 xb1an h1a g1b VSS VSS sg13_lv_nmos w=1.875u l=0.13u ng=1 as=0.6375p ad=0.6375p ps=4.43u pd=4.43u
 xb1ap h1a g1b VDD VDD sg13_lv_pmos w=5.625u l=0.13u ng=1 as=1.913p ad=1.913p ps=11.93u pd=11.93u
 xb1bn h1b h1a VSS VSS sg13_lv_nmos w=7.5u l=0.13u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u
@@ -120,17 +138,27 @@ xb2cp phi2 h2b VDD VDD sg13_lv_pmos w=90u l=0.13u ng=18 as=18.6p ad=17.1p ps=107
 * --- flying capacitors (PLUS = top plate on n1/n2, MINUS = bottom plate, Metal5, on the driver)
 xcf1 n1 phi1 cap_cmim w=50u l=50u m=21   $ 78.8 pF: SSL 1/(2 f C) about 140 ohm at cap_bcs
 xcf2 n2 phi2 cap_cmim w=50u l=50u m=21
-cbp1 phi1 VSS 0.394p   $ estimate: bottom plate to substrate, 0.5 % of C (the kit's cap_cmim has none)
-cbp2 phi2 VSS 0.394p   $ estimate, as cbp1
+cbp1 phi1 VSS 0.45p    $ estimate: bottom plates to substrate, 0.5 % of C (79 + 11 pF; the kit's cap_cmim has none)
+cbp2 phi2 VSS 0.45p    $ estimate, as cbp1
 cwn1 n1 VSS 20f        $ estimate: wire from the MIM to the four switches
 cwn2 n2 VSS 20f        $ estimate, as cwn1
 
+* --- gate boost of the charging switches: a small unloaded doubler (a1, a2) on the same bottom
+*     plates. It delivers nothing, so its high level is about 1.9*VDD (the divider of 10 to 12 pF
+*     against xn's gate, about 1.6 pF) from the first cycles on, where n2's high level follows
+*     VDRV: from 0 V and under load xn had only about VDD of gate drive over its source (the
+*     pump's start and burst limit, design notes). a1 and a2 reach at most 2*VDD + 20 mV.
+xca1 a1 phi1 cap_cmim w=50u l=50u m=3    $ 11.3 pF: 7x xn's gate, so a2 reaches about 1.9*VDD (6 pF: start 0.27..0.31 us)
+xca2 a2 phi2 cap_cmim w=50u l=50u m=3
+xa1 a1 a2 VDD VSS sg13_hv_nmos w=60u l=0.45u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u   $ recharges a1 to VDD; 60u fills 11 pF from 0 V in a few cycles (30u: start tail 0.27 us)
+xa2 a2 a1 VDD VSS sg13_hv_nmos w=60u l=0.45u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
+
 * --- switches (hv: n1, n2 and VDRV reach 2*VDD); drain on the flying node, the smaller junction
-xn1 n1 n2 VDD VSS sg13_hv_nmos w=200u l=0.45u ng=20 as=41p ad=38p ps=228.2u pd=207.6u       $ charges n1 to VDD: 125 ohm at ss_cold (Vgs = VDD, 1.08 V of body bias)
-xn2 n2 n1 VDD VSS sg13_hv_nmos w=200u l=0.45u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
-xp1 n1 n2 VDRV VDRV sg13_hv_pmos w=200u l=0.4u ng=20 as=41p ad=38p ps=228.2u pd=207.6u     $ delivers n1 to VDRV: 125 ohm at ss_cold (|Vgs| = VDD); n-well at VDRV
-xp2 n2 n1 VDRV VDRV sg13_hv_pmos w=200u l=0.4u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
+xn1 n1 a2 VDD VSS sg13_hv_nmos w=600u l=0.45u ng=60 as=117p ad=114p ps=643.4u pd=622.8u     $ charges n1 to VDD, gate boosted (a2): 200u left n1 150 mV short under bursts; 800u gains nothing
+xn2 n2 a1 VDD VSS sg13_hv_nmos w=600u l=0.45u ng=60 as=117p ad=114p ps=643.4u pd=622.8u
+xp1 n1 n2 VDRV VDRV sg13_hv_pmos w=400u l=0.4u ng=40 as=79p ad=76p ps=435.8u pd=415.2u      $ delivers n1 to VDRV: about 70 ohm at ss_cold (|Vgs| = VDD); 600u gains nothing; n-well at VDRV
+xp2 n2 n1 VDRV VDRV sg13_hv_pmos w=400u l=0.4u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
 
 * --- storage: hv NMOS gate capacitor, 4.46 fF/um^2 measured at 2.4 V (gate VDRV, 2.64 V at most)
-xcs VSS VDRV VSS VSS sg13_hv_nmos w=10u l=5u ng=1 m=273 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ 61 pF; units of 10u x 5u (channel RC about 50 ps)
+xcs VSS VDRV VSS VSS sg13_hv_nmos w=10u l=5u ng=1 m=448 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ 100 pF: a 10.2 pC burst steps VDRV 100 mV (61 pF: 160); units of 10u x 5u, under the MIM
 .ends vdrv_pump

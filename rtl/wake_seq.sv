@@ -9,8 +9,13 @@
 // From EN high, counted in CLK cycles (20 ns):
 //   PUMP   VDRV charging (vdrv_pump's monitor clocks the pump while VDRV is low and raises
 //          vdrv_rdy when it is ready), precharge holding VOUT (DR-11), vin_guard deciding. Left
-//          when vdrv_rdy is high, or after 15 cycles (a time-out), once vin_guard has decided
-//          that VIN is within the ratio's ceiling (guard_ok): the stage never switches before.
+//          when vdrv_rdy is high, once vin_guard has decided that VIN is within the ratio's
+//          ceiling (guard_ok): the stage never switches before. If vdrv_rdy has not come 50
+//          cycles (1 us) after the start, the stage starts anyway (a time-out, so that a monitor
+//          that never trips cannot hold the macro off). From zero the pump charges the drivers'
+//          bootstrap capacitors too: in the second cut's converter runs VDRV was 2.1 V at 0.3 us
+//          at tt but 1.4 V at ss_cold, where its 15-cycle time-out started the stage on a VDRV of
+//          1.5 V and the first on-interval drove the gates to 1.29 V (design notes).
 //   RUN    clock generators and skip control running; precharge still fired by the comparator
 //   GOOD   PGOOD high after 8 strobes in a row with VOUT at or above the in-band threshold
 //          (about 1.046 V, a second comparator); precharge off. PGOOD falls after 4 strobes in a
@@ -57,14 +62,14 @@ module wake_seq (
 );
     localparam logic [2:0] S_DIS1 = 3'd0, S_DIS2 = 3'd1, S_PUMP = 3'd2, S_RUN = 3'd3,
                            S_GOOD = 3'd4, S_PARK = 3'd5;
-    localparam logic [4:0] DIS1_END = 5'd5, DIS2_END = 5'd10, PUMP_END = 5'd15;
+    localparam logic [5:0] DIS1_END = 6'd5, DIS2_END = 6'd10, PUMP_END = 6'd50;
     localparam logic [3:0] GOOD_IN = 4'd8;
     localparam logic [2:0] GOOD_OUT = 3'd4;
     localparam logic [4:0] FULL_OUT = 5'd16;
     localparam logic [3:0] OFF_END = 4'd10;
 
     logic [2:0] state;
-    logic [4:0] count;      // cycles since the start or restart (saturates at 31)
+    logic [5:0] count;      // cycles since the start or restart (saturates at 63)
     logic [3:0] run_in;     // strobes in a row in band (saturates)
     logic [2:0] run_out;    // strobes in a row out of band (saturates)
     logic [4:0] run_full;   // firings in a row at full k (saturates at 16)
@@ -72,7 +77,7 @@ module wake_seq (
     logic       r34_q;
 
     wire park_req = (ratio == 2'b11) || over;
-    wire [4:0] next_count = (count == 5'd31) ? count : count + 5'd1;
+    wire [5:0] next_count = (count == 6'd63) ? count : count + 6'd1;
     wire running = (state == S_RUN || state == S_GOOD);
     wire full_now = fire && k_full;
     wire out_of_capacity = full_now && (run_full + 5'd1 >= FULL_OUT);
@@ -81,7 +86,7 @@ module wake_seq (
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
             state    <= S_PUMP;
-            count    <= 5'd0;
+            count    <= 6'd0;
             run_in   <= 4'd0;
             run_out  <= 3'd0;
             run_full <= 5'd0;
@@ -116,7 +121,7 @@ module wake_seq (
                 state <= S_PARK;
             end else if (!park_req && (state == S_PARK || (running && ratio != ratio_q))) begin
                 state    <= S_DIS1;
-                count    <= 5'd0;
+                count    <= 6'd0;
                 run_in   <= 4'd0;
                 run_out  <= 3'd0;
             end

@@ -428,3 +428,104 @@ Figures name the bench and corner that showed them.
   1.046 V, as the segment choice k climbs; the stage at VIN/2 = 1.25 V has 0.16 V of headroom at
   3 mA (R_out at most about 53 ohm), so the bottom of the span runs at full k. Not fixed: the
   capacity at the span's bottom (segment sizing or switching rate) is the next step.
+
+## Fourth session: the start on RDY, VDRV held in the steady decks, the pump's gate boost
+- Symptom: on level 1.29 V at ss_cold at every converter point (third session). Fix (two parts):
+  wake_seq leaves its pump slot only on vdrv_rdy (with vin_guard's decision); its time-out, for a
+  monitor that never trips, is now 50 cycles (1 us; the count is six bits) instead of 15; and the
+  steady-state decks (steady.inc: converter, line, loadstep, powerdown, ratio_change) hold VDRV at
+  2*VDD - 0.15 V through the operating point, inside the pump's band, as they hold the plates, so
+  the drivers' bootstrap capacitors start charged. signoff sim converter --corner ss_cold at 3:4,
+  VIN 1.0 V, 3 mA (build/s1/c34_10, before the pump's change): VOUT 1.069 V, PGOOD low 0 ns, the
+  precharge path off in the window (run H: failing values, PGOOD low 160 ns), vdrv_min 1.803 V
+  (1.618 V), on level 1.606 V (1.294 V): the on level now follows VDRV's sag under the cascade's
+  drive, the pump's limit (below). The wake-up at 4:3, VIN 1.7 V, ss_cold from zero settles in
+  0.787 us (build/s1/wk_ss in a copy of the tree with these changes only; run H stopped at 1.89 us).
+- Symptom: the pump could not hold VDRV under a six-cell firing in every CLK period: 1.77 V at
+  ss_cold in its bench, 1.62 to 1.80 V in the circuit at 3:4, VIN 1.0 V; from 0 V it charged the
+  drivers' bootstrap capacitors slowly (1.4 V at 0.3 us in the circuit at ss_cold). Cause (pump
+  bench waveforms at ss_cold): the charging switches xn took their gate from the other flying node,
+  whose high level follows VDRV, not 2*VDD; under the bursts n1 charged to 0.93 of 1.08 V (200u
+  with about 1 V of gate drive and 0.9 V of body bias: about 350 ohm, not the 125 ohm of the
+  sizing), and each 1 ns burst of 10.2 pC was taken by the 61 pF store alone (a 160 mV step). Fix:
+  a small doubler that delivers nothing (2 x 11.3 pF of MIM, a 60u hv NMOS pair) on the same
+  bottom plates drives xn's gates at about 1.9*VDD from the first cycles; xn 600u, xp 400u, store
+  100 pF (448 units, under the MIM). Pump bench (signoff sim vdrv_pump, build/s2/p_*): under
+  bursts 1.95 / 2.07 / 2.23 V (ss_cold / tt / ff_hot; was 1.77 / 2.02 / 2.15 V), start 0.24 /
+  0.11 / 0.08 us (0.26 / 0.13 / 0.10), EN low 0.11 / 0.14 / 0.71 uA (unchanged). Cost: +0.015
+  mm^2 of MIM, about +9,300 um^2 of gate. A last driver stage 1.5x wider gave 17 mV more at
+  ss_cold but 0.25 uA more with EN low at ff_hot and 55 % more peak VDD current: not taken. Wider
+  switches gain nothing past 600u / 400u; boost capacitors of 4 to 6 pF or boost switches of 10
+  to 30u slowed the end of the start (hand runs, build/helperC).
+- Symptom: efficiency at 2:1, VIN 2.6 V, tt 66.3 % with VDRV held at the start (build/s1 in the
+  copy of the tree, c20_26tt) against 68.2 % in run H, with VOUT and ripple within 1 mV. Cause:
+  the window's VDD energy includes what the pump puts into VDRV's capacitance (its store and the
+  drivers' bootstrap capacitors, about 200 pF), which the deck does not take out as it takes out
+  C_out's and the flying capacitors': VDRV rose 2.20 -> 2.29 V over this run's window and fell
+  2.30 -> 2.24 V over run H's, about 1 point of efficiency either way. Not changed in this cut:
+  the figure carries that uncertainty (about +-1 point at this point), said so in docs/results.md.
+- Symptom: a flying capacitor's bottom plate below -0.3 V at 4:3, VIN 2.5 V and 3:4, VIN 1.7 V
+  (-0.32 to -0.43 V in run H; DR-5), on the B of a cell held only by its link (bl: position 1 in
+  phase B, position 2 in phase A) or by bi in that phase. Cause (run H's raw files against the
+  gates, then the cell bench): the class order: TO (class 2) closed about 0.5 ns before BL (class
+  3), so B floated and followed T down until the link pulled it up; about 0.1 V of it is the
+  turn-off kick of TP_N's and BG's gates into the floating pair in the dead time. The cell bench had
+  hidden it behind an ideal BNEXT source (now the next cell's plate as a capacitor in 4:3 and
+  3:4). Fix: clkgen raises the bottom-plate enables (PX1, PX3) together and PX2 one RC step (9 um
+  of rppd) later; 66 MOS (70). Cell bench (build/helperB/n9_*, before the pump's change): B min
+  -0.10 to -0.12 V at 3:4 position 1, VIN 1.7 V (-0.45 to -0.48 V), +0.02 V or more at 4:3,
+  VIN 2.5 V; TOG to the last gate 0.4 to 1.0 ns shorter (6.00 against 7.01 ns at ss_cold); dead
+  time 0.50 ns or more. Cost: T peaks 0.1 to 0.25 V higher in 4:3 and 3:4 (2.86 V at 4:3, VIN
+  2.5 V, ss_cold: TP_P's drain-to-well junction up to 0.36 V forward), as the two linked plates
+  ride between two top switches that close together. clkgen's class step, now from the later of
+  PX1 and PX3 to PX2: 0.33 / 0.40 / 0.29 ns (build/s2/clk_*; the bench's measure follows the order).
+- Symptom: BI at 3.44 to 3.56 V at 2:1, VIN 3.3 V (vdev_2to1). Cause (cell bench and run H): not the
+  order: entering phase B, BG has put B at 0 V, then TO shares the plate's excess charge into VOUT
+  and the return current enters B from VSS through BG: B = -I*R_BG, 17 mA through 12.6 ohm, -0.21 V
+  at tt 1.0 ns after TO turns on (-0.14 V ss_cold, -0.26 V ff_hot); BI, off, sees VIN - B. At
+  ss_cold the worst device is TP_P's driver stage 2 (3.50 V: xb1 kicked below VSS with x2 at
+  VIN). Not fixed: it needs a device or limit decision (BI as two hv NMOS in series, as BI only
+  conducts at 3:4 position 3 where VIN <= 1.76 V; or a 2:1 ceiling below 3.3 V), and two keepers
+  in TP_P's driver for its stage-2 kick (a layout and LVS change). BG 4x wider would give about
+  -0.05 V, still not 3.3 V at VIN 3.3 V.
+- Symptom (RV-1): the converter at 2:1, VIN 2.6 V, ss_cold stopped with "timestep too small"
+  ("cause unrecorded") at 0.933425 us in a check run of this cut. Read from a rerun that saved every
+  node from 0.926 us (hand run, /work/scratch not kept): the last accepted point lies 3.4 ns after
+  a CLK rise, as the old phase's enables of cells 1a and 2a have fallen and their drivers turn the
+  switches off; in the last accepted step (0.28 ns) driver nodes moved 0.7 V and the level
+  shifters' x nodes were kicked to -0.18 to -0.28 V; from there no step, down to 6e-22 s,
+  converged (ngspice cut the step to 6.25e-22 s). The run had taken 49,276 Newton iterations for 4,006 time points (12 a point). With
+  `set xtrtol=7` in place of the sign-off's 20 (the truncation-error tolerance with the logic's
+  XSPICE devices present) the same deck ran past the stop (28,622 iterations for 5,645 points to
+  0.96 us), and so did run H's stopped 4:3, VIN 2.5 V, ss_cold deck (to 1.05 us: VOUT 1.106 V,
+  ripple 95.2 mV, 1,081 s); the first cut's stop at 2.6 V had also run on with xtrtol 7 (third
+  note above). So the stops come with the loose truncation tolerance, which accepts steps across
+  switching edges that Newton cannot continue from. Not changed: at 2:1, VIN 2.6 V, tt xtrtol 7
+  took 1,045 s against 820 s (32,684 against 22,442 iterations; xtrtol 3: 1,299 s), and the whole
+  CI, at 96 min in stop 10 with 20, would come near CI's 120 min limit. A tolerance between the two,
+  or fewer edges a cycle, is the next step; RV-1 stays open with this cause.
+- Symptom (RV-1): comp_offset loses 1 of 30 samples (sample 12, "timestep too small" at xdut.clkb,
+  0.58 ns after a CLK rise as the latch regenerates; 3 at reltol 2e-3, 5 with a 0.25 ns step cap).
+  Cause (hand runs of sample 12, build/helperA/s12): not the clock buffer: clkb is only the cell's
+  first node in ngspice's check (with tail first in the node order the same stop names tail), and
+  after the stop every node and operating value is NaN. With the step at about 1.5 times the
+  latch's regeneration time constant (about 0.1 ns against 20 to 70 ps) the Newton matrix of the
+  latch's differential mode is near singular; one Newton update goes to hundreds of volts, where
+  the transistor model returns NaN, and ngspice's loader for the kit's compiled models starts each
+  retry from that last guess (read in its source, the OSDI load routine), so every smaller step
+  fails too, down to 1e-21 s. 1e-17 F between outa and outb at the last good point let the run go
+  on, 1e-18 F did not, 1 fF on clkb changed nothing; 100 Newton iterations, vntol 10 uV or the
+  Sparse solver stopped at the same time. Fix (the bench, not the cell): a 20 ps step cap, under the
+  latch's time constant; all 30 samples ran (hand runs at 0.25 mV a strobe, build/helperA/h/cap20:
+  mean -0.53 mV, sigma 3.72 mV, mean +- 3 sigma -11.7 to +10.6 mV), and the free step had read each
+  offset 0.25 to 0.75 mV low (the deck's note that a 20 ps cap gave the same offsets was wrong).
+  For run time the ramp is now 0.5 mV a strobe over +-30 mV (120 strobes, 2.4 us: 0.14 mV rms of
+  quantisation). The same mechanism (a near-singular step through a regenerating node, then
+  retries from a NaN guess) would explain the whole circuit's "cause unrecorded" stops above, where
+  the loose truncation tolerance lets steps grow across the switching edges; not shown there (no
+  NaN was looked for in the whole-circuit rerun).
+- Check runs of the whole circuit with all of the above (signoff sim converter --corner tt,
+  build/s2/c_*): 4:3, VIN 2.5 V: lowest plate -0.211 V (run H -0.363 V), VOUT 1.114 V, ripple
+  101.9 mV (100.6), efficiency 55.7 % (53.8), strobe to gate 5.65 ns (6.2); 3:4, VIN 1.7 V: lowest
+  plate -0.101 V (-0.345), VOUT 1.108 V, ripple 111.8 mV (92.5: worse; which change moved it, the
+  order, the pump or the start, was not split), efficiency 45.1 % (44.4).

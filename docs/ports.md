@@ -31,17 +31,19 @@ A switch is on in phase A when `sela_s` is 1 and in phase B when `selb_s` is 1 (
 The `bl` switch of position p links B_p to B_{p+1} (`BNEXT`); position 3 never closes it.
 
 ## Turn-on order within a phase (three classes)
-An NMOS switch's bootstrapped driver takes its on level from the lower of its two terminals at the
-moment it turns on. So each switch turns on when that lower terminal is already at the value the
-switch will conduct at, and the bottom-plate switch to ground goes first (design review, DR-5):
+An NMOS switch's bootstrapped driver takes its on level from its reference terminal and follows it
+(G = k(SB + VDRV)), so the order within a phase is set by the plates, not by the drivers: no top
+switch closes while its cell's bottom plate floats (design review DR-5). The bottom-plate switches
+go first, together, and the top-plate switches one step later:
 - class 1: `bg`
-- class 2: `tpp`, `tpn`, `to`
-- class 3: `bo`, `bi`, `bl`
+- class 3: `bo`, `bi`, `bl` (with class 1: `bg` never shares a phase with them)
+- class 2: `tpp`, `tpn`, `to` (one step, >= 0.3 ns, after classes 1 and 3)
 
-Checked by hand against the table above for every ratio: in each phase, after class 1 and 2 have
-closed, the node that a class-3 switch meets sits at or above the rail it connects to (2:1 phase A:
-B = VIN − V_C > VOUT before `bo`), and a link switch (`bl`) meets two plates already at the common
-value. `clkgen` gives each phase three enables that rise in class order (≥ 0.3 ns apart) and fall
+Until the third cut class 3 rose last: in 4:3 and 3:4 a cell whose bottom plate is held only by its
+link (`bl`) or by `bi` had B floating while T moved, and B followed T below VSS (-0.32 to -0.43 V in
+the whole circuit; design notes, fourth session). A link switch now meets two plates that are
+still floating together, and the top switches then move the linked pair as one. `clkgen` gives
+each phase three enables, PX1 and PX3 rising together and PX2 one RC step later, all falling
 together; phase B's enables rise only after all of phase A's have fallen, and the reverse.
 
 ## Subcircuits (cells/, one a file; ports in this order)
@@ -102,7 +104,8 @@ together; phase B's enables rise only after all of phase A's have fallen, and th
   pre dis1 dis2 pgood ratio_q[1:0] r34a r34b`. EN is the logic's reset: it must be low for at least one CLK
   rising edge after power-up. EN low parks the stage at once; the flying capacitors are then
   discharged (DIS1 for 5 cycles, DIS2 for 5) and released. The pump slot ends when `vdrv_rdy` is
-  high (or after 15 cycles) and vin_guard has decided VIN within the ceiling. PGOOD falls on EN
+  high and vin_guard has decided VIN within the ceiling; without `vdrv_rdy` the stage starts after
+  a time-out of 50 cycles (1 us) from the start. PGOOD falls on EN
   low, a restart, OVER, 4 strobes below the in-band threshold, or 16 firings in a row at full k.
   `r34a`, `r34b`: the capacitors were charged in 3:4 and cell 3 of copy a (b) was left in phase B
   (from skip_ctrl's `phase`, the toggles since the run started), held from the stage's stop until
