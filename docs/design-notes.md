@@ -529,3 +529,15 @@ Figures name the bench and corner that showed them.
   101.9 mV (100.6), efficiency 55.7 % (53.8), strobe to gate 5.65 ns (6.2); 3:4, VIN 1.7 V: lowest
   plate -0.101 V (-0.345), VOUT 1.108 V, ripple 111.8 mV (92.5: worse; which change moved it, the
   order, the pump or the start, was not split), efficiency 45.1 % (44.4).
+- Symptom (RV-1): .ci/run on a clean clone of 4fe7673 (run M, stopped after its first ten
+  converter runs to make this change) had 4 of 10 runs stop with "timestep too small": 3:4, VIN
+  1.0 V at tt and ss_cold (0.371 us, "trouble with node xdut.xcmp.tail", the regulation
+  comparator regenerating 1.3 ns after a CLK rise), 4:3, VIN 1.7 V, tt (0.571 us) and 2:1, VIN
+  3.3 V, tt (0.811 us); runs H and K had 3 of about 45. Hand runs of the tt 3:4 deck to 0.4 us
+  (/work/scratch, not kept): the commit stops at 0.371342 us (14,128 iterations); with the second
+  cut's clkgen, or its pump, or both, it runs past (6,506 to 6,645 iterations, 266 to 275 s): any
+  change moves the stop, none removes its cause. With xtrtol 7 it runs past too (8,874 iterations,
+  332 s: +23 %), the same with `set xtrtol=7` in the deck's .control (8,874 iterations). Fix (of
+  the simulation, not the circuit): the whole-circuit decks set xtrtol 7 at tt and ss_cold, where
+  every stop of runs A to M fell, and keep the configuration's 20 at ff_hot, where none fell, for
+  CI's time (signoff/scsupply.toml, [spice]).
