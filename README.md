@@ -45,66 +45,75 @@ transistors with the logic acting (d_cosim with Icarus) and the six rational cel
 their layout (capacitance only); the other blocks are schematic. None comes from a model (not
 built yet).
 
-**Whole circuit and blocks**: run H: `.ci/run` (pytest, then `signoff run` on each
-configuration) on a clean clone of commit e7648d9 with an empty HOME, 8 cores. Every row at
-every corner is in `docs/results.md` (written by `docs/gen_results.py` from run H's values); every
-miss stands in `signoff/pending`, one row each with its figures. The drawn cell's configuration
-(signoff/avfi_cell.toml) ended `SIGNOFF PASS`; the models configuration ended `SIGNOFF OPEN`
-(32 of 72 spec items passed; the planted clkgen fault caught). The commits after e7648d9 change
-the converter's post script (a run with no switching, the no-load point, now prints its other
-figures: run H's no-load run gave 106.8 uW from VIN and VDD, within 300 uW, but no value, as the
-post script stopped on finding no phase change; the script of this commit, run by hand on run H's
-raw file, prints the same figures and the switches' on level, but no dead time or strobe-to-gate
-delay, as nothing switched), the Makefile's `main` target, the
-pending list, documents and comments (the converter deck's header, the options' note in signoff/scsupply.toml); no cell, no option and no line a simulator reads.
+**Whole circuit and blocks**: run N: `.ci/run` (pytest, then `signoff run` on each
+configuration) on a clean clone of commit 5628e21 with an empty HOME, 8 cores. Every row at every
+corner is in `docs/results.md` (written by `docs/gen_results.py` from run N's values); every miss
+stands in `signoff/pending`, one row each with its figures. The drawn cell's configuration (signoff/avfi_cell.toml) ended `SIGNOFF PASS`; the models configuration ended `SIGNOFF OPEN` (47 of 72 spec items passed, against 33 in run K; the planted clkgen fault caught). The commits after 5628e21
+change the README, the review table, the design notes, the pending list and the benches' run
+time-outs (`minutes`, set from run N's run times); no cell, no option and no line a simulator
+reads.
 
-Main figures of the converter bench in run H, 3 mA, each cell tt / ss_cold / ff_hot; "stop": the run
+What changed against run H (design notes, fourth session): the stage starts on the pump's RDY only
+(a 1 us time-out), and the steady-state decks hold VDRV within the pump's band; the pump's charging
+switches take a boosted gate; clkgen closes the bottom-plate switches before the top-plate ones;
+comp_offset runs at a 20 ps step; the whole-circuit decks run with xtrtol 7 at tt and ss_cold (the
+stops of RV-1).
+
+Main figures of the converter bench in run N, 3 mA, each cell tt / ss_cold / ff_hot; "stop": the run
 stopped with "timestep too small" and gave no figure (RV-1); "PRE": the precharge path came back on in
 the window and the bench gave its failing values (RV-8). The efficiency row is judged at 2.6 V; the
-other rows at both ends of each span. Table from run H's run logs.
+other rows at both ends of each span. Table from run N's run logs.
 
 | figure | limit | 2:1, 2.5 V | 2:1, 2.6 V | 2:1, 3.3 V | 4:3, 1.7 V | 4:3, 2.5 V | 3:4, 1.0 V | 3:4, 1.7 V |
 |---|---|---|---|---|---|---|---|---|
-| VOUT mean (V) | 1.045 to 1.155 | 1.071 / PRE / PRE | 1.075 / PRE / 1.084 | 1.092 / 1.085 / 1.093 | 1.080 / 1.075 / 1.082 | 1.115 / stop / 1.111 | 1.076 / PRE / 1.078 | 1.107 / 1.098 / 1.113 |
-| ripple (mV) | <= 100 | 118.7 / PRE / PRE | 83.3 / PRE / 82.4 | 56.2 / 75.0 / 49.6 | 60.5 / 51.6 / 50.7 | 100.6 / stop / 94.4 | 59.6 / PRE / 52.7 | 92.5 / 101.1 / 97.5 |
-| efficiency (%) | >= 60 at 2.6 V | 67.3 / PRE / PRE | 68.2 / PRE / 66.7 | 60.8 / 57.4 / 60.9 | 58.7 / 58.9 / 58.2 | 53.8 / stop / 55.2 | 48.1 / PRE / 47.0 | 44.4 / 42.1 / 44.5 |
-| P from VIN / VDD (uW), tt |  | 4124 / 526 | 4158 / 459 | 5215 / 143 | 4172 / 1248 | 5920 / 389 | 4440 / 2124 | 6996 / 525 |
-| lowest plate (V) | >= -0.3 | -0.116 / -0.115 / -0.127 | -0.129 / -0.112 / -0.142 | -0.213 / -0.144 / -0.260 | -0.084 / -0.070 / -0.089 | -0.363 / stop / -0.322 | -0.086 / -0.068 / -0.087 | -0.345 / -0.425 / -0.361 |
-| largest switch voltage (V) | <= 3.3 | 2.62 / 2.62 / 2.63 | 2.73 / 2.71 / 2.74 | 3.51 / 3.44 / 3.56 | 2.36 / 2.08 / 2.56 | 2.86 / stop / 2.82 | 2.30 / 1.81 / 2.52 | 2.54 / 2.57 / 2.74 |
-| dead time at the gates (ns) | >= 0.3 | 0.70 / 1.00 / 0.48 | 0.71 / 1.08 / 0.49 | 0.74 / 0.90 / 0.47 | 0.94 / 1.49 / 0.63 | 1.20 / stop / 0.80 | 0.65 / 1.30 / 0.31 | 0.65 / 1.12 / 0.35 |
-| on level in circuit (V) | >= 1.8 | 1.92 / 1.29 / 2.10 | 1.95 / 1.27 / 2.10 | 1.95 / 1.29 / 2.14 | 1.93 / 1.29 / 2.10 | 1.95 / stop / 2.11 | 1.97 / 1.29 / 2.08 | 1.94 / 1.29 / 2.11 |
-| lowest VDRV (V) | >= 1.8 | 2.13 / 1.88 / 2.30 | 2.18 / 1.88 / 2.31 | 2.20 / 1.91 / 2.39 | 2.13 / 1.83 / 2.32 | 2.19 / stop / 2.36 | 2.19 / 1.62 / 2.29 | 2.16 / 1.86 / 2.32 |
-| strobe to last gate (ns) | <= 7.5 (at 2.6 V) | 6.1 / 9.6 / 4.8 | 6.2 / 9.6 / 5.1 | 6.6 / 9.5 / 4.9 | 6.5 / 10.0 / 4.9 | 6.2 / stop / 5.0 | 6.3 / 10.2 / 4.9 | 5.9 / 9.6 / 4.8 |
+| VOUT mean (V) | 1.045 to 1.155 | PRE / PRE / 1.082 | 1.082 / PRE / 1.087 | 1.089 / 1.084 / 1.094 | 1.082 / 1.075 / 1.082 | 1.112 / 1.107 / 1.113 | 1.076 / 1.073 / 1.081 | 1.104 / 1.114 / 1.113 |
+| ripple (mV) | <= 100 | PRE / PRE / 106 | 96.1 / PRE / 79.8 | 51.7 / 52.6 / 50.4 | 54.5 / 51 / 51.6 | 90.2 / 95.3 / 93.9 | 59.3 / 63.3 / 53.9 | 94.9 / 159 / 109 |
+| efficiency (%) | >= 60 at 2.6 V | PRE / PRE / 69 | 66.4 / PRE / 68.2 | 58.9 / 57.7 / 58.7 | 61.1 / 58.7 / 61.2 | 54.2 / 51.7 / 52.1 | 47.6 / 49 / 46.2 | 44 / 43.5 / 45.1 |
+| P from VIN / VDD (uW), tt |  | 5712 / 598 | 4206 / 604 | 5185 / 309 | 4153 / 1076 | 5872 / 351 | 4405 / 2234 | 7249 / 308 |
+| lowest plate (V) | >= -0.3 | -0.121 / -0.102 / -0.123 | -0.137 / -0.108 / -0.139 | -0.218 / -0.145 / -0.269 | -0.085 / -0.072 / -0.089 | -0.210 / -0.140 / -0.259 | -0.083 / -0.079 / -0.089 | -0.102 / -0.096 / -0.103 |
+| largest switch voltage (V) | <= 3.3 | 2.62 / 2.60 / 2.69 | 2.74 / 2.71 / 2.74 | 3.52 / 3.44 / 3.57 | 2.43 / 2.13 / 2.70 | 2.71 / 3.00 / 2.79 | 2.31 / 2.06 / 2.72 | 2.58 / 2.62 / 2.80 |
+| dead time at the gates (ns) | >= 0.3 | 0.67 / 1.11 / 0.43 | 0.70 / 1.09 / 0.32 | 0.68 / 1.14 / 0.33 | 0.94 / 1.49 / 0.60 | 1.10 / 1.67 / 0.73 | 0.71 / 1.13 / 0.36 | 0.70 / 1.11 / 0.35 |
+| on level in circuit (V) | >= 1.8 | 1.93 / 1.77 / 2.07 | 1.93 / 1.78 / 2.10 | 1.94 / 1.79 / 2.11 | 1.93 / 1.74 / 2.08 | 1.94 / 1.77 / 2.11 | 1.91 / 1.67 / 2.07 | 1.95 / 1.77 / 2.12 |
+| lowest VDRV (V) | >= 1.8 | 2.15 / 2.01 / 2.28 | 2.15 / 2.01 / 2.32 | 2.19 / 2.03 / 2.35 | 2.14 / 1.96 / 2.30 | 2.18 / 2.01 / 2.34 | 2.11 / 1.87 / 2.27 | 2.16 / 1.97 / 2.35 |
+| strobe to last gate (ns) | <= 7.5 (at 2.6 V) | 5.45 / 7.8 / 4.4 | 5.34 / 7.98 / 4.17 | 5.47 / 7.92 / 4.23 | 5.88 / 8.08 / 4.81 | 5.34 / 8.14 / 4.44 | 5.49 / 8.24 / 4.49 | 5.51 / 7.77 / 4.2 |
 
-What the table shows, with the causes read from run H's raw files (docs/design-notes.md, third
-session): at tt every point regulates and 2:1, VIN 2.6 V gives 68.2 % (limit 60) with 83.3 mV of
-ripple; the dead time now holds at every point (clkgen's gap 20 um; run E: 0.244 ns at 3:4,
-ff_hot). The on level of 1.27 to 1.29 V at ss_cold is the stage's first on-interval, started by
-wake_seq's time-out while VDRV is still at 1.5 V; at the bottom of the 2:1 span (2.5 V) VOUT sags
-to 1.01 to 1.03 V at full k at every corner, and at ss_cold and ff_hot PGOOD falls and the
-precharge path comes back on.
+What the table shows (run N's run logs; causes in docs/design-notes.md, fourth session): no
+converter run stopped (run H: one of 23; run M, the first ten runs of 4fe7673 with xtrtol 20
+everywhere: four of ten). The plates stay above -0.3 V at every point (bottom plate first; run H
+-0.36 and -0.43 V in 4:3 and 3:4), the dead time holds everywhere, and at ss_cold 3:4, VIN 1.0 V
+and 4:3, VIN 2.5 V now regulate. The on level at ss_cold is 1.67 to 1.79 V (run H 1.27 to 1.29 V:
+the start on a VDRV of 1.5 V, now on RDY), under 1.8 V as it follows VDRV (about 2 V there), and
+the strobe-to-gate delay at ss_cold is 7.8 to 8.2 ns (run H 9.5 to 10.2 ns). Still missed: the
+bottom of the 2:1 span (2.5 V) gives PRE at tt and ss_cold, and 2.6 V at ss_cold (the efficiency
+and ripple point); BI at 3.44 to 3.57 V at 2:1, VIN 3.3 V; ripple at 2:1, 2.5 V (ff_hot) and 3:4,
+1.7 V (ss_cold 159 mV, ff_hot 109 mV). Efficiency at 2:1, VIN 2.6 V: 66.4 % (tt) and 68.2 %
+(ff_hot), with about +-1 point from VDRV's stored energy over the window (design notes).
 
-Other rows of run H (tt / ss_cold / ff_hot): load step 0.5 to 4 mA at 4:3, VIN 1.8 V: lowest
-VOUT 1.034 / 1.034 / 1.057 V (limit 1.0 V, met); line tone at 2:1, VIN 2.6 V: 14.2 / failing
-value (the precharge path on) / 21.4 mV (limit 10 mV, missed); wake-up at 4:3, VIN 1.7 V, 3 mA
-from zero: stop at 1.61 us / stop at 1.89 us / 0.385 us (limit 3 us); wake-up at 3:4, VIN 1.0 V,
-3 mA from zero (tt only in CI): 1.95 us (limit 3 us, met); wake-up peak at 2:1, VIN 3.3 V, no
-load, ff_hot: 1.172 V (limit 1.155, missed); power-down current at ff_hot, VIN 3.3 V, rail
-1.32 V: 6.27 uA (limit 5, missed: 0.65 uA from VIN, 5.62 uA from VDD in a hand run of the same
-bench); ratio change 4:3 to 2:1 at VIN 2.5 V, 3 mA (tt): lowest VOUT 1.024 V, PGOOD back after
-0.51 us (met); guard park (tt): no switch turns on, PGOOD stays low, largest switch voltage
-3.301 V (limit 3.3, missed by 1.4 mV: a parked TP_N gate kicked to -1.4 mV); discharge cases at
-ff_hot: lowest plate -0.180 V (met); leaf rows at every corner: comparator resolution 1.18 /
-1.83 / 0.95 ns (<= 2), in-band tap kick 7.1 / 6.8 / 7.2 mV (<= 10) with no wrong decision,
-vin_guard thresholds 1.761-1.767 / 2.572-2.578 / 3.347-3.353 V and VIN-high 2.912 V, precharge
-6.46 to 7.62 mA, pump start 0.10 to 0.26 us, clkgen gap 1.04 / 1.51 / 0.80 ns, cell dead time
-0.80 / 1.23 / 0.56 ns, driver on level 1.85 / 1.67 / 2.00 V (missed at ss_cold), energy a cell
-toggle 9.23 pJ at tt (budget 7).
+Other rows of run N (tt / ss_cold / ff_hot; "no value": the run gave none, see signoff/pending):
+load step 0.5 to 4 mA at 4:3, VIN 1.8 V: lowest VOUT 1.04 / 1.03 / 1.06 V (limit 1.0 V); line
+tone at 2:1, VIN 2.6 V: 30.7 / no value (the bench's 30-minute time-out; PRE in a rerun with a
+longer one) / 21.1 mV (limit 10 mV); wake-up at 4:3, VIN 1.7 V, 3 mA from zero: 0.411 / no value
+(the 45-minute time-out) / 0.385 us (limit 3 us); wake-up at 3:4, VIN 1.0 V, 3 mA from zero (tt only in CI):
+1.95 us (limit 3 us); wake-up peak at 2:1, VIN 3.3 V, no load, ff_hot:
+1.17 V (limit 1.155 V); power-down current at ff_hot, VIN 3.3 V:
+2.26 uA (limit 5); ratio change 4:3 to 2:1 at VIN 2.5 V, 3 mA (tt):
+lowest VOUT 1.02 V, PGOOD back after 0.51 us;
+guard park (tt): largest switch voltage 3.302 V (limit 3.3 V),
+0 switch turn-ons; discharge cases at ff_hot: lowest plate
+-0.18 and -0.179 V; no-load power
+at 2:1, VIN 2.6 V (tt): 107.2 uW (limit 300); efficiency at 3:4,
+VIN 1.0 V, 2 mA (tt): 46.1 %; leaf rows: comparator resolution
+1.18 / 1.83 / 0.949 ns (<= 2), in-band tap kick 7.07 / 6.78 / 7.21 mV (<= 10), vin_guard
+thresholds (tt / ss_cold / ff_hot) 1.761 / 1.767 / 1.761, 2.572 / 2.578 / 2.572 and
+3.347 / 3.347 / 3.353 V, precharge 6.74 to 7.3 / 6.9 to 7.62 / 6.46 to 7 mA, pump start
+0.111 / 0.242 / 0.0758 us, clkgen gap 0.974 / 1.39 / 0.755 ns, cell dead time 0.736 to 0.742 / 1.1 to 1.1 / 0.495 to 0.495 ns,
+driver on level 1.85 / 1.666 / 1.999 V (limit 1.8), energy a cell toggle
+9.158 pJ at tt (budget 7).
 
-**The drawn rational cell** (`signoff run signoff/avfi_cell.toml`, run H, as in run E): 287.0 × 557.5 um
+**The drawn rational cell** (`signoff run signoff/avfi_cell.toml`, run N, as in runs E and H): 287.0 × 557.5 um
 (0.160 mm²), zero DRC errors in the kit's KLayout deck, LVS matched (210 devices, 28 ports),
 3,774 fF of extracted wiring; the cell alone at 2:1, VIN 2.6 V, switching every cycle at 25 MHz
-with VOUT held at 1.1 V: 68.2 to 69.7 % from VIN, VDD and VDRV (row cell_eff_2to1, >= 60 %); the
+with VOUT held at 1.1 V: 69.1 / 69.7 / 68.2 % (tt / ss_cold / ff_hot) from VIN, VDD and VDRV (row cell_eff_2to1, >= 60 %); the
 planted layout fault (TP_P's n-well tie ring left out) is caught by the latch-up rule LU.a.
 
 ![the drawn rational cell](docs/plots/avfi_cell_layout.png)
@@ -117,25 +126,23 @@ The drivers' on level falls to 1.25 V (driver bench) and 1.49 V (in the cell) at
 transistors (8.4 to 9.8 mA, and under 5 mA); both stand in `signoff/pending`.
 
 **Comparator offset** (locked row comparator_offset, comp_offset bench, tt, 30 fixed-seed mismatch
-samples, run H): 1 of the 30 samples (12) stops with "timestep too small" at the comparator's clock
-buffer, so the row has no figure (pending); the 29 that run give mean -1.03 mV, sigma 3.84 mV,
-mean +- 3 sigma -12.6 to +10.5 mV against +-20 mV. What the in-band comparator's offset does to
+samples, run N): all 30 samples ran: mean -0.38 mV, sigma 3.73 mV, mean +- 3 sigma -11.6 to
++10.8 mV against +-20 mV (met). The deck now caps the step at 20 ps, under the latch's regeneration time
+constant: with the step left free, 1 of 30 samples stopped in run H (a Newton step to NaN, retried
+from that guess: design notes, fourth session). What the in-band comparator's offset does to
 PGOOD's threshold: `docs/design-notes.md`, comparator.
 
 ### Run times
 
-One converter run (1.05 us, the six rational cells extracted, 1,857 MOS) took 13.6 to 14.4 min
-with eight runs at once (hand runs of this cut, build/ts/m_*) and 17 to 24 min in run H, where
-the machine also ran `make main`; a wake-up run (2.1 us) 25 to 40 min; the plan asks at most
-about 8 min. The whole CI of run H took 6,544 s (109 min: `ci: make test took 6544 s`), with about
-55 core-minutes of `make main` and 50 of hand runs sharing the machine, and run K (`.ci/run` on a
-clean clone of 7dad1f8, this commit's code, with run L's `make main` sharing the machine for its
-first 40 min) took 6,805 s (113 min), close to CI's limit, and ended as run H did: `SIGNOFF PASS`
-(avfi_cell), `SIGNOFF OPEN` (scsupply, 33 of 72 spec items, the no-load row now met at 106.8 uW,
-every miss on its own pending row; the planted fault caught); run E took 7,828 s. The
-plan asks at most 45 min (aim 30) and CI's limit is 120 min: six project rows (wake-up at 3:4,
-ratio change, guard park) run at tt only in CI, and their other corners are open in
-`signoff/pending` (ci_corners). The first cut's whole circuit had 2,749 MOS.
+One converter run (1.05 us, the six rational cells extracted, 1,835 MOS) took 11 to 25 min in run N
+with eight runs at once (xtrtol 7 at tt and ss_cold), a wake-up run (2.1 us) 20 to 40 min (at ss_cold one reached its 45-minute time-out; the line bench at ss_cold its 30); the plan
+asks at most about 8 min. The whole CI of run N (`.ci/run` on a clean clone of 5628e21 with an
+empty HOME; a `make main` at the lowest priority shared the machine for its first 35 min and got
+little of it) took 7,431 s (124 min: `ci: make test took 7431 s`), over CI's 120-min limit on this machine; stop 10's CI (7dad1f8, xtrtol 20
+everywhere) took 5,771 s, and runs H and K, on this machine with `make main` sharing it, 6,544
+and 6,805 s. The plan asks at most 45 min (aim 30) and CI's limit is 120 min: six project rows
+(wake-up at 3:4, ratio change, guard park) run at tt only in CI, and their other corners are open
+in `signoff/pending` (ci_corners). The first cut's whole circuit had 2,749 MOS.
 
 ## Set up and run
 
@@ -160,7 +167,11 @@ sets (2:1, 2.6 V: VOUT 1.075 V, ripple 83.3 mV, efficiency 68.2 %; 4:3, 1.8 V: 1
 signoff sim's exit status, which is non-zero for the rows of other points, and failed; the target
 now judges a point by its figure set: run L (the README's command on a clean clone of 7877b9c,
 whose Makefile is this commit's, with an empty HOME, while CI shared the machine) took 3,165 s,
-printed the same three figure sets and passed. `make test` is what `.ci/run` calls. `make crossed` runs the leaf benches at
+printed the same three figure sets and passed. Run O (the README's command on a clean clone of
+5628e21 with an empty HOME, started at the lowest priority beside run N) got too little of the
+machine: its first point reached signoff sim's 30-minute time-out, and it was stopped; it was not
+run again on this commit's code, whose Makefile is run L's (of its three points, run N ran
+2:1, VIN 2.6 V, tt: its figures are in the table above). `make test` is what `.ci/run` calls. `make crossed` runs the leaf benches at
 the crossed corners (outside CI).
 
 ## Layout of the project

@@ -541,3 +541,13 @@ Figures name the bench and corner that showed them.
   the simulation, not the circuit): the whole-circuit decks set xtrtol 7 at tt and ss_cold, where
   every stop of runs A to M fell, and keep the configuration's 20 at ff_hot, where none fell, for
   CI's time (signoff/scsupply.toml, [spice]).
+- Run N (.ci/run on a clean clone of 5628e21): no converter run stopped (23 runs; xtrtol 7 at tt and
+  ss_cold). Against run H: plates at or above -0.27 V at every point, dead time 0.32 ns or more,
+  3:4, VIN 1.0 V and 4:3, VIN 2.5 V regulate at ss_cold, on level 1.67 to 1.79 V at ss_cold (1.27 to
+  1.29), strobe to gate 7.8 to 8.2 ns at ss_cold (9.5 to 10.2), power-down 2.26 uA at ff_hot (6.27;
+  the cause of that change was not examined: the deck now starts with VDRV held, as the others).
+  Worse: 2:1, VIN 2.5 V now gives PRE at tt too (VOUT sags below PGOOD's threshold), ripple at 3:4,
+  VIN 1.7 V 159 mV at ss_cold (101.1), the line tone 30.7 mV at tt (14.2); which of the session's
+  changes moved each was not split. Two runs reached their time-out (line at ss_cold, 30 min;
+  wake-up at 4:3, ss_cold, 45 min): xtrtol 7 lengthens the tt and ss_cold runs, so the benches'
+  minutes are raised (converter 40, line 45, loadstep 40, wake-up 60, ratio change 40).

@@ -13,7 +13,7 @@ rows of `signoff/pending`.
 | DR-2 escalation pattern | `converter.ripple_mv` (locked `ripple_2to1`); skip_ctrl doubles k only on firings in a row | ripple 50 to 63 mV at 2:1, VIN 2.5 V, every corner; 163 mV at VIN 3.3 V, tt, where one firing toggled several cells (run A, partial); ripple_2to1 at 2.6 V not yet seen |
 | DR-3 per-phase packets in 3:4 | `tests/test_avfi.py` per-phase charge of 3:4 (1/3 in A, 2/3 in B) against the hand-worked case; `regulation_3to4` at 1.7 V | per-phase test passes (pytest); VOUT mean 1.076 V at VIN 1.0 V, 1.104 V at 1.7 V (tt), 1.109 V at 1.7 V (ss_cold) (run A, partial); per-phase charges in the model's tests |
 | DR-4 dead time at the gates | `converter.deadtime_min_ns` (project rows `deadtime_*`, >= 0.3 ns) | missed: 0.13 ns at 2:1, VIN 2.5 V, ff_hot; 0.00 at 4:3, VIN 1.7 V, tt (not yet examined); 0.33 to 1.12 ns at the other points seen (run A, partial) |
-| DR-5 B pulled below ground | `converter.vnode_min_v` (project rows `vnode_min_*`, >= -0.3 V); BG 450 um against TO 120 um (3.75x in width, more in conductance at BG's lower source), BG in the first turn-on class | lowest plate -0.111 to -0.195 V at the six points seen (run A, partial: met there); BG/TO conductance 4.25 / 4.54 / 4.13 at tt / ss_cold / ff_hot (the cell's own bench) |
+| DR-5 B pulled below ground | `converter.vnode_min_v` (project rows `vnode_min_*`, >= -0.3 V); BG 450 um against TO 120 um (3.75x in width, more in conductance at BG's lower source), BG in the first turn-on class | bottom plate first since the fourth session (clkgen: classes 1 and 3 together, class 2 one step later; the cell bench models the next cell's plate as a capacitor in 4:3 and 3:4): lowest plate -0.072 to -0.269 V at every converter point and corner, met (run N; run H -0.363 V at 4:3, 2.5 V and -0.425 V at 3:4, 1.7 V); T up to 0.25 V higher in 4:3 and 3:4 (cell bench) |
 | DR-6 VDRV clamp and on level | `drv_rsbd.von_min_v` (project row `driver_on_level`, >= 1.8 V); vdrv_pump unregulated, no clamp | met: on level >= 1.956 V at ss_cold, 2.19 V at tt, 2.41 V at ff_hot (run B); energy 4.1 pJ an on-off cycle of the 120 um switch at tt |
 | DR-7 efficiency window | converter window from one firing to another, >= 1 us, stored energy taken out; cells start in alternating phases (skip_ctrl init). The make target comparing two window lengths is not built yet (pending) | window as planned; two-length comparison not built yet |
 | DR-8 power-down leakage | `powerdown.i_pd_ua` (locked `powerdown_current`, ff_hot); nodes released after the discharge | not yet seen in a full run (pending); the blocks' own off currents: pump 0.90 uA, pdown 0.22 uA at ff_hot (run B) |
@@ -37,18 +37,18 @@ another run is named; rows whose runs had not ended when this table was written 
 
 | ID | guarded by | state now |
 |---|---|---|
-| RV-1 row points give no figure | every row has a figure at every corner in CI's log; `make main` ends with three figure sets; the converter's window is whole firing-to-firing spans (no length rule) | open: abstol 1 nA let the stopped points of run E run (hand runs; `make main` gave its three figure sets in run I), but run H stopped three other runs with "timestep too small" ("cause unrecorded"): the converter at 4:3, VIN 2.5 V, ss_cold (0.833 us) and the wake-up at 4:3, VIN 1.7 V at tt and ss_cold; comp_offset loses 1 of 30 samples. The stops move with any option and their rate did not fall (design notes, third session) |
+| RV-1 row points give no figure | every row has a figure at every corner in CI's log; `make main` ends with three figure sets; the converter's window is whole firing-to-firing spans (no length rule) | the stops' causes found (design notes, fourth session): at a step of about 1.5 times a regenerating node's time constant one Newton step goes to NaN and ngspice retries each smaller step from that guess; comp_offset caps its step at 20 ps (all 30 samples ran, run N), and the whole-circuit decks set xtrtol 7 at tt and ss_cold (the configuration's 20 stays at ff_hot, for CI's time). Run N: no run stopped (23 converter runs, every whole-circuit bench, 30 of 30 samples); two runs reached their time-out (line and wake-up at ss_cold: minutes raised) (run H: 3 stopped runs and 1 of 30 samples; run M, xtrtol 20 everywhere: 4 of its first 10 runs) |
 | RV-2 efficiency, drive energy | `efficiency_2to1` (every corner, extracted); `converter.p_vin_uw` and `p_vdd_uw` apart; `avfi_cell.e_toggle_pj` (project row `cell_energy_toggle`, <= 7 pJ at tt) and the driver bench's energy an on-off cycle | drive lean but over budget: 9.23 pJ a cell toggle at tt on the extracted cell (first cut 13.8); efficiency at 2:1, VIN 2.6 V 68.2 % (tt) and 66.7 % (ff_hot), failing value at ss_cold (the precharge path back on); 60.8 / 57.4 / 60.9 % at 3.3 V (run H) |
-| RV-3 run time, device count | README records each bench's time and the whole CI's | 1,857 MOS (first cut 2,749; plan about 1,800); a converter run 14 to 24 min with 8 at once (plan 8); the whole CI of run H 6,544 s (plan 45 min), README, Run times |
+| RV-3 run time, device count | README records each bench's time and the whole CI's | 1,835 MOS (first cut 2,749; plan about 1,800); a converter run 11 to 25 min with 8 at once in run N (plan 8); the whole CI of run N 7,431 s (124 min on this machine; CI's limit 120) (plan 45 min), README, Run times |
 | RV-4 discharge order after 3:4 | powerdown cases: `discharge_after_park` (3:4 running, RATIO to 11, then EN low) and `discharge_ratio_with_en` (RATIO changed with EN falling), plates >= -0.3 V at ff_hot | built: r34 latched per copy (r34a, r34b) until the discharge ends; -0.180 V in both cases at ff_hot (run E): met |
 | RV-5 in-band tap kicked | `comparator_inband.kick_mv` (<= 10 mV) and `wrong_decisions` (0); `converter.pgood_low_ns` (project rows `pgood_window_*`, 0) | tap decoupled (8 pF, vref_div): kick 6.8 to 7.2 mV, no wrong decision (helper B, every corner); PGOOD low in the window at 2:1, VIN 2.5 V (ss_cold, ff_hot) and 3:4, VIN 1.0 V (ss_cold) in run E, where the precharge path came back on (see RV-8) |
-| RV-6 VDRV sag, on level in circuit | VDRV monitor gates the pump and gives RDY; `converter.vdrv_min_v` and `von_min_v` (project rows, >= 1.8 V) | built (pump clocked by its monitor, wake_seq leaves its slot on RDY or a 15-cycle time-out, no held VOUT); on level 1.27 to 1.29 V at ss_cold (run H): the stage's first on-interval, which the time-out starts while VDRV is at 1.5 V (in the window VDRV 1.83 to 1.91 V at ss_cold, 1.62 V at 3:4, VIN 1.0 V); 1.92 to 2.14 V at tt and ff_hot. Next: start on RDY only |
+| RV-6 VDRV sag, on level in circuit | VDRV monitor gates the pump and gives RDY; `converter.vdrv_min_v` and `von_min_v` (project rows, >= 1.8 V) | built: wake_seq leaves its slot on RDY only (a 1 us time-out), the steady decks hold VDRV in the pump's band, the pump's charging switches take a boosted gate: on level 1.67 to 1.79 V at ss_cold (run H 1.27 to 1.29 V), 1.91 to 2.12 V at tt and ff_hot; lowest VDRV 1.87 V at 3:4, VIN 1.0 V, ss_cold (run H 1.62 V), 1.96 to 2.03 V at the other ss_cold points (run N). Open: the on level at ss_cold (limit 1.8 V): G = k(SB + VDRV) with VDRV at about 2 V |
 | RV-7 load step after a skip | loadstep bench: the step 3 ns after the first skipping strobe after 0.6 us | built; lowest VOUT 1.034 / 1.034 / 1.057 V (tt / ss_cold / ff_hot), limit 1.0 V: met |
-| RV-8 figures with PRE on | converter: failing values (VOUT 0 V, ripple 10 V, efficiency 0 %) when PRE is on in the window; no held VOUT | built; it fails 2:1 at VIN 2.5 V (ss_cold, ff_hot), 2.6 V (ss_cold) and 3:4 at VIN 1.0 V (ss_cold) in run H: PGOOD fell and the precharge path came back on in the window (at 2.5 V VOUT sags to 1.01 to 1.03 V at full k at every corner) |
-| RV-9 packet at high VIN | k = 1 in 2:1 while vin_guard's VIN-high flag (2.91 V) is set; project rows `ripple_*` at every regulation point (<= 100 mV) | built; ripple at 2:1, VIN 3.3 V 49.6 to 75.0 mV; missed: 118.7 mV at 2:1, 2.5 V (tt), 100.6 mV at 4:3, 2.5 V (tt), 101.1 mV at 3:4, 1.7 V (ss_cold) (run H) |
-| RV-10 switch voltage, dead time, strobe to gate | `vdev_*` (<= 3.3 V), `deadtime_*` (>= 0.3 ns), `strobe_to_gate` (<= 7.5 ns), `cell_deadtime` | dead time met at every point (clkgen gap 20 um: 0.31 to 1.49 ns, run H; run E 0.244 ns); open: 3.44 to 3.56 V at 2:1, VIN 3.3 V (BI, VIN - B with B below VSS); strobe to gate 9.5 to 10.2 ns at ss_cold (4.8 to 6.6 ns at tt and ff_hot) |
+| RV-8 figures with PRE on | converter: failing values (VOUT 0 V, ripple 10 V, efficiency 0 %) when PRE is on in the window; no held VOUT | built; it fails 2:1 at VIN 2.5 V (tt, ss_cold) and 2.6 V (ss_cold) in run N (run H: 2.5 V at ss_cold and ff_hot, 2.6 V and 3:4, 1.0 V at ss_cold): the sag at the bottom of the 2:1 span |
+| RV-9 packet at high VIN | k = 1 in 2:1 while vin_guard's VIN-high flag (2.91 V) is set; project rows `ripple_*` at every regulation point (<= 100 mV) | built; ripple at 2:1, VIN 3.3 V 50.4 to 52.6 mV; 4:3 at 2.5 V 90.2 to 95.3 mV (met); missed: 2:1 at 2.5 V (105.6 mV at ff_hot, PRE at tt and ss_cold) and 3:4 at 1.7 V (158.9 mV at ss_cold, 108.6 mV at ff_hot; 94.9 mV at tt): k escalates by whole cascades (run N) |
+| RV-10 switch voltage, dead time, strobe to gate | `vdev_*` (<= 3.3 V), `deadtime_*` (>= 0.3 ns), `strobe_to_gate` (<= 7.5 ns), `cell_deadtime` | dead time met at every point (0.32 to 1.67 ns, run N); strobe to gate 7.77 to 8.24 ns at ss_cold (run H 9.5 to 10.2 ns; bottom plate first shortened clkgen's path), 4.2 to 5.9 ns at tt and ff_hot: missed at ss_cold; 3.44 to 3.57 V at 2:1, VIN 3.3 V (BI, VIN - B: entering phase B, TO's charge-sharing current returns through BG, B = -I*R_BG; no order moves it: a device or limit decision, design notes, fourth session) |
 | RV-11 catch-all pending row | the pending list itself | done: signoff/pending holds one row a miss with its figures from run H (31 rows), no catch-all |
-| RV-12 start below VIN 1.45 V | project row `wakeup_3to4` (3:4, VIN 1.0 V, 3 mA from zero, <= 3 us) | met at tt: 1.95 us (run H; tt only in CI, ci_corners) |
+| RV-12 start below VIN 1.45 V | project row `wakeup_3to4` (3:4, VIN 1.0 V, 3 mA from zero, <= 3 us) | met at tt: 1.946 us (run N; 1.95 us in run H; tt only in CI, ci_corners) |
 | RV-13 VDD draw that does not follow the load | `noload_power_2to1` (<= 300 uW, tt); `converter.p_vdd_uw`; each block bench's `i_idle_vdd_ua` | found and removed in 2:1: the first cut's pump, parked with both plates low between gated cycles, bled VDRV into VDD (665 uA in a hand run; under 1 uA now); VDD at 2:1, 3.3 V, tt 143 uW; no-load 106.8 uW at tt (run H's no-load run, whose post script stopped: README). Still high in the cascades: 1.25 mW at 4:3, 1.7 V and 2.12 mW at 3:4, 1.0 V (tt, run H): not yet examined |
 
 ## Runs
@@ -80,3 +80,16 @@ another run is named; rows whose runs had not ended when this table was written 
 - K: `.ci/run` on a clean clone of commit 7dad1f8 with an empty HOME, 8 cores, run L sharing the
   machine for its first 40 min: 6,805 s; SIGNOFF PASS (avfi_cell), SIGNOFF OPEN (scsupply, 33 of
   72 spec items; every miss on its own pending row; the planted fault caught).
+- M: `.ci/run` on a clean clone of commit 4fe7673 with an empty HOME, stopped after its first ten
+  converter runs (four of them had stopped with "timestep too small"; design notes, fourth session).
+- N: `.ci/run` on a clean clone of commit 5628e21 with an empty HOME, 8 cores (xtrtol 7 at tt and
+  ss_cold in the whole-circuit decks), with run O at the lowest priority for its first 35 min:
+  7,431 s; SIGNOFF PASS (avfi_cell), SIGNOFF OPEN (scsupply, 47 of 72 spec items; the planted fault caught); every row at every corner in docs/results.md.
+- O: the README's `make main` on a clean clone of 5628e21 with an empty HOME, at the lowest
+  priority beside run N: its first point reached signoff sim's 30-minute time-out, starved of the
+  machine; stopped, not run again.
+- S (this session's check runs): `signoff sim` of single benches at one corner while working
+  (build/s1, build/s2: converter at ss_cold and tt points, wake-up at ss_cold, vdrv_pump, clkgen,
+  comp_offset; build/helperA..C: the helpers' comparator, cell and pump runs) and hand runs of
+  stopped decks (/work/scratch, not kept).
+
