@@ -93,7 +93,7 @@ Other rows of run N (tt / ss_cold / ff_hot; "no value": the run gave none, see s
 load step 0.5 to 4 mA at 4:3, VIN 1.8 V: lowest VOUT 1.04 / 1.03 / 1.06 V (limit 1.0 V); line
 tone at 2:1, VIN 2.6 V: 30.7 / no value (the bench's 30-minute time-out; PRE in a rerun with a
 longer one) / 21.1 mV (limit 10 mV); wake-up at 4:3, VIN 1.7 V, 3 mA from zero: 0.411 / no value
-(the 45-minute time-out) / 0.385 us (limit 3 us); wake-up at 3:4, VIN 1.0 V, 3 mA from zero (tt only in CI):
+(the 45-minute time-out; 0.570 us in a rerun with a longer one, build/s4) / 0.385 us (limit 3 us); wake-up at 3:4, VIN 1.0 V, 3 mA from zero (tt only in CI):
 1.95 us (limit 3 us); wake-up peak at 2:1, VIN 3.3 V, no load, ff_hot:
 1.17 V (limit 1.155 V); power-down current at ff_hot, VIN 3.3 V:
 2.26 uA (limit 5); ratio change 4:3 to 2:1 at VIN 2.5 V, 3 mA (tt):
