@@ -5,6 +5,7 @@
 #   make signoff   the whole sign-off only (needs make rtl)
 #   make decode    write rtl/ratio_decode.svh again from model/avfi.py
 #   make layout    draw the rational cell: build/layout/avfi_cell.gds from layout/avfi_cell.py (KLayout)
+#   make extracted the drawn cell extracted (signoff extract), its parallel fingers merged for simulation
 #   make crossed   each block's shortest bench at the crossed corners (outside CI; docs/crossed-corners.md)
 
 PYTHON ?= python3
@@ -14,7 +15,7 @@ VVP    := $(BUILD)/rtl/scsupply_ctrl.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: rtl main test pytest signoff decode crossed layout clean
+.PHONY: rtl main test pytest signoff decode crossed layout extracted clean
 
 rtl: $(VVP)
 
@@ -32,7 +33,7 @@ decode:
 # no figure set (the run stopped or did not run).
 MAIN_POINTS := 2to1:0:2.6 4to3:1:1.8 3to4:2:1.2
 MAIN_FIGS := vout_avg_v|ripple_mv|eff_pct|p_in_uw|p_vin_uw|p_vdd_uw|vdrv_min_v|pgood_low_ns|window_us|vnode_min_v|vnode_max_v|vdev_max_v|deadtime_min_ns|von_min_v|t_strobe_gate_ns
-main: rtl layout
+main: rtl extracted
 	@mkdir -p $(BUILD)/main; bad=""; for p in $(MAIN_POINTS); do n=$${p%%:*}; r=$${p#*:}; v=$${r#*:}; r=$${r%%:*}; \
 	  echo "== main: converter, $$n, VIN $$v V, 3 mA, tt"; rm -rf $(BUILD)/main/$$n; \
 	  signoff sim signoff/scsupply.toml converter --corner tt --at rsel=$$r --at vin=$$v --at iload=3e-3 \
@@ -47,7 +48,7 @@ main: rtl layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl extracted
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: pytest signoff
@@ -58,6 +59,18 @@ layout: $(BUILD)/layout/avfi_cell.gds
 $(BUILD)/layout/avfi_cell.gds: layout/avfi_cell.py $(wildcard cells/*.spice)
 	mkdir -p $(BUILD)/layout && rm -f $@
 	PDK=ihp-sg13g2 KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/avfi_cell.py -rd out=$@
+
+# the rational cell's extraction for the whole-circuit benches (signoff/scsupply.toml: extracted):
+# signoff extract writes Magic's netlist of the drawn cell, one device a finger (369 in the cell);
+# layout/merge_fingers.py joins the fingers that share terminals into one instance with m (189, the
+# schematic's count), so each Newton step evaluates 1,134 devices in the six cells, not 2,214
+EXTRACTED := $(BUILD)/extracted/avfi_cell.merged.spice
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(BUILD)/layout/avfi_cell.gds layout/merge_fingers.py cells/avfi_cell.spice
+	rm -f $(BUILD)/extracted/avfi_cell.spice $@
+	PDK=ihp-sg13g2 signoff extract signoff/avfi_cell.toml avfi_cell
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/avfi_cell.spice $@
 
 # crossed corners (signoff/crossed/crossed.toml): the leaf benches once at each crossing; not run by CI
 CROSSED_BENCHES := drv_rsbd avfi_cell clkgen comparator vdrv_pump pdown vin_guard
