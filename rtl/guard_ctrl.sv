@@ -9,10 +9,20 @@
 //           fires one cell at a time).
 //   valid   an OVER decision taken since EN rose or the RATIO pins last changed (wake_seq leaves
 //           its pump slot only with valid and not over).
+//   hi_known  2:1: a VIN-high decision taken since EN rose or the RATIO pins last changed; 1 in
+//           the other ratios. wake_seq raises PGOOD (and ends the precharge) only with it: until
+//           then vin_hi is 1 and skip_ctrl fires one cell a strobe, 1.6 to 2.1 mA at VIN 2.5 to
+//           2.6 V, under the 3 mA load (run N: VOUT sagged to 1.026 V after the precharge ended at
+//           2:1, VIN 2.5 V, tt, and PGOOD and the precharge came back in the converter's window).
 // The comparator's input node is decoupled (to make its kick common-mode with the reference's),
-// so after EN rises, and after each change of tap, it settles with a time constant of about
-// 80 ns: the first three decisions on a tap are not taken (240 ns, 3 time constants), and the
-// fourth is. In 2:1 the tap then alternates, OVER, VIN-high, OVER, ..., each taken every 640 ns.
+// so after EN rises it settles from 0 V with a time constant of about 80 ns: the first three
+// decisions on the OVER tap are not taken (240 ns, 3 time constants), and the fourth is. In 2:1
+// the tap then alternates, OVER, VIN-high, OVER, ... Moving to the VIN-high tap (t20 to t23) is a
+// step of 3/102 of VIN, and the VIN-high threshold is loose (about 2.9 V): one decision is not
+// taken and the second is (160 ns, 2 time constants: 0.4 % of VIN left, read about 1.8 % low, so
+// the threshold sits near 2.95 V). Moving back to the OVER tap keeps three, since a residual there
+// reads VIN high and a false OVER parks the stage. OVER is taken every 480 ns, VIN-high 160 ns after
+// each OVER decision.
 //
 // Timing. Everything here changes on the CLK fall, so that gen and gsel are still around the CLK
 // rise. gen is ANDed with CLK in the analog top (the guard's strobe); the strobe at the rise in
@@ -36,7 +46,8 @@ module guard_ctrl (
     output wire [3:0] gsel,     // one-hot tap: [3] 3:4 ceiling, [2] 4:3 ceiling, [1] 3.4 V, [0] 2.9 V
     output wire       over,     // valid and VIN above the ceiling
     output wire       ok,       // valid and VIN within the ceiling
-    output wire       vin_hi    // 2:1, VIN above about 2.9 V (1 until known: the safe side)
+    output wire       vin_hi,   // 2:1, VIN above about 2.9 V (1 until known: the safe side)
+    output wire       hi_known  // 2:1: vin_hi decided since the last reset; 1 in other ratios
 );
     localparam logic [1:0] R21 = 2'b00, R43 = 2'b01, R34 = 2'b10;
     localparam logic [1:0] TAKE = 2'd3;
@@ -47,6 +58,7 @@ module guard_ctrl (
     logic       over_q;   // last OVER decision (1 until decided: the safe side)
     logic       hi_q;     // last VIN-high decision (1 until decided)
     logic       sel_hi;   // the VIN-high tap is selected (2:1 only)
+    logic       hi_taken; // a VIN-high decision taken since the last reset
     logic [1:0] ratio_s;  // RATIO pins as last seen
 
 
@@ -57,6 +69,7 @@ module guard_ctrl (
             settle  <= 2'd0;
             over_q  <= 1'b1;
             hi_q    <= 1'b1;
+            hi_taken <= 1'b0;
             sel_hi  <= 1'b0;
             ratio_s <= ratio;
         end else if (ratio != ratio_s) begin
@@ -66,6 +79,7 @@ module guard_ctrl (
             settle  <= 2'd0;
             over_q  <= 1'b1;
             hi_q    <= 1'b1;
+            hi_taken <= 1'b0;
             sel_hi  <= 1'b0;
             ratio_s <= ratio;
         end else begin
@@ -75,15 +89,17 @@ module guard_ctrl (
                     settle <= settle + 2'd1;      // the tap is still settling: not taken
                 end else begin
                     if (sel_hi) begin
-                        hi_q <= gfire;
+                        hi_q     <= gfire;
+                        hi_taken <= 1'b1;
                     end else begin
                         over_q <= gfire;
                         valid  <= 1'b1;
                     end
-                    // 2:1: alternate the two taps (each change settles again)
+                    // 2:1: alternate the two taps (each change settles again: one decision not
+                    // taken on the VIN-high tap, three on the OVER tap)
                     if (ratio_s == R21) begin
                         sel_hi <= !sel_hi;
-                        settle <= 2'd0;
+                        settle <= sel_hi ? 2'd0 : 2'd2;
                     end
                 end
             end
@@ -97,6 +113,7 @@ module guard_ctrl (
     assign over   = valid && over_q;
     assign ok     = valid && !over_q;
     assign vin_hi = hi_q;
+    assign hi_known = (ratio_s != R21) || hi_taken;
 endmodule
 
 `default_nettype wire

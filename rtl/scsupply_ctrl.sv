@@ -31,17 +31,19 @@ module scsupply_ctrl (
     wire [6:0] sela1, selb1, sela2, selb2, sela3, selb3;
     wire       rst_n, pre, dis1, dis2, pgood, r34a, r34b, k_full;
     wire [5:0] phase;
-    wire       gen, over, guard_ok, vin_hi;
+    wire       gen, over, guard_ok, vin_hi, hi_known;
     wire [3:0] gsel;
     wire [1:0] ratio_q;
 
     guard_ctrl u_guard (
         .clk(clk), .en(en), .ratio(ratio), .gfire(gfire),
-        .gen(gen), .gsel(gsel), .over(over), .ok(guard_ok), .vin_hi(vin_hi)
+        .gen(gen), .gsel(gsel), .over(over), .ok(guard_ok), .vin_hi(vin_hi),
+        .hi_known(hi_known)
     );
 
     wake_seq u_wake (
-        .clk(clk), .en(en), .ratio(ratio), .over(over), .guard_ok(guard_ok), .vdrv_rdy(vdrv_rdy),
+        .clk(clk), .en(en), .ratio(ratio), .over(over), .guard_ok(guard_ok), .hi_known(hi_known),
+        .vdrv_rdy(vdrv_rdy),
         .inband(inband), .fire(fire), .k_full(k_full), .ph3a(phase[2]), .ph3b(phase[5]),
         .rst_n(rst_n), .pre(pre), .dis1(dis1), .dis2(dis2), .pgood(pgood),
         .ratio_q(ratio_q), .r34a(r34a), .r34b(r34b)

@@ -18,7 +18,9 @@
 //          1.5 V and the first on-interval drove the gates to 1.29 V (design notes).
 //   RUN    clock generators and skip control running; precharge still fired by the comparator
 //   GOOD   PGOOD high after 8 strobes in a row with VOUT at or above the in-band threshold
-//          (about 1.046 V, a second comparator); precharge off. PGOOD falls after 4 strobes in a
+//          (about 1.046 V, a second comparator), once vin_guard has decided VIN-high in 2:1
+//          (hi_known: until then skip_ctrl fires one cell a strobe, short of 3 mA at VIN 2.5 V);
+//          precharge off. PGOOD falls after 4 strobes in a
 //          row below it, after 16 firings in a row at the most cells the ratio allows (the stage
 //          is out of capacity: VIN or the load has left the range, DR-11), on EN low, on a ratio
 //          change (restart) and on OVER (park).
@@ -45,6 +47,7 @@ module wake_seq (
     input  wire [1:0] ratio,    // RATIO pins: 00 2:1, 01 4:3, 10 3:4, 11 parked
     input  wire       over,     // vin_guard: VIN above the selected ratio's ceiling
     input  wire       guard_ok, // vin_guard: decided, and VIN within the ceiling
+    input  wire       hi_known, // vin_guard: VIN-high decided (2:1), or another ratio
     input  wire       vdrv_rdy, // vdrv_pump: VDRV ready
     input  wire       inband,   // VOUT at or above the in-band threshold at the last strobe
     input  wire       fire,     // the regulation comparator's decision of this cycle (latched)
@@ -104,7 +107,8 @@ module wake_seq (
                 end
                 S_RUN: begin
                     run_in <= inband ? ((run_in == 4'd15) ? run_in : run_in + 4'd1) : 4'd0;
-                    if (inband && run_in + 4'd1 >= GOOD_IN && !out_of_capacity) state <= S_GOOD;
+                    if (inband && run_in + 4'd1 >= GOOD_IN && !out_of_capacity && hi_known)
+                        state <= S_GOOD;
                 end
                 S_GOOD: begin
                     run_out <= inband ? 3'd0 : ((run_out == 3'd7) ? run_out : run_out + 3'd1);
