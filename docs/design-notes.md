@@ -551,3 +551,43 @@ Figures name the bench and corner that showed them.
   changes moved each was not split. Two runs reached their time-out (line at ss_cold, 30 min;
   wake-up at 4:3, ss_cold, 45 min): xtrtol 7 lengthens the tt and ss_cold runs, so the benches'
   minutes are raised (converter 40, line 45, loadstep 40, wake-up 60, ratio change 40).
+
+## Fifth session: CI time, and the 2:1 start
+
+- Symptom (CI time): stop 11's CI (5628e21) did not finish within CI's 7,200 s; run N, the same
+  `.ci/run` on this machine, took 7,431 s. A whole-circuit run took 11 to 42 min with eight at once,
+  against the plan's 8. Cause: rusage of the converter at 2:1, VIN 2.6 V, tt to 0.6 us (hand run,
+  /work/scratch, not kept): 87 % of the time in the device load (305 of 351 s), 3.8 Newton iterations
+  a time point, 17,779 equations; perf: the PSP model's evaluation and its libm calls are most of it.
+  The time goes with the number of MOS instances, and Magic's extraction of the drawn cell gives
+  one instance a finger: 369 in the cell against the schematic's 189 (TP_P alone 36 fingers of
+  10 um), 2,915 instances in the whole circuit against 1,835 counted. Fix: `make extracted` joins
+  the parallel fingers of the extraction (same terminals, model, W and L) into one instance with
+  m (layout/merge_fingers.py; nets, capacitors and junction totals unchanged), and the models
+  configuration simulates that netlist (`extracted`, which signoff checks against the schematic:
+  a netlist with one finger removed was refused, hand run). The same 0.6 us run: 279 s, load 233 s
+  (-24 %). Cell bench at 2:1, VIN 2.6 V, tt: e_toggle 9.169 against 9.158 pJ, von_min 1.902 against
+  1.898 V. Converter at 2:1, VIN 2.6 V, tt, whole run: VOUT 1.0823 V, ripple 96.1 mV, efficiency
+  66.2 % (run N 1.0823 V, 96.1 mV, 66.4 %), 676 s with six to eight runs at once (run N 981 s);
+  wake-up at 3:4, VIN 1.0 V, tt: 1.945 us, 1,747 s (run N 1.946 us, 2,533 s).
+- comp_offset: the 30 samples took 50 core-minutes (2.42 us each, a 20 ps step cap). The ramp now
+  runs +-24 mV at 1 mV a strobe (0.98 us): -11.34 to +10.95 mV, sigma 3.72 mV (run N -11.6 to
+  +10.8 mV), 44 s a sample (signoff sim comp_offset --corner tt -j 4, hand run).
+- Maximum step 1 ns in place of 0.5 ns (same 0.6 us converter run): 5 % fewer Newton iterations;
+  vntol 10 uV: 1 % fewer. Not taken.
+- Symptom (regulation_2to1, efficiency_2to1, ripple_2to1, line_tone_2to1, pgood_window_2to1): at
+  2:1, VIN 2.5 V (tt, ss_cold) and 2.6 V (ss_cold) the precharge came back in the converter's window
+  (run N); at 2.5 V, tt, VOUT fell from 1.10 to 1.026 V in the 0.15 us after PGOOD rose at 0.49 us,
+  PGOOD fell at 0.675 us and the precharge lifted VOUT to 1.173 V; the line tone read 30.7 mV at tt.
+  Cause: skip_ctrl fires one cell a strobe while vin_hi is 1, and vin_hi is 1 (the safe side) until
+  vin_guard's VIN-high decision, which guard_ctrl took 320 ns after its first OVER decision, about
+  0.63 us after EN; PGOOD ended the precharge at 0.49 us, and one cell a strobe gives 1.6 mA at VIN
+  2.5 V, 2.1 mA at 2.6 V (2 C (VIN/2 - VOUT) x 50 MHz), under the 3 mA load. The line bench's window
+  saw k's ceiling change in it. Fix (rtl/guard_ctrl.sv, rtl/wake_seq.sv): the VIN-high tap (a step of
+  3/102 of VIN from the OVER tap, and a loose threshold) is taken after one decision not taken, not
+  three (160 ns after OVER); PGOOD waits for that decision in 2:1 (hi_known), so the precharge holds
+  VOUT until the stage may fire more than one cell. The OVER tap keeps its three (a residual there
+  reads VIN high, and a false OVER parks the stage). Check runs (signoff sim, one point each, in a
+  clone of f04b961 with the merged cell): 2:1, VIN 2.5 V, tt: VOUT 1.080 V, ripple 54.2 mV,
+  efficiency 65.5 %, PGOOD never low in the window; 2:1, VIN 2.6 V, ss_cold: 1.085 V, 79.0 mV,
+  63.4 %; line at tt: 2.64 mV (limit 10).
