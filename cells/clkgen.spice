@@ -28,25 +28,27 @@
 * 2.65 V against 2.51 / 2.63 / 2.51 V (TP_P's drain-to-well junction at up to 0.36 V forward).
 * In 2:1 nothing changes: B's dip (-0.21 V at VIN 3.3 V, tt) is TO's charge-sharing current through
 * BG (B = -I*R_BG, about 17 mA through 12.6 ohm), which no order moves.
-* Delays are rppd resistors into cap_cmim (linear: cheap to simulate; they track only R and C, not
-* the lv corner). 66 MOS (the second cut's 84: each phase a NAND3 master, two inverters and a NOR
-* in place of a request NOR, three AND2s and an idle NOR; two phase muxes in place of mux and
-* inverter).
+* Delays are rppd resistors into cap_cmim (linear: cheap to simulate; R and C track only their own
+* corners, about the same RC at ss_cold and ff_hot). Each is read, falling, by an NMOS strong against
+* its PMOS: the threshold sits near the NMOS threshold, a larger part of VDD at ss_cold, so the RC's
+* share is shorter there while the MOS stages around it are slower (the gap's note below). 66 MOS
+* (the second cut's 84: each phase a NAND3 master, two inverters and a NOR in place of a request
+* NOR, three AND2s and an idle NOR; two phase muxes in place of mux and inverter; the idle inverters
+* became the gap's two readers).
 * clkgen bench (10 fF on each enable; signoff sim signoff/scsupply.toml clkgen --corner C --out
-* build/helperB/clk9_C, one corner each), tt / ss_cold / ff_hot: non-overlap 0.97 / 1.39 / 0.76 ns,
-* class step (PX1 to PX2) 0.36 / 0.46 / 0.31 ns, from the later of PX1 and PX3 to PX2 0.33 / 0.40 /
-* 0.29 ns (t_class_step_min_ns, build/s2/clk_C, this bench since the third cut), TOG to first edge 0.42 /
-* 0.70 / 0.29 ns, TOG to the new phase's PX1 1.41 / 2.14 / 1.06 ns, energy a toggle 0.57 / 0.42 /
-* 0.81 pJ, VDD with TOG idle 0.003 / 0.0002 / 0.12 uA. The order 1, 2, 3 before (build/ts/clkgen):
-* non-overlap 1.04 / 1.51 / 0.80 ns, class steps >= 0.36 / 0.46 / 0.30 ns, TOG to PX1 1.50 / 2.31 /
-* 1.12 ns, 0.75 / 0.55 / 1.07 pJ. Through the extracted cell (avfi_cell bench; table in its header,
-* build/helperB/n9_*): dead time at the gates, 2:1 at VIN 2.6 V, 0.74 / 1.10 / 0.50 ns (before
-* 0.79 / 1.23 / 0.54); TOG to the last gate 4.14 / 6.00 / 3.24 ns (before 4.95 / 7.01 / 3.84 ns).
-* The gap tracks R and C and the drivers the MOS corner, so ss_cold keeps about 0.9 ns more dead
-* time than it needs (open).
+* build/k_C in a copy of this tree), tt / ss_cold / ff_hot: non-overlap 0.82 / 1.07 / 0.77 ns,
+* from the later of PX1 and PX3 to PX2 0.33 / 0.39 / 0.30 ns (t_class_step_min_ns), TOG to first
+* edge 0.40 / 0.66 / 0.28 ns, TOG to the new phase's PX1 1.26 / 1.80 / 1.08 ns, energy a toggle
+* 0.51 / 0.38 / 0.77 pJ. The cut before (the idle inverter into the RC, read rising by the NAND3):
+* non-overlap 0.97 / 1.39 / 0.76 ns, class step 0.33 / 0.40 / 0.29 ns, TOG to first edge 0.42 /
+* 0.70 / 0.29 ns, TOG to PX1 1.41 / 2.14 / 1.06 ns, 0.57 / 0.42 / 0.81 pJ. Through the extracted
+* cell (avfi_cell bench, 2:1, VIN 2.6 V, build/a_C_2.6): dead time at the gates 0.57 / 0.73 / 0.51
+* ns (before 0.74 / 1.10 / 0.50), TOG to the last gate 3.85 / 5.42 / 3.17 ns (before 4.14 / 6.00 /
+* 3.24 ns), e_toggle at tt 9.14 pJ (before 9.17 pJ; clkgen's share 0.65 against 0.69 pJ).
 * Sizes: minimum lv (0.5/0.13 NMOS, 1/0.13 PMOS) where a node drives a few gates; the flip-flop's
 * outputs and the muxes 1u/2u (they carry the TOG edge); the enables' drivers 1.5/0.13 and 3/0.13
-* (P1, P3) or two 4/0.13 in series (P2) for the seven decode gates and the line across the cell.
+* (P1, P3; P3's NMOS 3/0.13: its fall starts the gap) or two 4/0.13 in series (P2) for the seven
+* decode gates and the line across the cell.
 .subckt clkgen TOG RST_B INIT VDD VSS PA1 PA2 PA3 PB1 PB2 PB3
 * ---- reset and clock inverters
 xrstn rst RST_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum: drives the flip-flop NORs' reset inputs (4 gates)
@@ -91,32 +93,48 @@ xy2n q INIT phb VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 xy2p q initb phb VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * ---- the two phases' enables (one subcircuit a phase). Phase A is asked for while ph = 0 (input
 * phb), phase B while ph = 1; RST_B enters each phase's NAND3, so reset holds every enable low.
-xpha phb RST_B b_idle_d PA1 PA2 PA3 a_idle VDD VSS clkgen_phase
-xphb ph RST_B a_idle_d PB1 PB2 PB3 b_idle VDD VSS clkgen_phase
-* non-overlap delay: one phase's idle (not PX3, high once its last enable is down) through 20 um of
-* rppd (about 10.4 kohm) into 63 fF before the other phase may start (dead time at the switch gates
-* >= 0.3 ns at ff_hot: 8 um gave 0.27 ns in the extracted cell; 14 um gave 0.41 ns in the cell bench
-* but 0.244 ns in the converter at 3:4, VIN 1.0 V, ff_hot and 0.300 ns at 2:1, VIN 2.5 V (run E))
-xrna a_idle a_idle_d VSS rppd w=0.5u l=20u
-xcna a_idle_d VSS cap_cmim w=6.5u l=6.5u
-xrnb b_idle b_idle_d VSS rppd w=0.5u l=20u
-xcnb b_idle_d VSS cap_cmim w=6.5u l=6.5u
+xpha phb RST_B a_ok PA1 PA2 PA3 VDD VSS clkgen_phase
+xphb ph RST_B b_ok PB1 PB2 PB3 VDD VSS clkgen_phase
+* ---- non-overlap: each phase's PX3 itself (its enable as loaded by the line across the cell: that
+* line is down once PX3 is) through 20 um of rppd (about 10.4 kohm) into 44 fF; the falling node
+* (a3d, b3d) enters a skewed inverter, whose output is the other phase's OK (the NAND3's third
+* input). With a 4u NMOS against a 1u PMOS the inverter's output rises only once the node is
+* near the NMOS threshold: about half of VDD at ss_cold, a quarter at ff_hot. A falling RC reaches
+* half its start in 0.7 tau and a quarter in 1.4 tau, so the RC's share of the gap is about half as
+* long at ss_cold as at ff_hot, where the MOS stages around it are three times faster. The old
+* gap, an idle inverter (not PX3) rising into the RC and the NAND3's stacked NMOS reading the ramp
+* at about 3/4 of VDD at ss_cold and half at ff_hot, grew at ss_cold in the RC as in the MOS: 1.39
+* against 0.76 ns (clkgen bench), 1.09 against 0.49 ns of dead time at the switch gates (cell
+* bench). A phase that starts blocks the other at once: its PX3 rises, the node passes the NMOS
+* threshold after a few tens of ps and OK falls.
+* ff_hot sets the gap: the cell bench's dead time there, 0.49 ns before, is kept (the converter's
+* least was 0.33 ns at 2:1, VIN 3.3 V, ff_hot, run N); 5.25u x 5.25u gave 0.48 ns.
+xrna PA3 a3d VSS rppd w=0.5u l=20u  $ 20 um: 10.4 kohm; the delay mostly in R, for little energy in C
+xcna a3d VSS cap_cmim w=5.4u l=5.4u  $ 44 fF (with the inverter's 6 fF of gate): ff_hot dead time at the gates 0.5 ns
+xokbn b_ok a3d VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 4u against the PMOS's 1u: threshold near the NMOS's own
+xokbp b_ok a3d VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 1u: lifts OK (4 um of NAND3 gate); at 2u / 0.5u OK rose 0.48 ns after the node's half-way point at ss_cold
+xrnb PB3 b3d VSS rppd w=0.5u l=20u  $ as xrna
+xcnb b3d VSS cap_cmim w=5.4u l=5.4u  $ as xcna
+xokan a_ok b3d VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ as xokbn
+xokap a_ok b3d VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ as xokbp
 .ends clkgen
 
 * One phase, 16 MOS: EB = NAND3(REQ, RSTB, OK) is the phase's master (low: the phase runs).
 * P1 = P3 = not EB (two inverters: separate lines); P2 = NOR(EB, d2b), d2b EB delayed by an RC
 * step: the bottom-plate classes rise first, the top-plate class one step later, and all fall one
 * gate after EB rises (the fast turn-off).
-* IDLE = not P3, taken from the loaded enable itself: in the cell each enable carries 60..80 fF of
-* line, so an IDLE taken from EB let the other phase start before this one's enables were down.
-* RC step: 9 um of rppd (about 4.7 kohm) into a 7u x 7u cap_cmim (74 fF): 0.36 / 0.46 / 0.31 ns
-* from PX1 (0.33 / 0.40 / 0.29 ns from the later of PX1 and PX3) at tt / ss_cold / ff_hot, about
-* the class step the drivers need (>= 0.3 ns at ff_hot: 6 um, the old
-* first step, gave 0.23 ns once its node no longer fed the second; the second step, which held
-* class 3 back, is gone).
-.subckt clkgen_phase REQ RSTB OK P1 P2 P3 IDLE VDD VSS
+* The non-overlap is read from P3 by the parent (P3, not EB: in the cell each enable carries
+* 60..80 fF of line, so a gap taken from EB let the other phase start before this one's enables
+* were down).
+* RC step: 14 um of rppd (about 7.3 kohm) into a 5u x 5u cap_cmim (37.5 fF), read by the NOR's
+* d2b input with a 1.5u NMOS: as in the gap, the lower threshold of a stronger NMOS on a falling
+* RC shortens the step at ss_cold more than at ff_hot. From the later of PX1 and PX3 to PX2
+* (t_class_step_min_ns) 0.33 / 0.39 / 0.30 ns at tt / ss_cold / ff_hot (before: 9 um into 74 fF
+* and a 0.5u NMOS, 0.33 / 0.40 / 0.29 ns; >= 0.3 ns at ff_hot is the step the drivers need, about
+* 0.29 ns before), with half the capacitor's energy.
+.subckt clkgen_phase REQ RSTB OK P1 P2 P3 VDD VSS
 * NAND3: series NMOS 3u (the turn-on edge through three in series), PMOS 3u on REQ (the turn-off edge,
-* one device, into about 25 fF of gates and the two RC inputs)
+* one device, into about 25 fF of gates and the step's RC input)
 xen1 eb REQ e1 VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=0.6p ps=6.68u pd=3.4u  $ 3u: three in series
 xen2 e1 RSTB e2 VSS sg13_lv_nmos w=3u l=0.13u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 xen3 e2 OK VSS VSS sg13_lv_nmos w=3u l=0.13u as=0.6p ad=1.02p ps=3.4u pd=6.68u
@@ -126,18 +144,14 @@ xep3 eb OK VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * P1 = not EB: 1.5u/3u for the seven decode gates of the cell and their wire
 xo1n P1 eb VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as the first cut's output inverters
 xo1p P1 eb VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xr2 eb d2b VSS rppd w=0.5u l=9u  $ 9 um: the class step >= 0.3 ns at ff_hot (0.31 ns; 8 um 0.29, 6 um 0.23)
-xc2 d2b VSS cap_cmim w=7u l=7u  $ 74 fF, linear
-* P2 = NOR(EB, d2b): NMOS 1.5u on EB (pulls the output down: the fast turn-off), 0.5u on d2b,
+xr2 eb d2b VSS rppd w=0.5u l=14u  $ 14 um into 37.5 fF: the class step >= 0.3 ns at ff_hot
+xc2 d2b VSS cap_cmim w=5u l=5u  $ 37.5 fF, linear; half of 7u x 7u, the RC kept in R
+* P2 = NOR(EB, d2b): NMOS 1.5u on EB (pulls the output down: the fast turn-off), 1.5u on d2b,
 * series PMOS 4u each (2u in effect)
 xo2n1 P2 eb VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ 1.5u: as P1's
-xo2n2 P2 d2b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 0.5u: holds P2 low once EB's device has pulled it down; small against the RC ramp's crowbar
+xo2n2 P2 d2b VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ 1.5u: reads the falling d2b nearer the NMOS threshold (the step's note above)
 xo2p1 o2x eb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=0.8p ps=8.68u pd=4.4u  $ 4u: two in series (2u in effect)
 xo2p2 P2 d2b o2x VDD sg13_lv_pmos w=4u l=0.13u as=0.8p ad=1.36p ps=4.4u pd=8.68u
-xo3n P3 eb VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as P1: falls with P1 and P2 (one gate from eb)
+xo3n P3 eb VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ 3u: P3's fall turns class 3 off and starts the gap's RC (1.5u: 0.2 ns later at ss_cold, cell bench)
 xo3p P3 eb VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ as P1: rises with P1, an RC step before P2 (bottom plate first)
-* IDLE = not P3: high once class 3's enable (loaded by its line across the cell) is down; P1 and P2
-* fall with it (same gate from eb, like loads). Minimum: it drives the gap's RC only
-xidn IDLE P3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum: drives the gap's rppd and 63 fF
-xidp IDLE P3 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends clkgen_phase

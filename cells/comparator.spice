@@ -10,9 +10,10 @@
 *
 * Figures (benches comparator.sp and comp_offset.sp, schematic, 10 fF on FIRE and FIREP):
 *   corner   CLK -> FIREP (fire)  CLK -> FIRE fall (no fire)  energy a strobe   at 50 MHz
-*   tt          1.12 ns              1.19 ns                   0.57 pJ          29 uW
-*   ss_cold     1.72 ns              1.83 ns                   0.41 pJ          21 uW
-*   ff_hot      0.90 ns              0.95 ns                   0.79 pJ          40 uW
+*   tt          0.96 ns              1.02 ns                   0.61 pJ          31 uW
+*   ss_cold     1.43 ns              1.53 ns                   0.43 pJ          22 uW
+*   ff_hot      0.78 ns              0.83 ns                   0.86 pJ          43 uW
+*   (tail 3u; with 1.5u, before: 1.12 / 1.72 / 0.90 ns to FIREP, 0.57 / 0.41 / 0.79 pJ)
 *   offset, 30 mismatch samples at tt: mean -0.51 mV, sigma 3.66 mV, mean +- 3 sigma -11.5..10.5 mV
 *   noise (an estimate): the input pair's 4.3 nV/rtHz (.noise at an integration-phase bias) over
 *   1/(2 x 0.3 ns) gives 0.18 mV; the latch adds a like amount at most, so well under 1 mV
@@ -59,7 +60,7 @@ xck2n clki clkb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36
 xck2p clki clkb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * --- StrongARM core
-xtail tail clki VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=4.02u pd=4.02u   $ sets the speed: 1.8 ns at ss_cold (1u: 2.0 ns; stronger raises the latch's sensitivity)
+xtail tail clki VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ sets the speed: CLK -> FIREP 1.43 ns at ss_cold (1.5u: 1.72 ns, 1u: 2.0 ns); stronger raises the latch's sensitivity (offset below)
 xinp xa INP tail VSS sg13_lv_nmos w=24u l=0.32u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u    $ input pair: W*L = 7.7 um^2, 1.98 mV sigma of the pair
 xinn xb INN tail VSS sg13_lv_nmos w=24u l=0.32u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u    $ (own instance: own mismatch draw)
 xlna outa outb xa VSS sg13_lv_nmos w=20u l=0.5u ng=10 as=3.8p ad=4.4p ps=23.8u pd=28.4u        $ NMOS latch: W*L = 10 um^2 (sensitivity 1.4, see above)

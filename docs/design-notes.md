@@ -591,3 +591,30 @@ Figures name the bench and corner that showed them.
   clone of f04b961 with the merged cell): 2:1, VIN 2.5 V, tt: VOUT 1.080 V, ripple 54.2 mV,
   efficiency 65.5 %, PGOOD never low in the window; 2:1, VIN 2.6 V, ss_cold: 1.085 V, 79.0 mV,
   63.4 %; line at tt: 2.64 mV (limit 10).
+
+## Strobe to gate at ss_cold (clkgen's gap read falling, comparator tail; RV-10)
+- Symptom: strobe_to_gate 7.98 ns at 2:1, VIN 2.6 V, ss_cold (limit 7.5 ns), 7.77 to 8.24 ns over the
+  converter points at ss_cold (run N), while the dead time at the gates there was 1.10 ns in the
+  cell bench against 0.49 ns at ff_hot (>= 0.3 ns needed). Cause: clkgen's gap (idle = not PX3
+  rising into the rppd/cap_cmim RC, read by the other phase's NAND3 at its stacked NMOS) read the
+  ramp at about 3/4 of VDD at ss_cold and half at ff_hot: after the RC's half-way point the NAND3
+  took 0.56 ns at ss_cold against 0.10 ns at ff_hot (cell bench, node by node). The RC is about the
+  same at both corners; the MOS stages and the threshold both lengthened the gap at ss_cold, which
+  ff_hot, the corner that sets its length, did not need. Fix: the RC hangs on PX3 itself and falls;
+  a skewed inverter (NMOS 4u, PMOS 1u) reads it near the NMOS threshold (about half of VDD at
+  ss_cold, a quarter at ff_hot: 0.7 against 1.4 time constants) and gives the other phase's OK;
+  the idle inverters are gone. The class step's NOR reads its falling RC with a 1.5u NMOS (was
+  0.5u), 14 um of rppd into 37.5 fF (was 9 um into 74 fF); P3's NMOS 3u (was 1.5u: its fall starts
+  the gap). Cell bench (2:1, VIN 2.6 V), tt / ss_cold / ff_hot: dead time 0.57 / 0.73 / 0.51 ns
+  (was 0.74 / 1.10 / 0.50), TOG to the last gate 3.85 / 5.42 / 3.17 ns (was 4.14 / 6.00 / 3.24),
+  e_toggle at tt 9.14 pJ (was 9.17). Comparator tail 3u (was 1.5u): CLK to FIREP 0.96 / 1.43 /
+  0.78 ns (was 1.12 / 1.72 / 0.90), 0.61 / 0.43 / 0.86 pJ a strobe (was 0.57 / 0.41 / 0.79).
+- Tried on the way (cell bench, ss_cold / ff_hot dead time and TOG to gate): the reader at 2u / 0.5u
+  with 45 fF, 0.75 / 0.50 ns and 5.79 ns at ss_cold: OK rose 0.48 ns after the node's half-way point
+  (the weak PMOS on a slow input); 4u / 1u with 37.5 fF, 0.62 / 0.43 ns (ff_hot short), 5.64 ns.
+  The gap's capacitor sets ff_hot: 5.25u x 5.25u gave 0.48 ns there, 5.4u 0.51 ns.
+- Whole circuit, ss_cold (signoff sim signoff/scsupply.toml converter --corner ss_cold --at rsel=R
+  --at vin=V --at iload=3e-3, a copy of this tree): 2:1, VIN 2.6 V: strobe to gate 7.10 ns (run N
+  7.98), dead time 0.74 ns, plates >= -0.10 V, VOUT 1.086 V; 3:4, VIN 1.0 V: 7.37 ns (run N 8.24),
+  dead time 0.83 ns (1.13), plates >= -0.08 V, VOUT 1.074 V (1.073). ff_hot, 2:1, VIN 3.3 V (the
+  least dead time of run N, 0.33 ns): 0.46 ns, plates >= -0.269 V (-0.269), strobe to gate 4.04 ns.
