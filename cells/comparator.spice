@@ -14,7 +14,9 @@
 *   ss_cold     1.43 ns              1.53 ns                   0.43 pJ          22 uW
 *   ff_hot      0.78 ns              0.83 ns                   0.86 pJ          43 uW
 *   (tail 3u; with 1.5u, before: 1.12 / 1.72 / 0.90 ns to FIREP, 0.57 / 0.41 / 0.79 pJ)
-*   offset, 30 mismatch samples at tt: mean -0.51 mV, sigma 3.66 mV, mean +- 3 sigma -11.5..10.5 mV
+*   offset, 30 mismatch samples at tt (comp_offset, tail 3u): sigma 4.97 mV, mean +- 3 sigma -15.8..14.0 mV
+*   (tail 1.5u before: sigma 3.66 mV, -11.5..10.5 mV; the tail's speed bought 0.29 ns of the
+*   strobe-to-gate path at ss_cold for a larger offset; row limit +-20 mV)
 *   noise (an estimate): the input pair's 4.3 nV/rtHz (.noise at an integration-phase bias) over
 *   1/(2 x 0.3 ns) gives 0.18 mV; the latch adds a like amount at most, so well under 1 mV
 *
@@ -35,7 +37,7 @@
 * and 2 nm of length mismatch, which matters at short L. With the input common mode at 0.9 VDD
 * the input pair is in triode by the time the outputs regenerate, so the NMOS latch pair's
 * mismatch reaches the input more than one to one. Sensitivity of the offset to a 5 mV gate shift
-* on one device (deterministic runs at tt): input pair 1.0, NMOS latch 1.4, PMOS latch 0.36,
+* on one device (deterministic runs at tt, 1.5u tail): input pair 1.0, NMOS latch 1.4, PMOS latch 0.36,
 * detectors, resets and clock about 0. Hence:
 *   input pair  W*L = 7.7 um^2: 1.98 mV     NMOS latch W*L = 10 um^2: 1.4 * 1.74 = 2.44 mV
 *   PMOS latch  W*L = 2 um^2  : 0.36 * 2.2 = 0.79 mV; about 3.2 mV in all by Vth alone, and
@@ -43,7 +45,8 @@
 * Stronger tails, shorter or wider latch devices regenerate before the input has acted and raise
 * the latch's sensitivity (a 24u/0.25u latch pair: 2.0; an 8u/0.13u PMOS latch: 0.68); a weaker
 * tail lowers it but misses 2 ns at ss_cold. Energy grows with the pair areas (their channel and
-* junction charge is refilled each strobe), so the areas are the least that meet 3 sigma <= 12 mV.
+* junction charge is refilled each strobe), so the areas are the least that met 3 sigma <= 12 mV
+* with the 1.5u tail (15 mV with the 3u tail).
 * Every device of a matched pair is its own instance (m= copies would share one mismatch draw).
 *
 * Layout: the input pair as a common-centroid ABBA array (12 fingers each) with dummies at both

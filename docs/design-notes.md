@@ -618,3 +618,11 @@ Figures name the bench and corner that showed them.
   7.98), dead time 0.74 ns, plates >= -0.10 V, VOUT 1.086 V; 3:4, VIN 1.0 V: 7.37 ns (run N 8.24),
   dead time 0.83 ns (1.13), plates >= -0.08 V, VOUT 1.074 V (1.073). ff_hot, 2:1, VIN 3.3 V (the
   least dead time of run N, 0.33 ns): 0.46 ns, plates >= -0.269 V (-0.269), strobe to gate 4.04 ns.
+- Guards rerun with the change (a copy of this tree, signoff sim ... --out build/...): comp_offset
+  (30 samples, tt): sigma 4.97 mV, mean +- 3 sigma -15.8 to +14.0 mV (was -11.6 to +10.8; limit
+  +-20 mV): the stronger tail regenerates sooner and leaves the latch more of the offset.
+  comparator_resolution 1.02 / 1.53 / 0.83 ns (was 1.18 / 1.83 / 0.95); inband kick 7.05 / 6.76 /
+  7.19 mV, no wrong decision; vin_guard's thresholds and off current as in run N; clkgen
+  non-overlap 0.82 / 1.07 / 0.77 ns; cell_deadtime at VIN 3.3 V 0.56 / 0.74 / 0.50 ns; the planted
+  fault (2 um gap resistors) gives -0.01 / 0.05 / -0.07 ns at VIN 2.6 V: caught. ff_hot, 3:4, VIN
+  1.7 V: dead time 0.38 ns (run N 0.35), plates >= -0.123 V (-0.103).
