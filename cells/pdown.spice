@@ -36,7 +36,10 @@
 *   7 x m5 at the same density (10 uA/um, L 0.5 um): I_pre = 175 * I_R. mout's Vsd (VIN - VOUT,
 *   0.7 to 2.3 V) moves it by +-3% against m5 (channel-length modulation).
 *   FIRE switches mout's gate pg: off, pg is pulled to VIN; on, a transmission gate joins it to the
-*   diode node pdg, which m6 (1 mA) slews: FIRE to 5 mA in 4-9 ns. The reference and the m5 branch
+*   diode node pdg, which m6 (1 mA) slews: FIRE to 5 mA in 4-9 ns. In the macro FIRE is the comparator's
+*   latched FIRE while the stage is parked; while it runs, FIREP & below (from the decision to the
+*   CLK fall, below the in-band threshold only: the top, rtl/wake_seq.sv's pshort), so that the
+*   precharge and the stage's packet together do not lift VOUT far past VREF. The reference and the m5 branch
 *   run for the whole of PRE (1.1 mA from VIN), never without it: xren cuts VIN off the reference,
 *   pre_c cuts the cascodes, so PRE low leaves no path but leakage.
 *   Start-up: while PRE and X is low, su_g is high and xsu sinks from Z until X rises (PRE to

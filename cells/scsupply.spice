@@ -24,7 +24,7 @@ xguard VIN VDD VSS CLK EN gen gsel3 gsel2 gsel1 gsel0 vref_g gfire vin_guard
 
 * ---- logic: guard_ctrl, wake_seq and skip_ctrl (rtl/scsupply_ctrl.sv), compiled by `make rtl`
 * Bridges at VDD level; 10 ps in and 50 ps out stand for the gates of the FIREP -> TOG path.
-* Outputs in three vectors (oa 30, ob 28, oc 8 bits), in the order of rtl/scsupply_ctrl.sv.
+* Outputs in three vectors (oa 30, ob 28, oc 9 bits), in the order of rtl/scsupply_ctrl.sv.
 aadc [CLK EN RATIO1 RATIO0 gfire below fire firep vdrv_rdy]
 + [d_clk d_en d_r1 d_r0 d_gfire d_below d_fire d_firep d_vrdy] ctrl_in
 .model ctrl_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
@@ -36,7 +36,7 @@ actrl [d_clk d_en d_r1 d_r0 d_gfire d_below d_fire d_firep d_vrdy]
 + d_selb2_bg d_selb2_bo d_selb2_bi d_selb2_to d_selb2_tpn d_selb2_tpp d_sela3_bl d_sela3_bg
 + d_sela3_bo d_sela3_bi d_sela3_to d_sela3_tpn d_sela3_tpp d_selb3_bl d_selb3_bg d_selb3_bo
 + d_selb3_bi d_selb3_to d_selb3_tpn d_selb3_tpp d_pgood_i d_r34a d_r34b d_gen d_gsel3 d_gsel2 d_gsel1
-+ d_gsel0] ctrl
++ d_gsel0 d_pshort] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/scsupply_ctrl.vvp"] delay=20p
 adac [d_tog5 d_tog4 d_tog3 d_tog2 d_tog1 d_tog0 d_init5 d_init4 d_init3 d_init2 d_init1 d_init0
 + d_sela1_bl d_sela1_bg d_sela1_bo d_sela1_bi d_sela1_to d_sela1_tpn d_sela1_tpp d_selb1_bl
@@ -45,13 +45,13 @@ adac [d_tog5 d_tog4 d_tog3 d_tog2 d_tog1 d_tog0 d_init5 d_init4 d_init3 d_init2 
 + d_selb2_bg d_selb2_bo d_selb2_bi d_selb2_to d_selb2_tpn d_selb2_tpp d_sela3_bl d_sela3_bg
 + d_sela3_bo d_sela3_bi d_sela3_to d_sela3_tpn d_sela3_tpp d_selb3_bl d_selb3_bg d_selb3_bo
 + d_selb3_bi d_selb3_to d_selb3_tpn d_selb3_tpp d_pgood_i d_r34a d_r34b d_gen d_gsel3 d_gsel2 d_gsel1
-+ d_gsel0]
++ d_gsel0 d_pshort]
 + [tog5 tog4 tog3 tog2 tog1 tog0 init5 init4 init3 init2 init1 init0 SELA1_BL SELA1_BG SELA1_BO
 + SELA1_BI SELA1_TO SELA1_TPN SELA1_TPP SELB1_BL SELB1_BG SELB1_BO SELB1_BI SELB1_TO SELB1_TPN
 + SELB1_TPP rst_n pre dis1 dis2 SELA2_BL SELA2_BG SELA2_BO SELA2_BI SELA2_TO SELA2_TPN SELA2_TPP
 + SELB2_BL SELB2_BG SELB2_BO SELB2_BI SELB2_TO SELB2_TPN SELB2_TPP SELA3_BL SELA3_BG SELA3_BO
 + SELA3_BI SELA3_TO SELA3_TPN SELA3_TPP SELB3_BL SELB3_BG SELB3_BO SELB3_BI SELB3_TO SELB3_TPN
-+ SELB3_TPP pgood_i r34a r34b gen gsel3 gsel2 gsel1 gsel0] ctrl_out
++ SELB3_TPP pgood_i r34a r34b gen gsel3 gsel2 gsel1 gsel0 pshort] ctrl_out
 .model ctrl_out dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p)
 * The logic's own draw on VDD: an estimate, not a simulation (d_cosim draws nothing). About 55
 * flip-flops and 200 gates of sg13g2 cells clocked at 50 MHz: 25 uA while EN is high; leakage
@@ -70,7 +70,13 @@ xclk5 tog5 rst_n init5 VDD VSS PA1_5 PA2_5 PA3_5 PB1_5 PB2_5 PB3_5 clkgen
 * ---- driver rail, power-down and precharge
 * the pump runs while EN is high; its monitor clocks it only while VDRV is low (RDY: ready)
 xpump VDD VSS CLK EN VDRV vdrv_rdy vdrv_pump
-xpd dis1 dis2 r34a r34b pre fire VDD VIN VOUT VSS T1A B1A T2A B2A T3A B3A T1B B1B T2B B2B T3B B3B pdown
+* pdown's FIRE: the comparator's latched FIRE while the stage is parked (pshort low); while it runs
+* (pshort high, wake_seq) FIREP & below, a short firing below the in-band threshold only, so that
+* the precharge and a cell's packet at VIN 3.3 V do not lift VOUT far past VREF (second review of
+* the plan, case 1). Two unit gates: a few fF more on the comparators' outputs (benches: 10 fF)
+xpfs pf_s firep below VDD VSS sg13g2_and2_1
+xpfm pfire fire pf_s pshort VDD VSS sg13g2_mux2_1
+xpd dis1 dis2 r34a r34b pre pfire VDD VIN VOUT VSS T1A B1A T2A B2A T3A B3A T1B B1B T2B B2B T3B B3B pdown
 
 * ---- power stage
 xstage VIN VOUT VDD VDRV VSS

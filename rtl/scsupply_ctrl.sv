@@ -15,8 +15,8 @@ module scsupply_ctrl (
     output wire [29:0] oa,
     // ob: sela2 selb2 sela3 selb3
     output wire [27:0] ob,
-    // oc: pgood r34a r34b gen gsel[3:0]
-    output wire [7:0]  oc
+    // oc: pgood r34a r34b gen gsel[3:0] pshort
+    output wire [8:0]  oc
 );
     wire       clk      = in[8];
     wire       en       = in[7];
@@ -29,7 +29,7 @@ module scsupply_ctrl (
 
     wire [5:0] tog, init;
     wire [6:0] sela1, selb1, sela2, selb2, sela3, selb3;
-    wire       rst_n, pre, dis1, dis2, pgood, r34a, r34b, k_full;
+    wire       rst_n, pre, pshort, dis1, dis2, pgood, r34a, r34b, k_full;
     wire [5:0] phase;
     wire       gen, over, guard_ok, vin_hi, hi_known;
     wire [3:0] gsel;
@@ -45,7 +45,7 @@ module scsupply_ctrl (
         .clk(clk), .en(en), .ratio(ratio), .over(over), .guard_ok(guard_ok), .hi_known(hi_known),
         .vdrv_rdy(vdrv_rdy),
         .inband(inband), .fire(fire), .k_full(k_full), .ph3a(phase[2]), .ph3b(phase[5]),
-        .rst_n(rst_n), .pre(pre), .dis1(dis1), .dis2(dis2), .pgood(pgood),
+        .rst_n(rst_n), .pre(pre), .pshort(pshort), .dis1(dis1), .dis2(dis2), .pgood(pgood),
         .ratio_q(ratio_q), .r34a(r34a), .r34b(r34b)
     );
 
@@ -57,7 +57,7 @@ module scsupply_ctrl (
 
     assign oa = {tog, init, sela1, selb1, rst_n, pre, dis1, dis2};
     assign ob = {sela2, selb2, sela3, selb3};
-    assign oc = {pgood, r34a, r34b, gen, gsel};
+    assign oc = {pgood, r34a, r34b, gen, gsel, pshort};
 endmodule
 
 `default_nettype wire

@@ -16,7 +16,8 @@
 //          bootstrap capacitors too: in the second cut's converter runs VDRV was 2.1 V at 0.3 us
 //          at tt but 1.4 V at ss_cold, where its 15-cycle time-out started the stage on a VDRV of
 //          1.5 V and the first on-interval drove the gates to 1.29 V (design notes).
-//   RUN    clock generators and skip control running; precharge still fired by the comparator
+//   RUN    clock generators and skip control running; precharge still fired by the comparator,
+//          but only below the in-band threshold and only up to the CLK fall (pshort, below)
 //   GOOD   PGOOD high after 8 strobes in a row with VOUT at or above the in-band threshold
 //          (about 1.046 V, a second comparator), once vin_guard has decided VIN-high in 2:1
 //          (hi_known: until then skip_ctrl fires one cell a strobe, short of 3 mA at VIN 2.5 V);
@@ -24,6 +25,27 @@
 //          row below it, after 16 firings in a row at the most cells the ratio allows (the stage
 //          is out of capacity: VIN or the load has left the range, DR-11), on EN low, on a ratio
 //          change (restart) and on OVER (park).
+// The precharge's firing (pdown's FIRE; pdown ANDs it with PRE). Fired for a whole CLK
+// period by the latched FIRE, mout's 6.5 to 7.6 mA lifts C_out (2.2 nF, no load) by up to 70 mV.
+// With the stage parked (DIS1, DIS2, PUMP) it fires so, up to VREF: it alone holds VOUT there
+// (DR-11), and the higher VOUT is when RUN starts, the better: a firing on the stage's first
+// strobe after a restart's discharge took 78 mV from VOUT in one period (4:3 to 2:1 at VIN 2.5 V,
+// 3 mA, tt: 1.061 to 0.983 V, lowest 0.977 V, in a first cut whose parked precharge fired short
+// from the in-band threshold up, so that VOUT sat near 1.05 to 1.08 V; design notes). In RUN the
+// stage fires on the same decision, and at VIN 3.3 V one cell adds up to about 55 mV to the
+// precharge's packet: run N's wake-up peak of 1.171 V at 2:1, VIN 3.3 V, no load, ff_hot was a
+// strobe at 1.076 V that fired one cell and the whole-period precharge (+91 mV; second review of
+// the plan, case 1: the precharge must not overdrive VOUT at high VIN). So in RUN the precharge
+// fires only while VOUT is below the in-band threshold (about 1.046 V, !inband), and only from
+// the decision to the CLK fall (FIREP): mout reaches 5 mA 4 to 9 ns after FIRE, so that firing
+// gives roughly a third of a whole period's charge (about 18 mV on C_out at tt). From the threshold up to VREF the stage
+// regulates alone; below it the precharge tops up the stage's one cell a strobe at VIN 2.5 V
+// before vin_guard's VIN-high decision. This block gives the mode only (pshort, which changes on
+// CLK rises); the top makes the firing from the comparators' own outputs (FIRE while pshort is
+// low, FIREP & below while it is high), so the decision reaches mout with no co-simulation event
+// inside the comparators' regeneration (a first cut that made the firing here stopped a ratio
+// change with "timestep too small" 0.64 ns after a CLK rise).
+//
 // PGOOD comes from the in-band comparison, not from skips: at 3:4, VIN 1.0 V, 3 mA the stage may
 // fire on many strobes with VOUT in band (second review of the plan, case 2).
 // A RATIO change while running restarts: stage parked with precharge on, DIS1 and DIS2 as at
@@ -55,7 +77,8 @@ module wake_seq (
     input  wire       ph3a,     // skip_ctrl: cell 3 of copy a last in phase B
     input  wire       ph3b,     // skip_ctrl: cell 3 of copy b last in phase B
     output logic      rst_n,    // high: clock generators and skip control run
-    output logic      pre,      // precharge path enabled (fired by the comparator)
+    output logic      pre,      // precharge path enabled (fired as pshort says)
+    output logic      pshort,   // precharge fires short (FIREP), below the in-band threshold only
     output logic      dis1,     // discharge step 1
     output logic      dis2,     // discharge step 2
     output logic      pgood,
@@ -153,6 +176,9 @@ module wake_seq (
         dis1    = en ? (state == S_DIS1) : (off_count < 4'd5);
         dis2    = en ? (state == S_DIS2) : (off_count >= 4'd5 && off_count < OFF_END);
         pgood   = en && (state == S_GOOD);
+        // parked: the whole period (latched FIRE) up to VREF; RUN: up to the CLK fall (FIREP),
+        // below the in-band threshold only (the top's mux)
+        pshort  = en && (state == S_RUN);
         r34a    = r34_q && ph3a;
         r34b    = r34_q && ph3b;
     end

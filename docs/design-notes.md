@@ -626,3 +626,40 @@ Figures name the bench and corner that showed them.
   non-overlap 0.82 / 1.07 / 0.77 ns; cell_deadtime at VIN 3.3 V 0.56 / 0.74 / 0.50 ns; the planted
   fault (2 um gap resistors) gives -0.01 / 0.05 / -0.07 ns at VIN 2.6 V: caught. ff_hot, 3:4, VIN
   1.7 V: dead time 0.38 ns (run N 0.35), plates >= -0.123 V (-0.103).
+
+## Fifth session: the wake-up peak at 2:1, VIN 3.3 V (second review of the plan, case 1)
+- Symptom: wakeup_peak_2to1 1.171 V in run N (limit 1.155 V; 2:1, VIN 3.3 V, no load, ff_hot).
+  Cause (the signoff deck of f04b961 rerun by hand to 0.8 us with FIRE, below, PRE, rst_n, the
+  toggles and mout's gate saved, build/wkh1): the precharge ramps VOUT by 63.6 mV a period; the
+  stage starts (RUN) at 350 ns with VOUT at 1.005 V; the strobe at 370 ns sees 1.076 V, under VREF
+  but over the in-band threshold, and fires one cell (+27 mV: the first packets, from empty
+  capacitors) and the precharge for the whole period (+64 mV) on the same decision: 1.167 V at the
+  next strobe, 1.171 V at 392 ns, kept at no load until PGOOD. Both firings, neither alone. Fix:
+  while the stage runs, the precharge fires only below the in-band threshold and only from the
+  decision to the CLK fall (FIREP & below: an and2 and a mux2 of sg13g2 unit gates in the top,
+  the mode pshort from wake_seq); with the stage parked it fires on the latched FIRE as before.
+  1.108 V (signoff sim wakeup --corner ff_hot --at rsel=0 --at vin=3.3 --at iload=0, build/wk3;
+  t_settle 0.344 us, precharge last off at 0.55 us).
+- Symptom: a first cut that also shortened the parked precharge (whole period below the in-band
+  threshold, FIREP from there up to VREF, in DIS1, DIS2 and PUMP) took ratio_change_vout to
+  0.977 V at tt (build/rc1; run N 1.018 V). Cause: at 3 mA the parked precharge then held VOUT
+  near 1.05 to 1.08 V instead of about 1.09 V, and a firing on the stage's first strobe after the
+  discharge (750 ns) took 78 mV from VOUT in one period (1.061 to 0.983 V). Fix: the parked states
+  keep the whole-period firing up to VREF; ratio_change_vout 1.040 V, ratio_change_good 0.690 us
+  (signoff sim ratio_change --corner tt, build/rc3; run N 1.018 V and 0.510 us). In build/rc3 the
+  first RUN strobe did not fire (VOUT 1.095 V there) and the lowest VOUT (1.040 V at 915 ns) is
+  the stage's one cell a strobe before vin_guard's VIN-high decision, topped up by the short
+  precharge below the threshold. Open: why a firing on the first strobe after the restart takes
+  78 mV (not examined; if it comes at VOUT just under VREF it would land near 1.01 V, as run N's
+  1.018 V suggests); PGOOD comes 0.18 us later than in run N (the weaker precharge in RUN).
+- Symptom: the same first cut made the firing in the logic (a d_cosim output following FIRE by
+  80 ps); the ratio change at tt then stopped with "timestep too small" at 0.450639 us, 0.64 ns
+  after a CLK rise, with the parked firing unchanged (build/rc2, RV-1). Fix, in part: the firing is
+  made by unit gates from the comparators' own outputs, and the logic gives only the mode, which
+  changes on CLK rises; the rerun ran to its end (build/rc3). Whether the logic's event inside the
+  comparator's regeneration was the cause is not shown (RV-1's stops move with any change).
+- Also seen: f04b961's wake-up at 2:1, VIN 3.3 V, no load, ff_hot (xtrtol 20 there) stopped with
+  "timestep too small" at 1.35 us (build/wk0): the row had no figure at that commit.
+- Open: a restart at light load and high VIN (a ratio change into 2:1 at VIN 3.3 V, no load) still
+  lets the parked precharge fire a whole period from just under VREF, up to about 70 mV over it;
+  no row covers it and it was not run.

@@ -82,7 +82,8 @@ together; phase B's enables rise only after all of phase A's have fallen, and th
 - `pdown`: `DIS1` grounds each B node (and T3 instead of B3 in copy a when `R34A`, in copy b when
   `R34B`: the capacitors were charged in 3:4 and that cell 3 was left in phase B, where V_C3 =
   VOUT - VIN is negative), `DIS2` grounds every T and B node; both low releases the nodes. `PRE & FIRE` opens
-  the current-limited precharge path VIN → VOUT.
+  the current-limited precharge path VIN → VOUT. In the macro `FIRE` is the comparator's FIRE
+  while the stage is parked and FIREP & below while it runs (wake_seq's `pshort`).
 
 ## Parents (not listed as cells; included by the decks)
 - `avfi_stage` (cells/avfi_stage.spice): copies a and b of the three-cell cascade, C_out 2 nF.
@@ -101,7 +102,10 @@ together; phase B's enables rise only after all of phase A's have fallen, and th
   input settles), alternates the 2:1 ceiling and VIN-high taps, and keeps OVER and VIN-high (both
   1 until decided).
 - `wake_seq.sv`: `clk en ratio[1:0] over guard_ok vdrv_rdy inband fire k_full ph3a ph3b` → `rst_n
-  pre dis1 dis2 pgood ratio_q[1:0] r34a r34b`. EN is the logic's reset: it must be low for at least one CLK
+  pre pshort dis1 dis2 pgood ratio_q[1:0] r34a r34b`. `pshort` (RUN) sets how the top fires the precharge
+  path (pdown's `FIRE`): low, the comparator's latched FIRE (the whole period, up to VREF); high,
+  FIREP & below (to the CLK fall, below the in-band threshold only; second review of the plan,
+  case 1). EN is the logic's reset: it must be low for at least one CLK
   rising edge after power-up. EN low parks the stage at once; the flying capacitors are then
   discharged (DIS1 for 5 cycles, DIS2 for 5) and released. The pump slot ends when `vdrv_rdy` is
   high and vin_guard has decided VIN within the ceiling; without `vdrv_rdy` the stage starts after

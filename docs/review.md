@@ -26,7 +26,7 @@ rows of `signoff/pending`.
 
 | case | what was done | state now |
 |---|---|---|
-| 1 precharge overdrives VOUT at VIN 3.3 V | pdown's precharge is a current mirror limited to 6.5 to 7.6 mA from VIN 1.7 to 3.3 V at every corner (pdown bench); wake-up also run at 2:1, VIN 3.3 V, no load, ff_hot with its peak VOUT (project row `wakeup_peak_2to1`, <= 1.155 V) | precharge 6.46 to 7.62 mA over VIN 1.7 and 3.3 V at tt, ss_cold, ff_hot (run B, met); wakeup_peak_2to1 not yet seen in a full run (pending) |
+| 1 precharge overdrives VOUT at VIN 3.3 V | pdown's precharge is a current mirror limited to 6.5 to 7.6 mA from VIN 1.7 to 3.3 V at every corner (pdown bench); wake-up also run at 2:1, VIN 3.3 V, no load, ff_hot with its peak VOUT (project row `wakeup_peak_2to1`, <= 1.155 V) | precharge 6.46 to 7.62 mA over VIN 1.7 and 3.3 V at tt, ss_cold, ff_hot (run B, met); wakeup_peak_2to1 1.171 V in run N (missed: a strobe fired one cell and the whole-period precharge together); with the precharge fired short and only below the in-band threshold while the stage runs, 1.108 V (signoff sim at ff_hot, not yet a full run; design notes, fifth session) |
 | 2 PGOOD needs skips | PGOOD set after 8 strobes in a row of a second comparator (VOUT against 24/25 of VREF, 1.046 V) and cleared after 4 below it, not from skips; the sequencer's own bench that would show it is not built yet | fixed in rtl/wake_seq.sv and the top; its bench case is pending (sequencer bench) |
 | 3 wake-up passes when the stage never starts | `wakeup.t_settle_us` stands only if VOUT stays in band from its last entry to the end and the run goes on >= 1 us after the precharge path is last turned off; otherwise 1000 us | built into benches/wakeup.sp; not yet seen in a full run (pending) |
 
