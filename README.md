@@ -26,10 +26,11 @@ guard and state.
        │  │  T1   B1 ──┼──┼─ B2 ───────┼──┼─ B3        │   7 sg13_hv switches, 7 drivers with their
        │  └──┬─────────┘  └──┬─────────┘  └──┬─────────┘   decode (drv_rsbd_p, drv_rsbd_ng, 5 × drv_rsbd_n)
  VOUT ─┴─────┴───────────────┴───────────────┴──┬── C_out 2 nF cap_cmim ── VSS
-   pdown: precharge VIN → VOUT (≈ 7 mA, fired by FIRE while PRE), discharge of T, B (B first)
+   pdown: precharge VIN → VOUT (≈ 7 mA, fired by FIRE while PRE; in RUN by FIREP & below only),
+          discharge of T, B (B first)
    clkgen × 6: phase flip-flop, non-overlap, three turn-on classes ◄── TOG[5:0]
    skip_ctrl.sv (ratio decode, segment k) ◄── FIREP/FIRE ── comparator: VOUT vs VREF (1.09 V)
-   wake_seq.sv (EN, RATIO, OVER, RDY) ── PRE, DIS1/DIS2, R34A/B, PGOOD ◄── comparator: VOUT vs 24/25 VREF
+   wake_seq.sv (EN, RATIO, OVER, RDY) ── PRE, PSHORT, DIS1/DIS2, R34A/B, PGOOD ◄── comparator: VOUT vs 24/25 VREF
    guard_ctrl.sv ── vin_guard's tap and strobe        vref_div: 24/25 VREF (8 pF), 15/25 VREF
    vdrv_pump: VDRV ≈ 2·VDD for the drivers, clocked by its own VDRV monitor, RDY to wake_seq
 ```

@@ -658,6 +658,13 @@ Figures name the bench and corner that showed them.
   made by unit gates from the comparators' own outputs, and the logic gives only the mode, which
   changes on CLK rises; the rerun ran to its end (build/rc3). Whether the logic's event inside the
   comparator's regeneration was the cause is not shown (RV-1's stops move with any change).
+- Guards rerun with the fix (signoff sim): wakeup_4to3 (4:3, VIN 1.7 V, 3 mA) 0.407 us at tt
+  (build/wk43tt; run N 0.41 us) and 0.589 us at ss_cold (build/wk43ss; 0.570 us in the rerun of
+  5628e21); pdown at ff_hot (netlist unchanged but for comments): precharge 6.46 / 7.00 mA at VIN
+  1.7 / 3.3 V, lowest plate -0.180 V (build/pd1). Not rerun: wakeup_4to3 at ff_hot, wakeup_3to4
+  (the precharge path is off below VIN of about 1.45 V, so the firing mode does not reach it),
+  pdown at tt and ss_cold, powerdown (two unit gates added on VDD, EN low: leakage of nanoamps
+  against 2.26 uA, an estimate), the converter (PRE, which its window checks, is unchanged).
 - Also seen: f04b961's wake-up at 2:1, VIN 3.3 V, no load, ff_hot (xtrtol 20 there) stopped with
   "timestep too small" at 1.35 us (build/wk0): the row had no figure at that commit.
 - Open: a restart at light load and high VIN (a ratio change into 2:1 at VIN 3.3 V, no load) still
