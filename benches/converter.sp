@@ -32,12 +32,7 @@ ven EN 0 pwl(0 0 15n 0 15.1n {vdd})
 * load: a conductance iload/1.1 V (iload = 0 is no load), connected at t_load in 1 ns
 vlon lon 0 pwl(0 0 {t_load} 0 {t_load+1n} 1)
 bload VOUT 0 i = v(VOUT)*v(lon)*{iload/1.1}
-.csparam p_xt_vdd = {vdd}
 .control
-* xtrtol 7 at tt and ss_cold, 20 (the configuration's) at ff_hot: RV-1, signoff/scsupply.toml [spice]
-if p_xt_vdd < 1.3
-  set xtrtol=7
-end
 tran 0.1n 1.05u 0 0.5n
 * a run that stopped early (a rejected time step) gives no figure
 let t_last = vecmax(time)

@@ -16,12 +16,7 @@ vinsrc VIN 0 sin({vin} 50m 1meg)
 * EN low through the first strobe (10 ns): the logic takes its reset from EN at a CLK edge
 ven EN 0 pwl(0 0 15n 0 15.1n {vdd})
 gload VOUT 0 VOUT 0 {iload/1.1}
-.csparam p_xt_vdd = {vdd}
 .control
-* xtrtol 7 at tt and ss_cold, 20 (the configuration's) at ff_hot: RV-1, signoff/scsupply.toml [spice]
-if p_xt_vdd < 1.3
-  set xtrtol=7
-end
 save v(VOUT) v(VIN) v(xdut.pre)
 tran 0.1n 1.55u 0 0.5n
 * a run that stopped early (a rejected time step) gives no figure

@@ -31,12 +31,7 @@ abr_out [d_step] [stepv] ls_out
 .model ls_out dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=1n t_fall=1n)
 bload VOUT 0 i = {iload} + 3.5m*v(stepv)
 .save v(VOUT) v(xdut.pre) v(stepv) v(xdut.fire) v(CLK)
-.csparam p_xt_vdd = {vdd}
 .control
-* xtrtol 7 at tt and ss_cold, 20 (the configuration's) at ff_hot: RV-1, signoff/scsupply.toml [spice]
-if p_xt_vdd < 1.3
-  set xtrtol=7
-end
 tran 0.1n 1.0u 0 0.5n
 * a run that stopped early (a rejected time step) gives no figure
 let t_last = vecmax(time)

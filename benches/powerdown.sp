@@ -28,12 +28,7 @@ ven EN 0 pwl(0 0 15n 0 15.1n {vdd} {t_off} {vdd} {t_off+0.1n} 0)
 gload VOUT 0 VOUT 0 {iload/1.1}
 .save v(VOUT) i(vinsrc) i(vdd) v(xdut.pre) v(xdut.r34a) v(xdut.r34b) v(xdut.dis1) v(xdut.dis2) v(EN) v(RATIO0) v(RATIO1) v(xdut.t1a) v(xdut.b1a) v(xdut.t2a) v(xdut.b2a)
 + v(xdut.t3a) v(xdut.b3a) v(xdut.t1b) v(xdut.b1b) v(xdut.t2b) v(xdut.b2b) v(xdut.t3b) v(xdut.b3b)
-.csparam p_xt_vdd = {vdd}
 .control
-* xtrtol 7 at tt and ss_cold, 20 (the configuration's) at ff_hot: RV-1, signoff/scsupply.toml [spice]
-if p_xt_vdd < 1.3
-  set xtrtol=7
-end
 tran 0.1n $&p_t_end 0 0.5n
 * a run that stopped early (a rejected time step) gives no figure
 let t_last = vecmax(time)

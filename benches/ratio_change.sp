@@ -20,12 +20,7 @@ gload VOUT 0 VOUT 0 {iload/1.1}
 .save v(VOUT) v(xdut.pre) v(PGOOD) v(RATIO0) v(RATIO1) v(xdut.rst_n) v(xdut.dis1) v(xdut.dis2) v(xdut.fire)
 + v(xdut.t1a) v(xdut.b1a) v(xdut.t2a) v(xdut.b2a) v(xdut.t3a) v(xdut.b3a) v(xdut.t1b) v(xdut.b1b) v(xdut.t2b)
 + v(xdut.b2b) v(xdut.t3b) v(xdut.b3b) i(vinsrc)
-.csparam p_xt_vdd = {vdd}
 .control
-* xtrtol 7 at tt and ss_cold, 20 (the configuration's) at ff_hot: RV-1, signoff/scsupply.toml [spice]
-if p_xt_vdd < 1.3
-  set xtrtol=7
-end
 tran 0.1n 1.3u 0 0.5n
 * a run that stopped early (a rejected time step) gives no figure
 let t_last = vecmax(time)

@@ -19,12 +19,7 @@ gload VOUT 0 VOUT 0 {iload/1.1}
 .ic v(VOUT)=0 v(xdut.vdrv)=0
 + v(xdut.t1a)=0 v(xdut.b1a)=0 v(xdut.t2a)=0 v(xdut.b2a)=0 v(xdut.t3a)=0 v(xdut.b3a)=0
 + v(xdut.t1b)=0 v(xdut.b1b)=0 v(xdut.t2b)=0 v(xdut.b2b)=0 v(xdut.t3b)=0 v(xdut.b3b)=0
-.csparam p_xt_vdd = {vdd}
 .control
-* xtrtol 7 at tt and ss_cold, 20 (the configuration's) at ff_hot: RV-1, signoff/scsupply.toml [spice]
-if p_xt_vdd < 1.3
-  set xtrtol=7
-end
 save v(VOUT) v(xdut.pre) v(PGOOD)
 tran 0.1n 2.1u 0 0.5n
 * a run that stopped early (a rejected time step) gives no figure
