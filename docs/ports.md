@@ -97,11 +97,13 @@ together; phase B's enables rise only after all of phase A's have fallen, and th
   previous decisions (k = 1 after a skip, doubling on each firing in a row: 2:1 single cells round
   robin, up to 6, but 1 while `vin_hi` (VIN above about 2.9 V, design review RV-9); 4:3 and 3:4
   cascades a and b, alternating, both at k = 2). `k_full`: k is at its bound.
-- `guard_ctrl.sv`: `clk en ratio[1:0] gfire` → `gen gsel[3:0] over ok vin_hi`, on CLK falls:
-  strobes vin_guard once every 4 periods, takes the fourth decision after each change of tap (the
-  input settles), alternates the 2:1 ceiling and VIN-high taps, and keeps OVER and VIN-high (both
-  1 until decided).
-- `wake_seq.sv`: `clk en ratio[1:0] over guard_ok vdrv_rdy inband fire k_full ph3a ph3b` → `rst_n
+- `guard_ctrl.sv`: `clk en ratio[1:0] gfire` → `gen gsel[3:0] over ok vin_hi hi_known`, on CLK falls:
+  strobes vin_guard once every 4 periods, takes the fourth decision on the ceiling tap after EN,
+  a ratio change or a change back to that tap, and the second on the VIN-high tap (a step of 3/102
+  of VIN, a loose threshold), alternates the 2:1 ceiling and VIN-high taps, and keeps OVER and
+  VIN-high (both 1 until decided); `hi_known` is high once VIN-high has been decided in 2:1 (always
+  in the other ratios).
+- `wake_seq.sv`: `clk en ratio[1:0] over guard_ok hi_known vdrv_rdy inband fire k_full ph3a ph3b` → `rst_n
   pre pshort dis1 dis2 pgood ratio_q[1:0] r34a r34b`. `pshort` (RUN) sets how the top fires the precharge
   path (pdown's `FIRE`): low, the comparator's latched FIRE (the whole period, up to VREF); high,
   FIREP & below (to the CLK fall, below the in-band threshold only; second review of the plan,
@@ -109,7 +111,8 @@ together; phase B's enables rise only after all of phase A's have fallen, and th
   rising edge after power-up. EN low parks the stage at once; the flying capacitors are then
   discharged (DIS1 for 5 cycles, DIS2 for 5) and released. The pump slot ends when `vdrv_rdy` is
   high and vin_guard has decided VIN within the ceiling; without `vdrv_rdy` the stage starts after
-  a time-out of 50 cycles (1 us) from the start. PGOOD falls on EN
+  a time-out of 50 cycles (1 us) from the start. PGOOD rises after 8 strobes in a row at or above
+  the in-band threshold, in 2:1 only once `hi_known` is high. PGOOD falls on EN
   low, a restart, OVER, 4 strobes below the in-band threshold, or 16 firings in a row at full k.
   `r34a`, `r34b`: the capacitors were charged in 3:4 and cell 3 of copy a (b) was left in phase B
   (from skip_ctrl's `phase`, the toggles since the run started), held from the stage's stop until
