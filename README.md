@@ -46,72 +46,73 @@ transistors with the logic acting (d_cosim with Icarus) and the six rational cel
 their layout (capacitance only); the other blocks are schematic. None comes from a model (not
 built yet).
 
-**Whole circuit and blocks**: run N: `.ci/run` (pytest, then `signoff run` on each
-configuration) on a clean clone of commit 5628e21 with an empty HOME, 8 cores. Every row at every
-corner is in `docs/results.md` (written by `docs/gen_results.py` from run N's values); every miss
-stands in `signoff/pending`, one row each with its figures. The drawn cell's configuration (signoff/avfi_cell.toml) ended `SIGNOFF PASS`; the models configuration ended `SIGNOFF OPEN` (47 of 72 spec items passed, against 33 in run K; the planted clkgen fault caught). The commits after 5628e21
-change the README, the review table, the design notes, the pending list and the benches' run
-time-outs (`minutes`, set from run N's run times); no cell, no option and no line a simulator
-reads.
+**Whole circuit and blocks**: run R: `.ci/run` (pytest, then `signoff run` on each
+configuration) on a clean clone of commit 77259b6 with an empty HOME, 8 cores, nothing else
+running. Every row at every corner is in `docs/results.md` (written by `docs/gen_results.py` from
+run R's values); every miss stands in `signoff/pending`, one row each with its figures. The drawn cell's configuration (signoff/avfi_cell.toml) ended `SIGNOFF PASS`. The models configuration ended `SIGNOFF FAIL` in run R for one reason only: four rows of the pending list it ran with failed nowhere any more (wakeup_peak_2to1, ratio_change_good, guard_park_pgood, strobe_to_gate: signoff fails a row under which nothing fails); every other failing item was listed (48 of 72 spec items passed, against 47 in run N; the planted clkgen fault caught). This commit's list drops those four and holds every failing item of run R's report, one row each (checked against report.json); the whole run was not repeated with it.
+The commits after 77259b6 change the README, the review table, the results table, the design notes,
+the ports and the pending list; no cell, no option and no line a simulator reads.
 
-What changed against run H (design notes, fourth session): the stage starts on the pump's RDY only
-(a 1 us time-out), and the steady-state decks hold VDRV within the pump's band; the pump's charging
-switches take a boosted gate; clkgen closes the bottom-plate switches before the top-plate ones;
-comp_offset runs at a 20 ps step; the whole-circuit decks run with xtrtol 7 at tt and ss_cold (the
-stops of RV-1).
+What changed against run N (design notes, fifth session): the whole-circuit benches simulate the
+drawn cell's extraction with its parallel fingers joined (189 devices a cell in place of 369, for
+run time); comp_offset ramps +-24 mV at 1 mV a strobe; vin_guard's VIN-high tap is taken 160 ns
+after the ceiling decision, and in 2:1 PGOOD waits for it; clkgen's gap is read falling near the
+NMOS threshold and the comparator's tail is 3u (strobe to gate); while the stage runs, the
+precharge fires only below the in-band threshold and only up to the CLK fall (wake-up peak); every
+whole-circuit run takes xtrtol 7, and the steady-state decks start VOUT 10 mV above VREF (RV-1).
 
-Main figures of the converter bench in run N, 3 mA, each cell tt / ss_cold / ff_hot; "stop": the run
-stopped with "timestep too small" and gave no figure (RV-1); "PRE": the precharge path came back on in
+Main figures of the converter bench in run R, 3 mA, each cell tt / ss_cold / ff_hot; "stop": the run
+stopped with "timestep too small" and gave no figure (RV-1); "PRE": the precharge path was on in
 the window and the bench gave its failing values (RV-8). The efficiency row is judged at 2.6 V; the
-other rows at both ends of each span. Table from run N's run logs.
+other rows at both ends of each span. Table from run R's run logs.
 
 | figure | limit | 2:1, 2.5 V | 2:1, 2.6 V | 2:1, 3.3 V | 4:3, 1.7 V | 4:3, 2.5 V | 3:4, 1.0 V | 3:4, 1.7 V |
 |---|---|---|---|---|---|---|---|---|
-| VOUT mean (V) | 1.045 to 1.155 | PRE / PRE / 1.082 | 1.082 / PRE / 1.087 | 1.089 / 1.084 / 1.094 | 1.082 / 1.075 / 1.082 | 1.112 / 1.107 / 1.113 | 1.076 / 1.073 / 1.081 | 1.104 / 1.114 / 1.113 |
-| ripple (mV) | <= 100 | PRE / PRE / 106 | 96.1 / PRE / 79.8 | 51.7 / 52.6 / 50.4 | 54.5 / 51 / 51.6 | 90.2 / 95.3 / 93.9 | 59.3 / 63.3 / 53.9 | 94.9 / 159 / 109 |
-| efficiency (%) | >= 60 at 2.6 V | PRE / PRE / 69 | 66.4 / PRE / 68.2 | 58.9 / 57.7 / 58.7 | 61.1 / 58.7 / 61.2 | 54.2 / 51.7 / 52.1 | 47.6 / 49 / 46.2 | 44 / 43.5 / 45.1 |
-| P from VIN / VDD (uW), tt |  | 5712 / 598 | 4206 / 604 | 5185 / 309 | 4153 / 1076 | 5872 / 351 | 4405 / 2234 | 7249 / 308 |
-| lowest plate (V) | >= -0.3 | -0.121 / -0.102 / -0.123 | -0.137 / -0.108 / -0.139 | -0.218 / -0.145 / -0.269 | -0.085 / -0.072 / -0.089 | -0.210 / -0.140 / -0.259 | -0.083 / -0.079 / -0.089 | -0.102 / -0.096 / -0.103 |
-| largest switch voltage (V) | <= 3.3 | 2.62 / 2.60 / 2.69 | 2.74 / 2.71 / 2.74 | 3.52 / 3.44 / 3.57 | 2.43 / 2.13 / 2.70 | 2.71 / 3.00 / 2.79 | 2.31 / 2.06 / 2.72 | 2.58 / 2.62 / 2.80 |
-| dead time at the gates (ns) | >= 0.3 | 0.67 / 1.11 / 0.43 | 0.70 / 1.09 / 0.32 | 0.68 / 1.14 / 0.33 | 0.94 / 1.49 / 0.60 | 1.10 / 1.67 / 0.73 | 0.71 / 1.13 / 0.36 | 0.70 / 1.11 / 0.35 |
-| on level in circuit (V) | >= 1.8 | 1.93 / 1.77 / 2.07 | 1.93 / 1.78 / 2.10 | 1.94 / 1.79 / 2.11 | 1.93 / 1.74 / 2.08 | 1.94 / 1.77 / 2.11 | 1.91 / 1.67 / 2.07 | 1.95 / 1.77 / 2.12 |
-| lowest VDRV (V) | >= 1.8 | 2.15 / 2.01 / 2.28 | 2.15 / 2.01 / 2.32 | 2.19 / 2.03 / 2.35 | 2.14 / 1.96 / 2.30 | 2.18 / 2.01 / 2.34 | 2.11 / 1.87 / 2.27 | 2.16 / 1.97 / 2.35 |
-| strobe to last gate (ns) | <= 7.5 (at 2.6 V) | 5.45 / 7.8 / 4.4 | 5.34 / 7.98 / 4.17 | 5.47 / 7.92 / 4.23 | 5.88 / 8.08 / 4.81 | 5.34 / 8.14 / 4.44 | 5.49 / 8.24 / 4.49 | 5.51 / 7.77 / 4.2 |
+| VOUT mean (V) | 1.045 to 1.155 | PRE / PRE / PRE | 1.095 / PRE / 1.094 | 1.089 / 1.085 / 1.095 | 1.081 / 1.075 / 1.084 | 1.111 / 1.108 / 1.112 | 1.078 / 1.070 / 1.080 | 1.104 / 1.107 / 1.116 |
+| ripple (mV) | <= 100 | PRE / PRE / PRE | 80.4 / PRE / 72.1 | 52.2 / 52.7 / 49.6 | 54.9 / 50.7 / 50.7 | 90.2 / 95.7 / 94.1 | 59.4 / 63.7 / 51.4 | 104 / 151 / 103 |
+| efficiency (%) | >= 60 at 2.6 V | PRE / PRE / PRE | 68.6 / PRE / 68.4 | 58.9 / 57.7 / 58.8 | 59.4 / 57.2 / 60.3 | 55.9 / 52 / 52.8 | 46.2 / 49.1 / 45.8 | 45.5 / 42 / 46.4 |
+| P from VIN / VDD (uW), tt |  | 4285 / 634 | 4295 / 469 | 5188 / 303 | 4200 / 1170 | 5865 / 161 | 4434 / 2429 | 6963 / 347 |
+| lowest plate (V) | >= -0.3 | -0.112 / -0.092 / -0.118 | -0.138 / -0.104 / -0.139 | -0.218 / -0.143 / -0.270 | -0.084 / -0.072 / -0.090 | -0.211 / -0.140 / -0.256 | -0.084 / -0.077 / -0.092 | -0.106 / -0.095 / -0.117 |
+| largest switch voltage (V) | <= 3.3 | 2.61 / 2.59 / 2.73 | 2.74 / 2.70 / 2.74 | 3.52 / 3.44 / 3.57 | 2.46 / 2.13 / 2.60 | 2.71 / 3.00 / 2.79 | 2.31 / 2.08 / 2.56 | 2.58 / 2.61 / 2.80 |
+| dead time at the gates (ns) | >= 0.3 | 0.50 / 0.73 / 0.48 | 0.49 / 0.73 / 0.48 | 0.52 / 0.74 / 0.50 | 0.63 / 0.94 / 0.58 | 0.79 / 1.09 / 0.73 | 0.55 / 0.82 / 0.46 | 0.56 / 0.79 / 0.45 |
+| on level in circuit (V) | >= 1.8 | 1.95 / 1.76 / 2.10 | 1.95 / 1.76 / 2.09 | 1.94 / 1.79 / 2.11 | 1.92 / 1.73 / 2.09 | 1.94 / 1.78 / 2.11 | 1.90 / 1.67 / 2.07 | 1.93 / 1.77 / 2.12 |
+| lowest VDRV (V) | >= 1.8 | 2.17 / 2.02 / 2.33 | 2.17 / 2.00 / 2.33 | 2.19 / 2.03 / 2.35 | 2.13 / 1.94 / 2.30 | 2.25 / 2.01 / 2.34 | 2.10 / 1.89 / 2.28 | 2.16 / 2.02 / 2.35 |
+| strobe to last gate (ns) | <= 7.5 (at 2.6 V) | 4.84 / 7.21 / 4.15 | 4.91 / 6.94 / 4.18 | 4.85 / 6.97 / 4.05 | 5.52 / 7.21 / 4.7 | 4.97 / 7.03 / 4.05 | 5.07 / 7.33 / 4.04 | 4.87 / 7.04 / 4.01 |
 
-What the table shows (run N's run logs; causes in docs/design-notes.md, fourth session): no
-converter run stopped (run H: one of 23; run M, the first ten runs of 4fe7673 with xtrtol 20
-everywhere: four of ten). The plates stay above -0.3 V at every point (bottom plate first; run H
--0.36 and -0.43 V in 4:3 and 3:4), the dead time holds everywhere, and at ss_cold 3:4, VIN 1.0 V
-and 4:3, VIN 2.5 V now regulate. The on level at ss_cold is 1.67 to 1.79 V (run H 1.27 to 1.29 V:
-the start on a VDRV of 1.5 V, now on RDY), under 1.8 V as it follows VDRV (about 2 V there), and
-the strobe-to-gate delay at ss_cold is 7.8 to 8.2 ns (run H 9.5 to 10.2 ns). Still missed: the
-bottom of the 2:1 span (2.5 V) gives PRE at tt and ss_cold, and 2.6 V at ss_cold (the efficiency
-and ripple point); BI at 3.44 to 3.57 V at 2:1, VIN 3.3 V; ripple at 2:1, 2.5 V (ff_hot) and 3:4,
-1.7 V (ss_cold 159 mV, ff_hot 109 mV). Efficiency at 2:1, VIN 2.6 V: 66.4 % (tt) and 68.2 %
-(ff_hot), with about +-1 point from VDRV's stored energy over the window (design notes).
+What the table shows (run R's run logs; causes in docs/design-notes.md, fifth session): no
+converter run stopped (23 runs, xtrtol 7 everywhere, VOUT started 10 mV above VREF; run Q, the
+same but VOUT started at VREF, had 2:1, VIN 2.5 V, ff_hot stop at 30.7 ns). Strobe to gate is
+4.0 to 7.3 ns at every point (run N 7.8 to 8.2 ns at ss_cold): met; the dead time holds at 0.45 ns
+or more; the plates stay above -0.3 V. At 2:1, VIN 2.6 V: 68.6 % at tt and 68.4 % at ff_hot (run N
+66.4 and 68.2 %), ripple 80.4 and 72.1 mV. Still missed: 2:1 at VIN 2.5 V gives PRE at every corner
+and 2.6 V at ss_cold (the stage regulates there, but PGOOD rises at 0.65 to 0.67 us, after the
+window's latest start: the stage fires one cell a strobe until the VIN-high decision, and the
+precharge, which now fires only below the in-band threshold while the stage runs, no longer holds
+VOUT in band meanwhile; a check run before the wake-up peak's fix regulated at 2.5 V, tt and 2.6 V,
+ss_cold); BI at 3.44 to 3.57 V at 2:1, VIN 3.3 V; ripple at 3:4, VIN 1.7 V (104 / 151 / 103 mV);
+the on level at ss_cold (1.67 to 1.79 V, following VDRV at about 2 V).
 
-Other rows of run N (tt / ss_cold / ff_hot; "no value": the run gave none, see signoff/pending):
-load step 0.5 to 4 mA at 4:3, VIN 1.8 V: lowest VOUT 1.04 / 1.03 / 1.06 V (limit 1.0 V); line
-tone at 2:1, VIN 2.6 V: 30.7 / no value (the bench's 30-minute time-out; PRE in a rerun with a
-longer one) / 21.1 mV (limit 10 mV); wake-up at 4:3, VIN 1.7 V, 3 mA from zero: 0.411 / no value
-(the 45-minute time-out; 0.570 us in a rerun with a longer one, build/s4) / 0.385 us (limit 3 us); wake-up at 3:4, VIN 1.0 V, 3 mA from zero (tt only in CI):
+Other rows of run R (tt / ss_cold / ff_hot; "no value": the run gave none, see signoff/pending):
+load step 0.5 to 4 mA at 4:3, VIN 1.8 V: lowest VOUT 1.05 / 1.04 / 1.06 V (limit 1.0 V); line
+tone at 2:1, VIN 2.6 V: 4.67 / PRE / 9.59 mV (limit 10 mV); wake-up at 4:3, VIN 1.7 V, 3 mA from
+zero: 0.406 / 0.574 / 0.408 us (limit 3 us); wake-up at 3:4, VIN 1.0 V, 3 mA from zero (tt only in CI):
 1.95 us (limit 3 us); wake-up peak at 2:1, VIN 3.3 V, no load, ff_hot:
-1.17 V (limit 1.155 V); power-down current at ff_hot, VIN 3.3 V:
-2.26 uA (limit 5); ratio change 4:3 to 2:1 at VIN 2.5 V, 3 mA (tt):
-lowest VOUT 1.02 V, PGOOD back after 0.51 us;
-guard park (tt): largest switch voltage 3.302 V (limit 3.3 V),
-0 switch turn-ons; discharge cases at ff_hot: lowest plate
--0.18 and -0.179 V; no-load power
-at 2:1, VIN 2.6 V (tt): 107.2 uW (limit 300); efficiency at 3:4,
-VIN 1.0 V, 2 mA (tt): 46.1 %; leaf rows: comparator resolution
-1.18 / 1.83 / 0.949 ns (<= 2), in-band tap kick 7.07 / 6.78 / 7.21 mV (<= 10), vin_guard
-thresholds (tt / ss_cold / ff_hot) 1.761 / 1.767 / 1.761, 2.572 / 2.578 / 2.572 and
+1.11 V (limit 1.155 V); power-down current at ff_hot, VIN 3.3 V:
+2.45 uA (limit 5); ratio change 4:3 to 2:1 at VIN 2.5 V, 3 mA:
+lowest VOUT 1 / 1.03 / 0.989 V, PGOOD back after 0.69 / 0.67 / 0.67 us;
+guard park: largest switch voltage 3.302 / 3.434 / 3.302 V (limit 3.3 V),
+0 / 6 / 0 switch turn-ons; discharge cases at ff_hot: lowest plate
+-0.175 and -0.169 V; no-load power
+at 2:1, VIN 2.6 V (tt): 111.5 uW (limit 300); efficiency at 3:4,
+VIN 1.0 V, 2 mA (tt): 47.9 %; leaf rows: comparator resolution
+1.02 / 1.53 / 0.831 ns (<= 2), in-band tap kick 7.05 / 6.76 / 7.19 mV (<= 10), vin_guard
+thresholds 1.761 / 1.767 / 1.761 / 2.572 / 2.578 / 2.572 /
 3.347 / 3.347 / 3.353 V, precharge 6.74 to 7.3 / 6.9 to 7.62 / 6.46 to 7 mA, pump start
-0.111 / 0.242 / 0.0758 us, clkgen gap 0.974 / 1.39 / 0.755 ns, cell dead time 0.736 to 0.742 / 1.1 to 1.1 / 0.495 to 0.495 ns,
+0.111 / 0.242 / 0.0758 us, clkgen gap 0.82 / 1.07 / 0.767 ns, cell dead time 0.564 to 0.569 / 0.728 to 0.736 / 0.503 to 0.511 ns,
 driver on level 1.85 / 1.666 / 1.999 V (limit 1.8), energy a cell toggle
-9.158 pJ at tt (budget 7).
+9.142 pJ at tt (budget 7).
 
-**The drawn rational cell** (`signoff run signoff/avfi_cell.toml`, run N, as in runs E and H): 287.0 × 557.5 um
+**The drawn rational cell** (`signoff run signoff/avfi_cell.toml`, run R, as in runs E, H and N): 287.0 × 557.5 um
 (0.160 mm²), zero DRC errors in the kit's KLayout deck, LVS matched (210 devices, 28 ports),
 3,774 fF of extracted wiring; the cell alone at 2:1, VIN 2.6 V, switching every cycle at 25 MHz
 with VOUT held at 1.1 V: 69.1 / 69.7 / 68.2 % (tt / ss_cold / ff_hot) from VIN, VDD and VDRV (row cell_eff_2to1, >= 60 %); the
@@ -127,23 +128,27 @@ The drivers' on level falls to 1.25 V (driver bench) and 1.49 V (in the cell) at
 transistors (8.4 to 9.8 mA, and under 5 mA); both stand in `signoff/pending`.
 
 **Comparator offset** (locked row comparator_offset, comp_offset bench, tt, 30 fixed-seed mismatch
-samples, run N): all 30 samples ran: mean -0.38 mV, sigma 3.73 mV, mean +- 3 sigma -11.6 to
-+10.8 mV against +-20 mV (met). The deck now caps the step at 20 ps, under the latch's regeneration time
-constant: with the step left free, 1 of 30 samples stopped in run H (a Newton step to NaN, retried
-from that guess: design notes, fourth session). What the in-band comparator's offset does to
-PGOOD's threshold: `docs/design-notes.md`, comparator.
+samples, run R): all 30 samples ran: mean -0.90 mV, sigma 4.97 mV, mean +- 3 sigma -15.8 to
++14.0 mV against +-20 mV (met; run N -11.6 to +10.8 mV: the comparator's tail is 3u now, for the
+strobe-to-gate delay at ss_cold, and the stronger tail raises the latch's share of the offset). The
+deck ramps +-24 mV at 1 mV a strobe (run N: +-30 mV at 0.5 mV) and caps the step at 20 ps, under
+the latch's regeneration time constant (design notes, fourth session). What the in-band
+comparator's offset does to PGOOD's threshold: `docs/design-notes.md`, comparator.
 
 ### Run times
 
-One converter run (1.05 us, the six rational cells extracted, 1,835 MOS) took 11 to 25 min in run N
-with eight runs at once (xtrtol 7 at tt and ss_cold), a wake-up run (2.1 us) 20 to 40 min (at ss_cold one reached its 45-minute time-out; the line bench at ss_cold its 30); the plan
-asks at most about 8 min. The whole CI of run N (`.ci/run` on a clean clone of 5628e21 with an
-empty HOME; a `make main` at the lowest priority shared the machine for its first 35 min and got
-little of it) took 7,431 s (124 min: `ci: make test took 7431 s`), over CI's 120-min limit on this machine; stop 10's CI (7dad1f8, xtrtol 20
-everywhere) took 5,771 s, and runs H and K, on this machine with `make main` sharing it, 6,544
-and 6,805 s. The plan asks at most 45 min (aim 30) and CI's limit is 120 min: six project rows
-(wake-up at 3:4, ratio change, guard park) run at tt only in CI, and their other corners are open
-in `signoff/pending` (ci_corners). The first cut's whole circuit had 2,749 MOS.
+Run R (`.ci/run` on a clean clone of 77259b6 with an empty HOME, 8 cores, nothing else running)
+took 5,438 s (90.6 min, 667 core-minutes of simulation; run N 7,431 s, over CI's 120-min limit,
+and stop 11's CI did not finish within it). One converter run (1.05 us, 1,853 MOS, the six rational
+cells extracted with their fingers joined) took 8 to 17 min with eight runs at once (run N 11 to 25
+min), a wake-up from zero (2.1 us) 28 to 33 min, the line bench 18 to 23 min, a ratio change 15 to
+17 min, the 30 comparator-offset samples 27 to 46 s each. The plan asks at most about 8 min a
+whole-circuit run and 45 min for the whole CI (aim 30): both still missed (signoff/pending: ci_time).
+Where the time went (rusage of a converter run to 0.6 us, design notes, fifth session): 87 % in
+the PSP model's evaluation, which scales with the number of MOS instances; Magic's extraction gives
+one instance a finger (369 in the cell against the schematic's 189), which `make extracted` joins
+(24 % less time a run). The wake-up at 3:4 from zero runs at tt only in CI (ci_corners): as a
+project row it starts after every locked row's runs and sets CI's end.
 
 ## Set up and run
 
@@ -169,11 +174,12 @@ sets (2:1, 2.6 V: VOUT 1.075 V, ripple 83.3 mV, efficiency 68.2 %; 4:3, 1.8 V: 1
 signoff sim's exit status, which is non-zero for the rows of other points, and failed; the target
 now judges a point by its figure set: run L (the README's command on a clean clone of 7877b9c,
 whose Makefile is this commit's, with an empty HOME, while CI shared the machine) took 3,165 s,
-printed the same three figure sets and passed. Run O (the README's command on a clean clone of
-5628e21 with an empty HOME, started at the lowest priority beside run N) got too little of the
-machine: its first point reached signoff sim's 30-minute time-out, and it was stopped; it was not
-run again on this commit's code, whose Makefile is run L's (of its three points, run N ran
-2:1, VIN 2.6 V, tt: its figures are in the table above). `make test` is what `.ci/run` calls. `make crossed` runs the leaf benches at
+printed the same three figure sets and passed. Run P (the README's command on a clean clone of ad13eba, whose Makefile is this commit's, with an
+empty HOME, while helpers' and check runs shared the machine) took 1,859 s and passed: 2:1, 2.6 V:
+VOUT 1.092 V, ripple 66.0 mV, efficiency 66.6 %; 4:3, 1.8 V: 1.093 V, 64.3 mV, 62.7 %; 3:4, 1.2 V:
+1.090 V, 65.3 mV, 52.6 %. That commit had the finger merge and the 2:1 start, not the later strobe
+-to-gate, precharge and RV-1 changes; `make main` was not run on 77259b6's code (run R ran 2:1,
+VIN 2.6 V, tt: its figures are in the table above). `make test` is what `.ci/run` calls. `make crossed` runs the leaf benches at
 the crossed corners (outside CI).
 
 ## Layout of the project

@@ -592,6 +592,45 @@ Figures name the bench and corner that showed them.
   efficiency 65.5 %, PGOOD never low in the window; 2:1, VIN 2.6 V, ss_cold: 1.085 V, 79.0 mV,
   63.4 %; line at tt: 2.64 mV (limit 10).
 
+- Symptom (RV-1): `.ci/run` of 3f3114a (run Q, xtrtol 7 at every corner, stopped after 20 min to
+  take the fix below) had the converter at 2:1, VIN 2.5 V, ff_hot stop at 30.67 ns ("timestep too
+  small", cause unrecorded), at the first CLK rise with EN high; the same point had run to its end
+  with xtrtol 20 (a hand run of the code before). Cause: the steady-state decks set VOUT = VREF by
+  .ic, so until the load connects at 0.33 us every strobe of the regulation comparator starts from a
+  balanced latch with no input to resolve; its regeneration from zero is the near-singular Newton
+  step of the fourth session's notes. The deck rerun by hand to 0.12 us (/work/scratch, not kept):
+  as it was, the same stop at 30.67 ns; with VOUT 10 mV above VREF, it ran on. Fix (the benches, not
+  the circuit): steady.inc starts VOUT at VREF + 10 mV (benches/gen_steady.py); the stored-energy
+  term of the converter's efficiency accounts for the 10 mV. Whether this was the cause of every
+  earlier stop in the steady-state decks (most fell 0.5 to 3 ns after a CLK rise) was not shown.
+
+- Symptom (run R): at 2:1, VIN 2.5 V the converter again gave its failing values (PRE in the
+  window) at every corner, though it regulates (tt: VOUT 1.058 to 1.107 V over 0.63 to 1.03 us):
+  PGOOD rose at 0.650 us, after the window's latest start (0.6 us). Cause: two changes of this
+  session together. The stage runs at one cell a strobe until the VIN-high decision (about 0.49
+  us), which gives 1.6 mA at 2.5 V against the 3 mA load; before, the precharge (fired on FIRE for
+  whole periods, 7 mA) held VOUT near VREF meanwhile, so PGOOD came at 0.49 us (check run of
+  f04b961). The wake-up peak's fix (below) fires the precharge while the stage runs only below the
+  in-band threshold and only to the CLK fall, so VOUT hovered at 1.037 to 1.066 V from 0.40 to
+  0.48 us, under 1.046 V at some strobes, and the 8 strobes in band that PGOOD needs ran from 0.48
+  us. Not mended in this session (found in the final run). Ways: start the stage in 2:1 only once
+  VIN-high is decided (the precharge in its parked mode holds VOUT until then) and count the
+  in-band strobes from the pump slot, so PGOOD can rise as the stage starts at full k; or keep the
+  whole-period firing while k is held to one cell, and bound the peak otherwise.
+
+- Run R (.ci/run on a clean clone of 77259b6: every change of this session): 5,438 s (run N
+  7,431 s); no run stopped; strobe to gate 4.0 to 7.3 ns at every point (met); wake-up peak 1.11 V
+  (met); line tone 4.67 / PRE / 9.59 mV (run N 30.7 / no value / 21.1); efficiency at 2:1, VIN 2.6 V
+  68.6 / PRE / 68.4 %; comparator offset -15.8 to +14.0 mV (the 3u tail). Newly seen, with rows now
+  run at every corner: the ratio change's lowest VOUT 0.989 V at ff_hot (limit 1.0 V; 1.001 V at tt,
+  1.035 V at ss_cold), the dip on the stage's first strobes after the restart that the wake-up
+  peak's note names; and at ss_cold the guard park bench (3:4 selected at VIN 3.3 V, from zero)
+  counts 6 turn-ons and 3.434 V: TP_P's gate stays at 0 V for the first 0.2 us while VDRV rises
+  from 0, so TP_P conducts at power-up and T1A and B1A go to VIN, and T1A is then lifted to 3.43 V
+  as the gate rises to VIN (guard_park.raw of run R). A power-up case of drv_rsbd_p inside the drawn
+  cell; not examined further (the bench had run at ss_cold last in run E, on the second cut's
+  drivers). Both stand in signoff/pending.
+
 ## Strobe to gate at ss_cold (clkgen's gap read falling, comparator tail; RV-10)
 - Symptom: strobe_to_gate 7.98 ns at 2:1, VIN 2.6 V, ss_cold (limit 7.5 ns), 7.77 to 8.24 ns over the
   converter points at ss_cold (run N), while the dead time at the gates there was 1.10 ns in the

@@ -26,7 +26,7 @@ rows of `signoff/pending`.
 
 | case | what was done | state now |
 |---|---|---|
-| 1 precharge overdrives VOUT at VIN 3.3 V | pdown's precharge is a current mirror limited to 6.5 to 7.6 mA from VIN 1.7 to 3.3 V at every corner (pdown bench); wake-up also run at 2:1, VIN 3.3 V, no load, ff_hot with its peak VOUT (project row `wakeup_peak_2to1`, <= 1.155 V) | precharge 6.46 to 7.62 mA over VIN 1.7 and 3.3 V at tt, ss_cold, ff_hot (run B, met); wakeup_peak_2to1 1.171 V in run N (missed: a strobe fired one cell and the whole-period precharge together); with the precharge fired short and only below the in-band threshold while the stage runs, 1.108 V (signoff sim at ff_hot, not yet a full run; design notes, fifth session) |
+| 1 precharge overdrives VOUT at VIN 3.3 V | pdown's precharge is a current mirror limited to 6.5 to 7.6 mA from VIN 1.7 to 3.3 V at every corner (pdown bench); wake-up also run at 2:1, VIN 3.3 V, no load, ff_hot with its peak VOUT (project row `wakeup_peak_2to1`, <= 1.155 V) | precharge 6.46 to 7.62 mA over VIN 1.7 and 3.3 V at tt, ss_cold, ff_hot (met); wakeup_peak_2to1 1.11 V in run R (met; run N 1.171 V: a strobe fired one cell and the whole-period precharge together): while the stage runs the precharge fires only below the in-band threshold and up to the CLK fall. Its cost, found in run R: at 2:1, VIN 2.5 V and 2.6 V (ss_cold) PGOOD comes after the converter's window opens, and the ratio change's lowest VOUT is 0.989 V at ff_hot (signoff/pending; design notes, fifth session) |
 | 2 PGOOD needs skips | PGOOD set after 8 strobes in a row of a second comparator (VOUT against 24/25 of VREF, 1.046 V) and cleared after 4 below it, not from skips; the sequencer's own bench that would show it is not built yet | fixed in rtl/wake_seq.sv and the top; its bench case is pending (sequencer bench) |
 | 3 wake-up passes when the stage never starts | `wakeup.t_settle_us` stands only if VOUT stays in band from its last entry to the end and the run goes on >= 1 us after the precharge path is last turned off; otherwise 1000 us | built into benches/wakeup.sp; not yet seen in a full run (pending) |
 
@@ -37,18 +37,18 @@ another run is named; rows whose runs had not ended when this table was written 
 
 | ID | guarded by | state now |
 |---|---|---|
-| RV-1 row points give no figure | every row has a figure at every corner in CI's log; `make main` ends with three figure sets; the converter's window is whole firing-to-firing spans (no length rule) | the stops' causes found (design notes, fourth session): at a step of about 1.5 times a regenerating node's time constant one Newton step goes to NaN and ngspice retries each smaller step from that guess; comp_offset caps its step at 20 ps (all 30 samples ran, run N), and the whole-circuit decks set xtrtol 7 at tt and ss_cold (the configuration's 20 stays at ff_hot, for CI's time). Run N: no run stopped (23 converter runs, every whole-circuit bench, 30 of 30 samples); two runs reached their time-out (line and wake-up at ss_cold: minutes raised) (run H: 3 stopped runs and 1 of 30 samples; run M, xtrtol 20 everywhere: 4 of its first 10 runs) |
-| RV-2 efficiency, drive energy | `efficiency_2to1` (every corner, extracted); `converter.p_vin_uw` and `p_vdd_uw` apart; `avfi_cell.e_toggle_pj` (project row `cell_energy_toggle`, <= 7 pJ at tt) and the driver bench's energy an on-off cycle | drive lean but over budget: 9.23 pJ a cell toggle at tt on the extracted cell (first cut 13.8); efficiency at 2:1, VIN 2.6 V 68.2 % (tt) and 66.7 % (ff_hot), failing value at ss_cold (the precharge path back on); 60.8 / 57.4 / 60.9 % at 3.3 V (run H) |
-| RV-3 run time, device count | README records each bench's time and the whole CI's | 1,835 MOS (first cut 2,749; plan about 1,800); a converter run 11 to 25 min with 8 at once in run N (plan 8); the whole CI of run N 7,431 s (124 min on this machine; CI's limit 120) (plan 45 min), README, Run times |
+| RV-1 row points give no figure | every row has a figure at every corner in CI's log; `make main` ends with three figure sets; the converter's window is whole firing-to-firing spans (no length rule) | the stops' causes found (design notes, fourth and fifth sessions): at a step of about 1.5 times a regenerating node's time constant one Newton step goes to NaN and ngspice retries each smaller step from that guess; the steady-state decks had started VOUT at VREF exactly, so every strobe before the load connects began from a balanced latch (run Q: 2:1, VIN 2.5 V, ff_hot stopped at that first strobe, 30.7 ns). Now VOUT starts 10 mV above VREF, every whole-circuit run takes xtrtol 7, comp_offset caps its step at 20 ps. Run R: no run stopped (23 converter runs, every whole-circuit bench, 30 of 30 samples) |
+| RV-2 efficiency, drive energy | `efficiency_2to1` (every corner, extracted); `converter.p_vin_uw` and `p_vdd_uw` apart; `avfi_cell.e_toggle_pj` (project row `cell_energy_toggle`, <= 7 pJ at tt) and the driver bench's energy an on-off cycle | drive lean but over budget: 9.14 pJ a cell toggle at tt on the extracted cell (first cut 13.8); efficiency at 2:1, VIN 2.6 V 68.6 % (tt) and 68.4 % (ff_hot), PRE at ss_cold (run R; see RV-8) |
+| RV-3 run time, device count | README records each bench's time and the whole CI's | 1,853 MOS (first cut 2,749; plan about 1,800); the simulated rational cell's fingers joined (189 devices a cell, not Magic's 369: 24 % less time a run); a converter run 8 to 17 min with 8 at once in run R (run N 11 to 25; plan 8), the wake-up at 3:4 from zero 32 min; the whole CI of run R 5,438 s (90.6 min on this machine) (run N 7,431 s; plan 45 min; CI's limit 120), README, Run times |
 | RV-4 discharge order after 3:4 | powerdown cases: `discharge_after_park` (3:4 running, RATIO to 11, then EN low) and `discharge_ratio_with_en` (RATIO changed with EN falling), plates >= -0.3 V at ff_hot | built: r34 latched per copy (r34a, r34b) until the discharge ends; -0.180 V in both cases at ff_hot (run E): met |
-| RV-5 in-band tap kicked | `comparator_inband.kick_mv` (<= 10 mV) and `wrong_decisions` (0); `converter.pgood_low_ns` (project rows `pgood_window_*`, 0) | tap decoupled (8 pF, vref_div): kick 6.8 to 7.2 mV, no wrong decision (helper B, every corner); PGOOD low in the window at 2:1, VIN 2.5 V (ss_cold, ff_hot) and 3:4, VIN 1.0 V (ss_cold) in run E, where the precharge path came back on (see RV-8) |
-| RV-6 VDRV sag, on level in circuit | VDRV monitor gates the pump and gives RDY; `converter.vdrv_min_v` and `von_min_v` (project rows, >= 1.8 V) | built: wake_seq leaves its slot on RDY only (a 1 us time-out), the steady decks hold VDRV in the pump's band, the pump's charging switches take a boosted gate: on level 1.67 to 1.79 V at ss_cold (run H 1.27 to 1.29 V), 1.91 to 2.12 V at tt and ff_hot; lowest VDRV 1.87 V at 3:4, VIN 1.0 V, ss_cold (run H 1.62 V), 1.96 to 2.03 V at the other ss_cold points (run N). Open: the on level at ss_cold (limit 1.8 V): G = k(SB + VDRV) with VDRV at about 2 V |
+| RV-5 in-band tap kicked | `comparator_inband.kick_mv` (<= 10 mV) and `wrong_decisions` (0); `converter.pgood_low_ns` (project rows `pgood_window_*`, 0) | tap decoupled (8 pF, vref_div): kick 6.8 to 7.2 mV, no wrong decision at any corner (run R); PGOOD low in the window only at 2:1, VIN 2.5 V (19 to 39 ns, run R), where PGOOD rises after the window opens (see RV-8) |
+| RV-6 VDRV sag, on level in circuit | VDRV monitor gates the pump and gives RDY; `converter.vdrv_min_v` and `von_min_v` (project rows, >= 1.8 V) | built: wake_seq leaves its slot on RDY only (a 1 us time-out), the steady decks hold VDRV in the pump's band, the pump's charging switches take a boosted gate: on level 1.67 to 1.79 V at ss_cold, 1.90 to 2.13 V at tt and ff_hot; lowest VDRV 1.89 V at 3:4, VIN 1.0 V, ss_cold, 1.94 to 2.03 V at the other ss_cold points (run R). Open: the on level at ss_cold (limit 1.8 V): G = k(SB + VDRV) with VDRV at about 2 V |
 | RV-7 load step after a skip | loadstep bench: the step 3 ns after the first skipping strobe after 0.6 us | built; lowest VOUT 1.034 / 1.034 / 1.057 V (tt / ss_cold / ff_hot), limit 1.0 V: met |
-| RV-8 figures with PRE on | converter: failing values (VOUT 0 V, ripple 10 V, efficiency 0 %) when PRE is on in the window; no held VOUT | built; it fails 2:1 at VIN 2.5 V (tt, ss_cold) and 2.6 V (ss_cold) in run N (run H: 2.5 V at ss_cold and ff_hot, 2.6 V and 3:4, 1.0 V at ss_cold): the sag at the bottom of the 2:1 span |
-| RV-9 packet at high VIN | k = 1 in 2:1 while vin_guard's VIN-high flag (2.91 V) is set; project rows `ripple_*` at every regulation point (<= 100 mV) | built; ripple at 2:1, VIN 3.3 V 50.4 to 52.6 mV; 4:3 at 2.5 V 90.2 to 95.3 mV (met); missed: 2:1 at 2.5 V (105.6 mV at ff_hot, PRE at tt and ss_cold) and 3:4 at 1.7 V (158.9 mV at ss_cold, 108.6 mV at ff_hot; 94.9 mV at tt): k escalates by whole cascades (run N) |
-| RV-10 switch voltage, dead time, strobe to gate | `vdev_*` (<= 3.3 V), `deadtime_*` (>= 0.3 ns), `strobe_to_gate` (<= 7.5 ns), `cell_deadtime` | dead time met at every point (0.32 to 1.67 ns, run N); strobe to gate 7.77 to 8.24 ns at ss_cold (run H 9.5 to 10.2 ns; bottom plate first shortened clkgen's path), 4.2 to 5.9 ns at tt and ff_hot: missed at ss_cold; 3.44 to 3.57 V at 2:1, VIN 3.3 V (BI, VIN - B: entering phase B, TO's charge-sharing current returns through BG, B = -I*R_BG; no order moves it: a device or limit decision, design notes, fourth session) |
-| RV-11 catch-all pending row | the pending list itself | done: signoff/pending holds one row a miss with its figures from run H (31 rows), no catch-all |
-| RV-12 start below VIN 1.45 V | project row `wakeup_3to4` (3:4, VIN 1.0 V, 3 mA from zero, <= 3 us) | met at tt: 1.946 us (run N; 1.95 us in run H; tt only in CI, ci_corners) |
+| RV-8 figures with PRE on | converter: failing values (VOUT 0 V, ripple 10 V, efficiency 0 %) when PRE is on in the window; no held VOUT | built; it fails 2:1 at VIN 2.5 V (every corner) and 2.6 V (ss_cold) in run R, where the stage regulates but PGOOD rises at 0.65 to 0.67 us, after the window's latest start (design notes, fifth session: the one-cell start before the VIN-high decision and the precharge's shorter firing while the stage runs) |
+| RV-9 packet at high VIN | k = 1 in 2:1 while vin_guard's VIN-high flag (2.91 V) is set; project rows `ripple_*` at every regulation point (<= 100 mV) | built; ripple at 2:1, VIN 3.3 V 49.6 to 52.7 mV, 4:3 at 2.5 V 90.2 to 95.7 mV (met); missed: 2:1 at 2.5 V (PRE at every corner, RV-8) and 3:4 at 1.7 V (103.5 / 151.3 / 103.3 mV, run R): k escalates by whole cascades, and a VIN-high bound in 3:4 needs a tap above the lv mux's range at VIN 3.3 V |
+| RV-10 switch voltage, dead time, strobe to gate | `vdev_*` (<= 3.3 V), `deadtime_*` (>= 0.3 ns), `strobe_to_gate` (<= 7.5 ns), `cell_deadtime` | dead time met at every point (0.45 to 1.09 ns, run R); strobe to gate met at every point: 4.0 to 7.3 ns (run R; run N 7.8 to 8.2 ns at ss_cold: clkgen's gap read falling, the comparator's tail 3u); missed: 3.44 to 3.57 V at 2:1, VIN 3.3 V (BI, B = -I*R_BG entering phase B; a device or limit decision) |
+| RV-11 catch-all pending row | the pending list itself | done: signoff/pending holds one row a miss with its figures from run R (16 rows and the 8 rows not built), no catch-all; signoff fails a listed row under which nothing fails (run R: four such rows, now dropped) |
+| RV-12 start below VIN 1.45 V | project row `wakeup_3to4` (3:4, VIN 1.0 V, 3 mA from zero, <= 3 us) | met at tt: 1.95 us (run R; run N 1.946 us; tt only in CI, ci_corners) |
 | RV-13 VDD draw that does not follow the load | `noload_power_2to1` (<= 300 uW, tt); `converter.p_vdd_uw`; each block bench's `i_idle_vdd_ua` | found and removed in 2:1: the first cut's pump, parked with both plates low between gated cycles, bled VDRV into VDD (665 uA in a hand run; under 1 uA now); VDD at 2:1, 3.3 V, tt 143 uW; no-load 106.8 uW at tt (run H's no-load run, whose post script stopped: README). Still high in the cascades: 1.25 mW at 4:3, 1.7 V and 2.12 mW at 3:4, 1.0 V (tt, run H): not yet examined |
 
 ## Runs
@@ -88,6 +88,18 @@ another run is named; rows whose runs had not ended when this table was written 
 - O: the README's `make main` on a clean clone of 5628e21 with an empty HOME, at the lowest
   priority beside run N: its first point reached signoff sim's 30-minute time-out, starved of the
   machine; stopped, not run again.
+- P: the README's `make main` on a clean clone of ad13eba (the finger merge, the 2:1 start) with an
+  empty HOME, with helpers' and check runs (up to seven at once) sharing the machine: 1,859 s, three figure sets, target
+  passed (2:1, 2.6 V: VOUT 1.092 V, ripple 66.0 mV, efficiency 66.6 %; 4:3, 1.8 V: 1.093 V, 64.3 mV,
+  62.7 %; 3:4, 1.2 V: 1.090 V, 65.3 mV, 52.6 %).
+- Q: `.ci/run` on a clean clone of 3f3114a, stopped after 20 min: the converter at 2:1, VIN 2.5 V,
+  ff_hot had stopped at 30.7 ns (the balanced comparator at the first strobe; design notes, fifth
+  session). Its avfi_cell configuration ended SIGNOFF PASS.
+- R: `.ci/run` on a clean clone of 77259b6 with an empty HOME, 8 cores, nothing else running:
+  5,438 s; SIGNOFF PASS (avfi_cell); scsupply ended SIGNOFF FAIL only for four rows of its pending
+  list under which nothing failed any more (now dropped), every failing item listed (48 of 72 spec
+  items passed; the planted fault caught); no run stopped; every row at every corner in
+  docs/results.md.
 - S (this session's check runs): `signoff sim` of single benches at one corner while working
   (build/s1, build/s2: converter at ss_cold and tt points, wake-up at ss_cold, vdrv_pump, clkgen,
   comp_offset; build/helperA..C: the helpers' comparator, cell and pump runs) and hand runs of
