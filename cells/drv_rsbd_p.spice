@@ -15,12 +15,13 @@
 * above VIN while TP_P is off, far below conduction of the p+/n-well diode.
 * Energy: the gate charge Cg*VIN from VIN each on-off, Cg*VIN^2 (about 0.62 pF: 4.2 pJ at VIN 2.6
 * V), plus the shifters'. Figures (bench drv_rsbd, copies p and p17, no wiring; signoff sim
-* signoff/scsupply.toml avfi_cell drv_rsbd clkgen vdrv_pump --corner tt,ss_cold,ff_hot --out
-* build/helperA2/final):
+* signoff/scsupply.toml drv_rsbd --corner C --out build/hA/drv_C, one corner a run, keeper 4u):
 *   corner   in->on/off at 2.6 V   at 1.7 V    pJ an on-off (2.6 V)   R_on at 1.7 V, 10 mA
-*   ss_cold  1.50/1.40 ns         2.12/1.68   5.6                    27.9 ohm
-*   tt       1.27/1.16 ns         1.86/1.42   6.0                    26.2 ohm
-*   ff_hot   1.18/1.03 ns         1.74/1.26   6.4                    24.5 ohm
+*   ss_cold  1.56/1.43 ns         2.20/1.70   5.65                   27.9 ohm
+*   tt       1.31/1.16 ns         1.92/1.41   6.02                   26.2 ohm
+*   ff_hot   1.22/1.02 ns         1.80/1.24   6.47                   24.5 ohm
+* (with the 0.5u keeper before: on 1.50/1.27/1.18 ns at 2.6 V, 2.12/1.86/1.74 ns at 1.7 V, 5.58/
+* 5.95/6.41 pJ; the keeper's drain on xb2 and gate on inb cost the turn-on 41..87 ps)
 * Open: at VIN 3.3 V the stage-2 nodes are kicked ~0.2 V below VSS (extracted cell, avfi_cell
 * bench): at turn-off x2 by xl2n1's channel charge as xb1 falls, at turn-on xb1 by xl1n2's as inb
 * falls; 3.45..3.52 V across xl2n1 and the PMOS loads at tt..ff_hot (design notes).
@@ -49,8 +50,10 @@ xl2n2 xb2 s VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2 as=2.04p ad=1.02p ps=13.36u p
 xl2p1 x2 xb2 SA SA sg13_hv_pmos w=1.5u l=0.4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ 1.5u: x2 rises in ~0.3 ns at VIN 1.7 V; n-well at VIN
 xl2p2 xb2 x2 SA SA sg13_hv_pmos w=1.5u l=0.4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ 1.5u: the turn-on edge (~0.6 ns into 45 fF); xl2n2 overpowers it 2:1 at VIN 3.3 V
 * park keeper: with VDRV absent both stage-2 pull-downs see 0 V; this VDD-gated device holds xb2
-* low, so x2 = VIN, b = 0 and G = VIN (TP_P off)
-xl2k xb2 inb VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimal: holds a node, switches nothing
+* low, so x2 = VIN and G = VIN (TP_P off). It must win against xl2p2 fully on (x2 = 0, Vsg = VIN):
+* otherwise the latch has a second stable state, xb2 = VIN and G = 0, and a start from zero can
+* land in it (TP_P on until VDRV comes; design notes, "TP_P on at power-up")
+xl2k xb2 inb VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 4u: at Vgs = VDD 1.08 V, -40 C it pulls xb2 down against xl2p2 at Vsg = VIN from 1.6u at 3.3 V, 2.5u at 3.6 V (2.5x, 1.6x); off (inb low) before xb2 rises at turn-on
 * output: TP_P's 360 um gate, about 0.62 pF with its wire
 * G = not xb2: xb2 falls on the fast path at turn-off (s rises, xl2n2 pulls it down), so TP_P opens
 * within ~0.3 ns of stage 2; it closes on xb2's slower rise (break before make against TO)
