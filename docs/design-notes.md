@@ -741,7 +741,9 @@ Figures name the bench and corner that showed them.
   2.202/1.924/1.800 ns at 1.7 V (ss_cold/tt/ff_hot); turn-off within 27 ps either way; e_p_pj
   5.578/5.954/6.412 to 5.649/6.017/6.473. Cell bench: e_toggle_pj +0.03 to +0.06 pJ (9.142 to
   9.172 at tt, 2.6 V; the row's limit of 7 pJ was missed before), from e_vin (+0.7..1.1 %) and
-  e_vdd (+1.3..1.8 %); dead time, t_tog_gate, on levels, plates and vdev within 1 %. The drv_rsbd
+  e_vdd (+1.3..1.8 %); dead time, t_tog_gate, on levels, plates and vdev within 1 %. The drawn
+  cell's row (signoff run signoff/avfi_cell.toml; before on a copy of the previous commit in
+  build/hA/old): cell_eff_2to1 68.16..69.67 % to 68.12..69.58 %; DRC, LVS (210 devices), fault pass. The drv_rsbd
   bench's vdev_max_v fell from 3.047/3.066/3.050 to 2.976/2.994/2.975 V (xl2p1 of the 2.6 V copy at
   the turn-off, 70.8 ns: x2's kick below VSS as xb1 falls, lowest x2 -0.447 to -0.376 V at
   ss_cold; the keeper, on as inb rises, likely starts xb2's fall and so xl2p1 sooner; not examined).
