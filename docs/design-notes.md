@@ -711,43 +711,43 @@ Figures name the bench and corner that showed them.
   no row covers it and it was not run.
 
 ## TP_P on at power-up (guard_park at ss_cold)
-- Symptom: guard_park (3:4 selected at VIN 3.3 V, every node from 0 V; the stage must stay
-  parked) counted 6 switch turn-ons and 3.434 V across a switch at ss_cold (0 turn-ons, 3.302 V
-  at tt and ff_hot). Seen again on a hand copy of the run folder of `signoff sim
-  signoff/scsupply.toml guard_park --corner ss_cold` with the drivers' nodes saved (build/hA/hand_gp_ss,
-  same deck and netlist): switch_ons 6, vdev_max_v 3.434 (TP_N of cell 1a, |Vgd| with T at 3.434 V).
-- Cause: stage 2 of drv_rsbd_p (xl2p1/xl2p2 cross-coupled on VIN) has two stable states while
-  VDRV is absent: the park keeper xl2k (0.5u, gate inb = VDD) was too weak to pull xb2 down against
+- Symptom: guard_park (3:4 selected at VIN 3.3 V, every node from 0 V; the stage must stay parked)
+  counted 6 switch turn-ons and 3.434 V across a switch at ss_cold (0 turn-ons, 3.302 V at tt and
+  ff_hot). Seen again on a hand copy of the run folder of `signoff sim signoff/scsupply.toml
+  guard_park --corner ss_cold` with the drivers' nodes saved (build/hA/hand_gp_ss, same deck and
+  netlist): switch_ons 6, vdev_max_v 3.434 (TP_N of cell 1a, |Vgd| with T at 3.434 V).
+- Cause: stage 2 of drv_rsbd_p (xl2p1/xl2p2 cross-coupled on VIN) has two stable states while VDRV
+  is absent: the park keeper xl2k (0.5u, gate inb = VDD) was too weak to pull xb2 down against
   xl2p2 fully on (x2 = 0, Vsg = VIN). The run's operating point (t = 0) took the wrong one in all
   six cells: inb 1.08 V, xb1 = s = 0, VDRV 0, x2 0.002 V, xb2 3.232 V, G 0 V, so TP_P conducted and
   T1A reached 3.300 V (B1A 3.263 V) by 5 ns. G stayed at 0 until 155.5 ns, when VDRV (1.04 V) had
-  raised s to 1.0 V and xl2n2 pulled xb2 down; T1A was then lifted to 3.42 V as G rose to VIN (3.434
-  V at 351 ns). Not a race during VIN's rise: a start with VIN already up, as in the bench, can land
-  in either state.
-- Sizing (hand deck, not kept: drv_rsbd_p alone on its schematic with 0.62 pF on G, VDRV = 0,
-  PA = 0, started in the wrong state, xb2 = VIN, x2 = 0, G = 0, uic; G after 200 ns): the keeper
-  flips the latch from 1.6u at ss, -40 C, VDD 1.08 V, VIN 3.3 V (1.4u stays wrong), 2.5u at VIN
-  3.6 V (2.0u stays), 1.8u at ss, 125 C (1.6u stays), 1.4u at sf, -40 C; below 1u at tt.
-- Fix: xl2k 4u (one finger, drawn by layout/avfi_cell.py as before): 2.5x the width needed at ss_cold
-  and VIN 3.3 V, 1.6x at 3.6 V; the wrong state is no longer a solution with VDD up and VDRV absent.
-  From the wrong state (same hand deck, the cell's 4u, ss_cold) G crosses VIN/2 after 0.92 ns at
-  VIN 3.3 V and 1.0 ns at 3.6 V.
-  guard_park at ss_cold (signoff sim signoff/scsupply.toml guard_park --corner ss_cold, build/hA/gp_ss):
-  switch_ons 0, vnode_max_v 0.027 V, G at VIN from t = 0; vdev_max_v 3.302 V, now at BI of cell 3a
-  (B kicked below VSS), as at tt and ff_hot before the fix, still over the 3.3 V limit.
+  raised s to 1.0 V and xl2n2 pulled xb2 down; T1A was then lifted to 3.42 V as G rose to VIN
+  (3.434 V at 351 ns). Not a race during VIN's rise: a start with VIN already up, as in the bench,
+  can land in either state.
+- Sizing (hand deck, not kept: drv_rsbd_p alone on its schematic with 0.62 pF on G, VDRV = 0, PA =
+  0, started in the wrong state, xb2 = VIN, x2 = 0, G = 0, uic; G after 200 ns): the keeper flips
+  the latch from 1.6u at ss, -40 C, VDD 1.08 V, VIN 3.3 V (1.4u stays wrong), 2.5u at VIN 3.6 V
+  (2.0u stays), 1.8u at ss, 125 C (1.6u stays), 1.4u at sf, -40 C; below 1u at tt.
+- Fix: xl2k 4u (one finger, drawn by layout/avfi_cell.py as before): 2.5x the width needed at
+  ss_cold and VIN 3.3 V, 1.6x at 3.6 V; the wrong state is no longer a solution with VDD up and
+  VDRV absent. From the wrong state (same hand deck, the cell's 4u, ss_cold) G crosses VIN/2 after
+  0.92 ns at VIN 3.3 V and 1.0 ns at 3.6 V. guard_park at ss_cold (signoff sim
+  signoff/scsupply.toml guard_park --corner ss_cold, build/hA/gp_ss): switch_ons 0, vnode_max_v
+  0.027 V, G at VIN from t = 0; vdev_max_v 3.302 V, now at BI of cell 3a (B kicked below VSS), as
+  at tt and ff_hot before the fix, still over the 3.3 V limit.
 - Cost (signoff sim signoff/scsupply.toml drv_rsbd / avfi_cell --corner ss_cold, tt, ff_hot, before
   and after, build/hA): TP_P's turn-on 41..87 ps later (xb2 carries the keeper's drain; inb its
   gate): t_on_p 1.496/1.267/1.176 to 1.557/1.314/1.217 ns at 2.6 V, t_on_p17 2.115/1.855/1.740 to
   2.202/1.924/1.800 ns at 1.7 V (ss_cold/tt/ff_hot); turn-off within 27 ps either way; e_p_pj
-  5.578/5.954/6.412 to 5.649/6.017/6.473. Cell bench: e_toggle_pj +0.03 to +0.06 pJ (9.142 to
-  9.172 at tt, 2.6 V; the row's limit of 7 pJ was missed before), from e_vin (+0.7..1.1 %) and
-  e_vdd (+1.3..1.8 %); dead time, t_tog_gate, on levels, plates and vdev within 1 %. The drawn
-  cell's row (signoff run signoff/avfi_cell.toml; before on a copy of the previous commit in
-  build/hA/old): cell_eff_2to1 68.16..69.67 % to 68.12..69.58 %; DRC, LVS (210 devices), fault pass. The drv_rsbd
+  5.578/5.954/6.412 to 5.649/6.017/6.473. Cell bench: e_toggle_pj +0.03 to +0.06 pJ (9.142 to 9.172
+  at tt, 2.6 V; the row's limit of 7 pJ was missed before), from e_vin (+0.7..1.1 %) and e_vdd
+  (+1.3..1.8 %); dead time, t_tog_gate, on levels, plates and vdev within 1 %. The drawn cell's row
+  (signoff run signoff/avfi_cell.toml; before on a copy of the previous commit in build/hA/old):
+  cell_eff_2to1 68.16..69.67 % to 68.12..69.58 %; DRC, LVS (210 devices), fault pass. The drv_rsbd
   bench's vdev_max_v fell from 3.047/3.066/3.050 to 2.976/2.994/2.975 V (xl2p1 of the 2.6 V copy at
-  the turn-off, 70.8 ns: x2's kick below VSS as xb1 falls, lowest x2 -0.447 to -0.376 V at
-  ss_cold; the keeper, on as inb rises, likely starts xb2's fall and so xl2p1 sooner; not examined).
-- Open: with VIN up and VDD absent the keeper is off and the latch can start either way; it is
-  set once VDD rises (or VDRV, through xl2n2): in the hand deck, started wrong at VIN 3.3 V with
-  VDD ramped 0 to 1.08 V over 50..60 ns, G sat at 0.25 V until then and crossed VIN/2 at 59 ns.
-  No bench covers VIN before VDD.
+  the turn-off, 70.8 ns: x2's kick below VSS as xb1 falls, lowest x2 -0.447 to -0.376 V at ss_cold;
+  the keeper, on as inb rises, likely starts xb2's fall and so xl2p1 sooner; not examined).
+- Open: with VIN up and VDD absent the keeper is off and the latch can start either way; it is set
+  once VDD rises (or VDRV, through xl2n2): in the hand deck, started wrong at VIN 3.3 V with VDD
+  ramped 0 to 1.08 V over 50..60 ns, G sat at 0.25 V until then and crossed VIN/2 at 59 ns. No
+  bench covers VIN before VDD.
