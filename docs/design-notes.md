@@ -733,10 +733,10 @@ Figures name the bench and corner that showed them.
   VDRV absent. From the wrong state (same hand deck, the cell's 4u, ss_cold) G crosses VIN/2 after
   0.92 ns at VIN 3.3 V and 1.0 ns at 3.6 V. guard_park at ss_cold (signoff sim
   signoff/scsupply.toml guard_park --corner ss_cold, build/hA/gp_ss): switch_ons 0, vnode_max_v
-  0.027 V, G at VIN from t = 0; vdev_max_v 3.302 V at BI of cell 3a (its gate, parked at
-  VSS, kicked to -2.5 mV at 99 ns), the figure of tt and ff_hot (TP_N of cell 3b there, unchanged by the fix: 3.302 V, 0
-  turn-ons; build/hA/gp_tt, gp_ff), still over the 3.3 V limit (the third session's kick as VDRV
-  starts).
+  0.027 V, G at VIN from t = 0; vdev_max_v 3.302 V at BI of cell 3a (its gate, parked at VSS,
+  kicked to -2.5 mV at 99 ns), the figure of tt and ff_hot (TP_N of cell 3b there, unchanged by the
+  fix: 3.302 V, 0 turn-ons; build/hA/gp_tt, gp_ff), still over the 3.3 V limit (the third session's
+  kick as VDRV starts).
 - Cost (signoff sim signoff/scsupply.toml drv_rsbd / avfi_cell --corner ss_cold, tt, ff_hot, before
   and after, build/hA): TP_P's turn-on 41..87 ps later (xb2 carries the keeper's drain; inb its
   gate): t_on_p 1.496/1.267/1.176 to 1.557/1.314/1.217 ns at 2.6 V, t_on_p17 2.115/1.855/1.740 to
