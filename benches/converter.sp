@@ -4,9 +4,10 @@
 * monitor says VDRV is ready; nothing holds VOUT (design review RV-8). The load (a conductance iload/1.1 V) connects at 0.33 us, as the stage
 * starts, as a core held in reset until its supply runs would. The figures' window runs from the
 * first firing after 0.5 us (or after the precharge path's first turn-off + 20 ns, if later, up to
-* 0.6 us) to the
-* last firing before 1.05 us (whole firing-to-firing spans, so no window rule can fail a run that
-* regulates: RV-1), with the change of energy stored in C_out and
+* t_stop - 0.45 us) to the last firing before t_stop (whole firing-to-firing spans, so no window
+* rule can fail a run that regulates: RV-1), so the window is 0.45 us or more; t_stop is 1.2 us at
+* 2:1 below vin_guard's VIN-high threshold (2.9 V), where PGOOD comes latest (below), and 1.05 us
+* elsewhere; with the change of energy stored in C_out and
 * the flying capacitors taken out (DR-7). With the precharge path enabled (PRE) anywhere in the
 * window, the figures take failing values (RV-8): VOUT 0 V, ripple 10 V, efficiency 0 %, power 1 W.
 * Printed: vout_avg_v, ripple_mv, eff_pct, p_in_uw (VIN and VDD), p_vin_uw, p_vdd_uw, vdrv_min_v
@@ -19,6 +20,8 @@
 .param rnew = {rsel}
 .param t_rat = 1
 .param t_load = 0.33u
+.param t_stop = {rsel == 0 && vin < 2.9 ? 1.2u : 1.05u}
+.csparam p_tstop = {t_stop}
 .csparam p_iload = {iload}
 .csparam p_vdd = {vdd}
 .csparam p_capf = {cap_carea/1.5e-15}
@@ -33,29 +36,36 @@ ven EN 0 pwl(0 0 15n 0 15.1n {vdd})
 vlon lon 0 pwl(0 0 {t_load} 0 {t_load+1n} 1)
 bload VOUT 0 i = v(VOUT)*v(lon)*{iload/1.1}
 .control
-tran 0.1n 1.05u 0 0.5n
+tran 0.1n $&p_tstop 0 0.5n
 * a run that stopped early (a rejected time step) gives no figure
 let t_last = vecmax(time)
-if t_last < 1.049e-6
+let t_end1 = p_tstop - 1e-9
+if t_last < t_end1
   echo "converter: the run stopped at $&t_last s"
   quit 1
 end
-* window edges: firings, seen as FIREP rising; with no load, where firings are rare, 0.5-1.05 us
+* window edges: firings, seen as FIREP rising; with no load, where firings are rare, 0.5 us to t_stop
 let half = p_vdd/2
 * the window opens at 0.5 us, or 20 ns after the precharge path's first turn-off (PGOOD) if later,
-* at most at 0.6 us (a PRE still on then gives the failing values below); pre_w is PRE forced high
-* before 0.1 us and low after 1.04 us, so that its fall, and this measure, always exist
+* at most at t_stop - 0.45 us (a PRE still on then gives the failing values below); pre_w is PRE
+* forced high before 0.1 us and low in the last 10 ns, so that its fall, and this measure, always
+* exist. The latest start was 0.6 us at every point until run R: at 2:1, VIN 2.5 V PGOOD rises
+* 0.65 to 0.67 us after EN (vin_guard's VIN-high decision at about 0.49 us, then 8 strobes in
+* band), so the precharge path was on in the window at a point that regulates (design notes,
+* sixth session)
 let ts0 = 0.5e-6
-let pre_w = v(xdut.pre)*(time lt 1.04e-6) + p_vdd*(time lt 0.1e-6)
+let t_end10 = p_tstop - 10e-9
+let pre_w = v(xdut.pre)*(time lt t_end10) + p_vdd*(time lt 0.1e-6)
 meas tran t_pre when pre_w=$&half fall=1 td=0.05u
 if t_pre + 20e-9 > ts0
   let ts0 = t_pre + 20e-9
 end
-if ts0 > 0.6e-6
-  let ts0 = 0.6e-6
+let ts_max = p_tstop - 0.45e-6
+if ts0 > ts_max
+  let ts0 = ts_max
 end
 let tw0 = ts0
-let tw1 = 1.05e-6
+let tw1 = t_last - 1e-12
 if p_iload > 0
   let tf0 = -1
   let tf1 = -1

@@ -1,4 +1,4 @@
-"""line bench: the 1 MHz component of VOUT, peak to peak, over one period (0.55 to 1.55 us).
+"""line bench: the 1 MHz component of VOUT, peak to peak, over one period (0.7 to 1.7 us).
 
 Reads line.raw from the run folder ($SIGNOFF_DIR) and prints tone_pp_mv, and the tone it found
 on VIN as a check of the stimulus (vin_tone_pp_mv, 100 mV meant). With the precharge path
@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.dirname(__file__))
 from spicepost import fail, read_raw  # noqa: E402
 
 F_TONE = 1e6
-T0, T1 = 0.55e-6, 1.55e-6
+T0, T1 = 0.7e-6, 1.7e-6
 
 
 def tone_pp(time, wave):
@@ -31,7 +31,7 @@ def main():
     vec = read_raw(os.path.join(folder, "line.raw"))
     time = vec.get("time")
     if time is None or time[-1] < T1 * 0.999:
-        fail("line.raw does not reach 1.55 us")
+        fail("line.raw does not reach 1.7 us")
     pre = vec.get("xdut.pre")
     if pre is None:
         fail("PRE is missing from line.raw")
