@@ -65,7 +65,7 @@ if ts0 > ts_max
   let ts0 = ts_max
 end
 let tw0 = ts0
-let tw1 = t_last - 1e-12
+let tw1 = t_last - 1e-9
 if p_iload > 0
   let tf0 = -1
   let tf1 = -1
