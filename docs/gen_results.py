@@ -71,6 +71,14 @@ def main():
         state = "open (pending)" if row in open_rows else ""
         out.append(f"| {row} | {point or '-'} | {limit(spec) if spec else '?'} | {unit} | "
                    + " | ".join(cells) + f" | {netlist} | {state} |")
+    # rows the run wrote no value for (signoff leaves a row out of values.csv when one of its runs
+    # gave none: a stop, an ngspice error, a missing bench): named, so that none is silently absent
+    seen = {row for row, _ in table}
+    missing = [name for name, spec in specs.items() if name not in seen]
+    if missing:
+        out += ["", "Rows with no values in this run's values.csv (a run of the row gave none, or its bench "
+                "is not built; the figures and reasons are in `signoff/pending`):", ""]
+        out += [f"- {name} ({limit(specs[name])} {specs[name].get('unit', '')})".rstrip() + ("" if name in open_rows or specs[name].get("stretch") else " (not listed in signoff/pending)") for name in missing]
     (ROOT / "docs/results.md").write_text("\n".join(out) + "\n")
 
 
