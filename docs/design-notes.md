@@ -810,3 +810,13 @@ Figures name the bench and corner that showed them.
   run R's logic) did not show it. Not mended: the step sequence moves with any change of the netlist
   (as the stops of the earlier sessions did); the rows at that point stand in signoff/pending with
   the figures of that run (the post script run by hand on its raw file).
+- Run T (.ci/run on a clean clone of 977748f: the keeper, the window and the wake-up length):
+  4,016 s; 2:1, VIN 2.5 V regulates with PGOOD high through the window at ss_cold and ff_hot, and
+  its tt run printed the same figures as the hand run above but holds d_cosim's time reversal
+  (void); efficiency at 2:1, VIN 2.6 V 68.1 / 63.9 / 67.2 %, ripple 80.3 / 79.0 / 72.3 mV; guard
+  park: no turn-on at any corner, 3.302 V; the load step at tt stopped at 0.83 us ("cause
+  unrecorded"; run R's same deck on the netlist before the keeper ran to its end, 1.046 V) and the
+  ratio change at ff_hot printed 0.989 V but holds a time reversal too (void). The no-load
+  converter run gave no power: its window ended at the run's last point, which a `find ... at`
+  printed with seven digits can overshoot; the window now ends 1 ns before it (ef16cdc; 111.4 uW in
+  a hand run of that deck, build/nlfix).

@@ -18,15 +18,15 @@ rows of `signoff/pending`.
 | DR-7 efficiency window | converter window from one firing to another, >= 1 us, stored energy taken out; cells start in alternating phases (skip_ctrl init). The make target comparing two window lengths is not built yet (pending) | window as planned; two-length comparison not built yet |
 | DR-8 power-down leakage | `powerdown.i_pd_ua` (locked `powerdown_current`, ff_hot); nodes released after the discharge | not yet seen in a full run (pending); the blocks' own off currents: pump 0.90 uA, pdown 0.22 uA at ff_hot (run B) |
 | DR-9 discharge B before T | `pdown.vnode_min_v` (project row `discharge_node_min`, >= -0.3 V); T3 first in 3:4 (R34) | met: -0.180 V at ff_hot, -0.092 to -0.180 V over the corners (run B) |
-| DR-10 wrong ratio for VIN | vin_guard and its bench | not built yet (pending: vin_guard); OVER tied low in the top |
-| DR-11 ratio change and PGOOD | precharge from the first cycle of every start and restart (wake_seq); the ratio-change bench and the sequencer bench | precharge built; ratio-change bench and sequencer bench not built yet (pending) |
+| DR-10 wrong ratio for VIN | vin_guard and its bench | built: vin_guard (switched divider, one comparator; OVER above the ratio's ceiling + 0.1 V), project rows guard_over_* met at every corner (run T); guard park bench (3:4 selected at VIN 3.3 V from zero): PGOOD low and no switch turn-on at every corner since drv_rsbd_p's 4u park keeper (run R had 6 turn-ons at ss_cold, TP_P on at power-up: design notes, sixth session); largest switch voltage 3.302 V at every corner against 3.3 V (a parked switch's node kicked to about -2 mV as VDRV starts): missed, signoff/pending |
+| DR-11 ratio change and PGOOD | precharge from the first cycle of every start and restart (wake_seq); the ratio-change bench and the sequencer bench | built: precharge from the first cycle of every start and restart; ratio-change bench (4:3 to 2:1 at VIN 2.5 V, 3 mA): lowest VOUT 1.001 / 1.035 V at tt / ss_cold, PGOOD back after 0.69 / 0.67 us; the ff_hot run printed 0.989 V and 0.67 us but its log holds d_cosim's time reversal, so it gives no figure (run T; signoff/pending); the sequencer bench is not built yet (pending) |
 | DR-12 CI time | wall times of the runs, recorded in the README | missed: one whole-circuit run takes 3 to 5 times the 5 min budget (README, Run times); runs shortened and tolerances loosened; the whole signoff's time is recorded by CI |
 
 ## Second review of the plan
 
 | case | what was done | state now |
 |---|---|---|
-| 1 precharge overdrives VOUT at VIN 3.3 V | pdown's precharge is a current mirror limited to 6.5 to 7.6 mA from VIN 1.7 to 3.3 V at every corner (pdown bench); wake-up also run at 2:1, VIN 3.3 V, no load, ff_hot with its peak VOUT (project row `wakeup_peak_2to1`, <= 1.155 V) | precharge 6.46 to 7.62 mA over VIN 1.7 and 3.3 V at tt, ss_cold, ff_hot (met); wakeup_peak_2to1 1.11 V in run R (met; run N 1.171 V: a strobe fired one cell and the whole-period precharge together): while the stage runs the precharge fires only below the in-band threshold and up to the CLK fall. Its cost, found in run R: at 2:1, VIN 2.5 V and 2.6 V (ss_cold) PGOOD comes after the converter's window opens, and the ratio change's lowest VOUT is 0.989 V at ff_hot (signoff/pending; design notes, fifth session) |
+| 1 precharge overdrives VOUT at VIN 3.3 V | pdown's precharge is a current mirror limited to 6.5 to 7.6 mA from VIN 1.7 to 3.3 V at every corner (pdown bench); wake-up also run at 2:1, VIN 3.3 V, no load, ff_hot with its peak VOUT (project row `wakeup_peak_2to1`, <= 1.155 V) | precharge 6.46 to 7.62 mA over VIN 1.7 and 3.3 V at tt, ss_cold, ff_hot (met); wakeup_peak_2to1 1.108 V in run T (met; run N 1.171 V): while the stage runs the precharge fires only below the in-band threshold and up to the CLK fall. Two changes of the sixth session that would have brought PGOOD sooner at 2:1 (the stage parked, or not toggling, with the parked precharge until the VIN-high decision) raised this peak to 1.253 and 1.206 V and were not taken (design notes); the converter's window now waits for PGOOD at 2:1 below 2.9 V instead |
 | 2 PGOOD needs skips | PGOOD set after 8 strobes in a row of a second comparator (VOUT against 24/25 of VREF, 1.046 V) and cleared after 4 below it, not from skips; the sequencer's own bench that would show it is not built yet | fixed in rtl/wake_seq.sv and the top; its bench case is pending (sequencer bench) |
 | 3 wake-up passes when the stage never starts | `wakeup.t_settle_us` stands only if VOUT stays in band from its last entry to the end and the run goes on >= 1 us after the precharge path is last turned off; otherwise 1000 us | built into benches/wakeup.sp; not yet seen in a full run (pending) |
 
@@ -37,17 +37,17 @@ another run is named; rows whose runs had not ended when this table was written 
 
 | ID | guarded by | state now |
 |---|---|---|
-| RV-1 row points give no figure | every row has a figure at every corner in CI's log; `make main` ends with three figure sets; the converter's window is whole firing-to-firing spans (no length rule) | the stops' causes found (design notes, fourth and fifth sessions): at a step of about 1.5 times a regenerating node's time constant one Newton step goes to NaN and ngspice retries each smaller step from that guess; the steady-state decks had started VOUT at VREF exactly, so every strobe before the load connects began from a balanced latch (run Q: 2:1, VIN 2.5 V, ff_hot stopped at that first strobe, 30.7 ns). Now VOUT starts 10 mV above VREF, every whole-circuit run takes xtrtol 7, comp_offset caps its step at 20 ps. Run R: no run stopped (23 converter runs, every whole-circuit bench, 30 of 30 samples) |
+| RV-1 row points give no figure | every row has a figure at every corner in CI's log; `make main` ends with three figure sets; the converter's window is whole firing-to-firing spans (no length rule) | the stops' causes found (design notes, fourth and fifth sessions): a near-singular Newton step at a regenerating node, retried from its NaN guess; VOUT starts 10 mV above VREF, every whole-circuit run takes xtrtol 7, comp_offset caps its step at 20 ps (run R: no run stopped). Run T, on the netlist with drv_rsbd_p's 4u keeper: the load step at tt stopped at 0.83 us ("cause unrecorded"), and two runs (converter at 2:1, VIN 2.5 V, tt; ratio change at ff_hot) ran to their ends but their logs hold d_cosim's "time reversal in Icarus Shim VPI" (ngspice stepped back a few ps after the logic had advanced), an ngspice error that voids them: 3 of 43 whole-circuit runs without a figure, listed in signoff/pending with what they printed. Open |
 | RV-2 efficiency, drive energy | `efficiency_2to1` (every corner, extracted); `converter.p_vin_uw` and `p_vdd_uw` apart; `avfi_cell.e_toggle_pj` (project row `cell_energy_toggle`, <= 7 pJ at tt) and the driver bench's energy an on-off cycle | drive lean but over budget: 9.14 pJ a cell toggle at tt on the extracted cell (first cut 13.8); efficiency at 2:1, VIN 2.6 V 68.6 % (tt) and 68.4 % (ff_hot), PRE at ss_cold (run R; see RV-8) |
-| RV-3 run time, device count | README records each bench's time and the whole CI's | 1,853 MOS (first cut 2,749; plan about 1,800); the simulated rational cell's fingers joined (189 devices a cell, not Magic's 369: 24 % less time a run); a converter run 8 to 17 min with 8 at once in run R (run N 11 to 25; plan 8), the wake-up at 3:4 from zero 32 min; the whole CI of run R 5,438 s (90.6 min on this machine) (run N 7,431 s; plan 45 min; CI's limit 120), README, Run times |
+| RV-3 run time, device count | README records each bench's time and the whole CI's | 1,853 MOS (first cut 2,749; plan about 1,800); the simulated rational cell's fingers joined (189 devices a cell, not Magic's 369: 24 % less time a run); in run T a converter run took 5 to 13 min with up to 8 at once (run R 8 to 17; plan 8), the wake-up at 3:4 from zero 25 min; the whole CI of run T 4,016 s (66.9 min on this machine; run R 5,438 s, run N 7,431 s; plan 45 min; CI's limit 120), README, Run times |
 | RV-4 discharge order after 3:4 | powerdown cases: `discharge_after_park` (3:4 running, RATIO to 11, then EN low) and `discharge_ratio_with_en` (RATIO changed with EN falling), plates >= -0.3 V at ff_hot | built: r34 latched per copy (r34a, r34b) until the discharge ends; -0.180 V in both cases at ff_hot (run E): met |
 | RV-5 in-band tap kicked | `comparator_inband.kick_mv` (<= 10 mV) and `wrong_decisions` (0); `converter.pgood_low_ns` (project rows `pgood_window_*`, 0) | tap decoupled (8 pF, vref_div): kick 6.8 to 7.2 mV, no wrong decision at any corner (run R); PGOOD low in the window only at 2:1, VIN 2.5 V (19 to 39 ns, run R), where PGOOD rises after the window opens (see RV-8) |
 | RV-6 VDRV sag, on level in circuit | VDRV monitor gates the pump and gives RDY; `converter.vdrv_min_v` and `von_min_v` (project rows, >= 1.8 V) | built: wake_seq leaves its slot on RDY only (a 1 us time-out), the steady decks hold VDRV in the pump's band, the pump's charging switches take a boosted gate: on level 1.67 to 1.79 V at ss_cold, 1.90 to 2.13 V at tt and ff_hot; lowest VDRV 1.89 V at 3:4, VIN 1.0 V, ss_cold, 1.94 to 2.03 V at the other ss_cold points (run R). Open: the on level at ss_cold (limit 1.8 V): G = k(SB + VDRV) with VDRV at about 2 V |
 | RV-7 load step after a skip | loadstep bench: the step 3 ns after the first skipping strobe after 0.6 us | built; lowest VOUT 1.034 / 1.034 / 1.057 V (tt / ss_cold / ff_hot), limit 1.0 V: met |
-| RV-8 figures with PRE on | converter: failing values (VOUT 0 V, ripple 10 V, efficiency 0 %) when PRE is on in the window; no held VOUT | built; it fails 2:1 at VIN 2.5 V (every corner) and 2.6 V (ss_cold) in run R, where the stage regulates but PGOOD rises at 0.65 to 0.67 us, after the window's latest start (design notes, fifth session: the one-cell start before the VIN-high decision and the precharge's shorter firing while the stage runs) |
+| RV-8 figures with PRE on | converter: failing values (VOUT 0 V, ripple 10 V, efficiency 0 %) when PRE is on in the window; no held VOUT | built; run R failed 2:1 at VIN 2.5 V (every corner) and 2.6 V (ss_cold), where the stage regulates but PGOOD rose at 0.65 to 0.67 us, after the window's latest start. The window may now open up to t_stop - 0.45 us (t_stop 1.2 us at 2:1 below 2.9 V, design notes, sixth session): run T, 2:1, VIN 2.5 V: VOUT 1.075 / 1.086 V at ss_cold / ff_hot with PGOOD high through the window (tt void, RV-1: it printed 1.083 V); 2.6 V: efficiency 68.1 / 63.9 / 67.2 % |
 | RV-9 packet at high VIN | k = 1 in 2:1 while vin_guard's VIN-high flag (2.91 V) is set; project rows `ripple_*` at every regulation point (<= 100 mV) | built; ripple at 2:1, VIN 3.3 V 49.6 to 52.7 mV, 4:3 at 2.5 V 90.2 to 95.7 mV (met); missed: 2:1 at 2.5 V (PRE at every corner, RV-8) and 3:4 at 1.7 V (103.5 / 151.3 / 103.3 mV, run R): k escalates by whole cascades, and a VIN-high bound in 3:4 needs a tap above the lv mux's range at VIN 3.3 V |
 | RV-10 switch voltage, dead time, strobe to gate | `vdev_*` (<= 3.3 V), `deadtime_*` (>= 0.3 ns), `strobe_to_gate` (<= 7.5 ns), `cell_deadtime` | dead time met at every point (0.45 to 1.09 ns, run R); strobe to gate met at every point: 4.0 to 7.3 ns (run R; run N 7.8 to 8.2 ns at ss_cold: clkgen's gap read falling, the comparator's tail 3u); missed: 3.44 to 3.57 V at 2:1, VIN 3.3 V (BI, B = -I*R_BG entering phase B; a device or limit decision) |
-| RV-11 catch-all pending row | the pending list itself | done: signoff/pending holds one row a miss with its figures from run R (16 rows and the 8 rows not built), no catch-all; signoff fails a listed row under which nothing fails (run R: four such rows, now dropped) |
+| RV-11 catch-all pending row | the pending list itself | done: signoff/pending holds one row a miss with its figures from run T (27 rows, 8 of them rows not built), no catch-all; signoff fails a listed row under which nothing fails, and an unlisted failing item (run T: three, now listed or fixed) |
 | RV-12 start below VIN 1.45 V | project row `wakeup_3to4` (3:4, VIN 1.0 V, 3 mA from zero, <= 3 us) | met at tt: 1.95 us (run R; run N 1.946 us; tt only in CI, ci_corners) |
 | RV-13 VDD draw that does not follow the load | `noload_power_2to1` (<= 300 uW, tt); `converter.p_vdd_uw`; each block bench's `i_idle_vdd_ua` | found and removed in 2:1: the first cut's pump, parked with both plates low between gated cycles, bled VDRV into VDD (665 uA in a hand run; under 1 uA now); VDD at 2:1, 3.3 V, tt 143 uW; no-load 106.8 uW at tt (run H's no-load run, whose post script stopped: README). Still high in the cascades: 1.25 mW at 4:3, 1.7 V and 2.12 mW at 3:4, 1.0 V (tt, run H): not yet examined |
 
@@ -104,4 +104,15 @@ another run is named; rows whose runs had not ended when this table was written 
   (build/s1, build/s2: converter at ss_cold and tt points, wake-up at ss_cold, vdrv_pump, clkgen,
   comp_offset; build/helperA..C: the helpers' comparator, cell and pump runs) and hand runs of
   stopped decks (/work/scratch, not kept).
+- T: `.ci/run` on a clean clone of 977748f with an empty HOME, 8 cores, one hand run sharing the
+  machine for its first 20 min: 4,016 s; SIGNOFF PASS (avfi_cell); scsupply SIGNOFF FAIL for three
+  items its pending list did not hold (the no-load power, whose deck ended its window past the
+  run's last point, fixed in ef16cdc; the load step's stop at tt; the ratio change's void run at
+  ff_hot), 44 of 72 spec items passed, the planted fault caught; every row at every corner where a
+  run gave values in docs/results.md.
+- U: `.ci/run` on a clean clone of deb720b (run T's list) with an empty HOME, 8 cores: the check
+  of the pending list of this session (its result is in the session's closing note).
+- V (this session's check runs, sixth session): `signoff sim` of single benches at one corner
+  (build/v1, v2, v3: converter at 2:1, wake-up, ratio change, line), hand runs of the wake-up deck
+  with the plates saved (build/wk2, wk3), the helper's driver, cell and guard park runs (build/hA).
 
