@@ -177,8 +177,10 @@ printed the same three figure sets and passed. Run P (the README's command on a 
 empty HOME, while helpers' and check runs shared the machine) took 1,859 s and passed: 2:1, 2.6 V:
 VOUT 1.092 V, ripple 66.0 mV, efficiency 66.6 %; 4:3, 1.8 V: 1.093 V, 64.3 mV, 62.7 %; 3:4, 1.2 V:
 1.090 V, 65.3 mV, 52.6 %. That commit had the finger merge and the 2:1 start, not the later strobe
--to-gate, precharge and RV-1 changes; `make main` was not run on 77259b6's code (run R ran 2:1,
-VIN 2.6 V, tt: its figures are in the table above). `make test` is what `.ci/run` calls. `make crossed` runs the leaf benches at
+-to-gate, precharge and RV-1 changes. Run W (the README's command on a clean clone of 10b5592, this
+session's code, with an empty HOME, while run U shared the machine) took 1,633 s and passed: 2:1,
+2.6 V: VOUT 1.095 V, ripple 80.3 mV, efficiency 68.1 %; 4:3, 1.8 V: 1.093 V, 63.5 mV, 62.2 %; 3:4,
+1.2 V: 1.090 V, 68.2 mV, 51.9 %. `make test` is what `.ci/run` calls. `make crossed` runs the leaf benches at
 the crossed corners (outside CI).
 
 ## Layout of the project

@@ -115,4 +115,6 @@ another run is named; rows whose runs had not ended when this table was written 
 - V (this session's check runs, sixth session): `signoff sim` of single benches at one corner
   (build/v1, v2, v3: converter at 2:1, wake-up, ratio change, line), hand runs of the wake-up deck
   with the plates saved (build/wk2, wk3), the helper's driver, cell and guard park runs (build/hA).
-
+- W: the README's `make main` on a clean clone of 10b5592 with an empty HOME, while run U shared the
+  machine: 1,633 s, three figure sets, target passed (2:1, 2.6 V: VOUT 1.095 V, ripple 80.3 mV,
+  efficiency 68.1 %; 4:3, 1.8 V: 1.093 V, 63.5 mV, 62.2 %; 3:4, 1.2 V: 1.090 V, 68.2 mV, 51.9 %).
