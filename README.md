@@ -55,9 +55,14 @@ in `signoff/pending`, one row each with its figures. The drawn cell's configurat
 run T for three items its pending list did not yet hold: the no-load power (the deck's window end
 with no load fell past the run's last point: fixed in ef16cdc, 111.4 uW in a hand run of that deck
 at 2:1, VIN 2.6 V, tt), the load step's stop at tt and the ratio change's void run at ff_hot (both
-listed now); 44 of 72 spec items passed, the planted clkgen fault was caught. The list of deb720b
-holds every failing item of run T's report, one row each (checked against report.json); run U,
-the same `.ci/run` on a clean clone of deb720b, is the check of that list.
+listed now); 44 of 72 spec items passed, the planted clkgen fault was caught. Run U, the same
+`.ci/run` on a clean clone of deb720b (run T's list, and ef16cdc's no-load fix) with an empty HOME,
+8 cores, `make main` (run W) sharing the machine for its first 27 min, passed: 3,900 s; avfi_cell
+`SIGNOFF PASS`, scsupply `SIGNOFF OPEN` (45 of 72 spec items passed: the no-load power 111.4 uW
+now among them; every failing item on its pending row; the planted fault caught); every figure of
+run T repeated. The commits after deb720b change the README, the review table, the results, the
+design notes and the text of the pending list's own rows (ci_time, window_length_check); no line a
+simulator reads and no key signoff judges.
 
 What changed against run R (design notes, sixth session): drv_rsbd_p's park keeper is 4u (TP_P was
 on at power-up at ss_cold: guard park 6 turn-ons, 3.434 V); the converter's window may open as late
@@ -135,8 +140,10 @@ comparator's offset does to PGOOD's threshold: `docs/design-notes.md`, comparato
 
 ### Run times
 
-Run T (`.ci/run` on a clean clone of 977748f with an empty HOME, 8 cores; one hand run shared the
-machine for its first 20 min) took 4,016 s (66.9 min, 470 core-minutes; run R 5,438 s, run N
+Run U (`.ci/run` on a clean clone of deb720b with an empty HOME, 8 cores; `make main` shared the
+machine for its first 27 min) took 3,900 s (65.0 min, 449 core-minutes). Run T (the same on a clean
+clone of 977748f; one hand run shared the machine for its first 20 min) took 4,016 s (66.9 min,
+470 core-minutes; run R 5,438 s, run N
 7,431 s, over CI's 120-min limit, and stop 11's CI did not finish within it). One converter run
 (1.05 us, or 1.2 us at 2:1 below 2.9 V; 1,853 MOS, the six rational cells extracted with their
 fingers joined) took 5 to 13 min with up to eight runs at once (run R 8 to 17 min), a wake-up from

@@ -39,7 +39,7 @@ another run is named; rows whose runs had not ended when this table was written 
 |---|---|---|
 | RV-1 row points give no figure | every row has a figure at every corner in CI's log; `make main` ends with three figure sets; the converter's window is whole firing-to-firing spans (no length rule) | the stops' causes found (design notes, fourth and fifth sessions): a near-singular Newton step at a regenerating node, retried from its NaN guess; VOUT starts 10 mV above VREF, every whole-circuit run takes xtrtol 7, comp_offset caps its step at 20 ps (run R: no run stopped). Run T, on the netlist with drv_rsbd_p's 4u keeper: the load step at tt stopped at 0.83 us ("cause unrecorded"), and two runs (converter at 2:1, VIN 2.5 V, tt; ratio change at ff_hot) ran to their ends but their logs hold d_cosim's "time reversal in Icarus Shim VPI" (ngspice stepped back a few ps after the logic had advanced), an ngspice error that voids them: 3 of 43 whole-circuit runs without a figure, listed in signoff/pending with what they printed. Open |
 | RV-2 efficiency, drive energy | `efficiency_2to1` (every corner, extracted); `converter.p_vin_uw` and `p_vdd_uw` apart; `avfi_cell.e_toggle_pj` (project row `cell_energy_toggle`, <= 7 pJ at tt) and the driver bench's energy an on-off cycle | drive lean but over budget: 9.14 pJ a cell toggle at tt on the extracted cell (first cut 13.8); efficiency at 2:1, VIN 2.6 V 68.6 % (tt) and 68.4 % (ff_hot), PRE at ss_cold (run R; see RV-8) |
-| RV-3 run time, device count | README records each bench's time and the whole CI's | 1,853 MOS (first cut 2,749; plan about 1,800); the simulated rational cell's fingers joined (189 devices a cell, not Magic's 369: 24 % less time a run); in run T a converter run took 5 to 13 min with up to 8 at once (run R 8 to 17; plan 8), the wake-up at 3:4 from zero 25 min; the whole CI of run T 4,016 s (66.9 min on this machine; run R 5,438 s, run N 7,431 s; plan 45 min; CI's limit 120), README, Run times |
+| RV-3 run time, device count | README records each bench's time and the whole CI's | 1,853 MOS (first cut 2,749; plan about 1,800); the simulated rational cell's fingers joined (189 devices a cell, not Magic's 369: 24 % less time a run); in run T a converter run took 5 to 13 min with up to 8 at once (run R 8 to 17; plan 8), the wake-up at 3:4 from zero 25 min; the whole CI of run T 4,016 s and of run U 3,900 s (65 to 67 min on this machine; run R 5,438 s, run N 7,431 s; plan 45 min; CI's limit 120), README, Run times |
 | RV-4 discharge order after 3:4 | powerdown cases: `discharge_after_park` (3:4 running, RATIO to 11, then EN low) and `discharge_ratio_with_en` (RATIO changed with EN falling), plates >= -0.3 V at ff_hot | built: r34 latched per copy (r34a, r34b) until the discharge ends; -0.180 V in both cases at ff_hot (run E): met |
 | RV-5 in-band tap kicked | `comparator_inband.kick_mv` (<= 10 mV) and `wrong_decisions` (0); `converter.pgood_low_ns` (project rows `pgood_window_*`, 0) | tap decoupled (8 pF, vref_div): kick 6.8 to 7.2 mV, no wrong decision at any corner (run R); PGOOD low in the window only at 2:1, VIN 2.5 V (19 to 39 ns, run R), where PGOOD rises after the window opens (see RV-8) |
 | RV-6 VDRV sag, on level in circuit | VDRV monitor gates the pump and gives RDY; `converter.vdrv_min_v` and `von_min_v` (project rows, >= 1.8 V) | built: wake_seq leaves its slot on RDY only (a 1 us time-out), the steady decks hold VDRV in the pump's band, the pump's charging switches take a boosted gate: on level 1.67 to 1.79 V at ss_cold, 1.90 to 2.13 V at tt and ff_hot; lowest VDRV 1.89 V at 3:4, VIN 1.0 V, ss_cold, 1.94 to 2.03 V at the other ss_cold points (run R). Open: the on level at ss_cold (limit 1.8 V): G = k(SB + VDRV) with VDRV at about 2 V |
@@ -110,8 +110,10 @@ another run is named; rows whose runs had not ended when this table was written 
   run's last point, fixed in ef16cdc; the load step's stop at tt; the ratio change's void run at
   ff_hot), 44 of 72 spec items passed, the planted fault caught; every row at every corner where a
   run gave values in docs/results.md.
-- U: `.ci/run` on a clean clone of deb720b (run T's list) with an empty HOME, 8 cores: the check
-  of the pending list of this session (its result is in the session's closing note).
+- U: `.ci/run` on a clean clone of deb720b (run T's list, the no-load fix) with an empty HOME, 8
+  cores, run W sharing the machine for its first 27 min: 3,900 s; SIGNOFF PASS (avfi_cell), SIGNOFF
+  OPEN (scsupply: 45 of 72 spec items passed, every failing item on its pending row, the planted
+  fault caught); run T's figures repeated, the no-load power 111.4 uW.
 - V (this session's check runs, sixth session): `signoff sim` of single benches at one corner
   (build/v1, v2, v3: converter at 2:1, wake-up, ratio change, line), hand runs of the wake-up deck
   with the plates saved (build/wk2, wk3), the helper's driver, cell and guard park runs (build/hA).
