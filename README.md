@@ -49,7 +49,7 @@ built yet).
 **Whole circuit and blocks**: run T: `.ci/run` (pytest, then `signoff run` on each
 configuration) on a clean clone of commit 977748f with an empty HOME, 8 cores (one hand run
 sharing the machine for its first 20 minutes). Every row at every corner where a run gave values
-is in `docs/results.md` (written by `docs/gen_results.py` from run T's values); every miss stands
+is in `docs/results.md` (written by `docs/gen_results.py` from run U's values, which repeat run T's); every miss stands
 in `signoff/pending`, one row each with its figures. The drawn cell's configuration
 (signoff/avfi_cell.toml) ended `SIGNOFF PASS`. The models configuration ended `SIGNOFF FAIL` in
 run T for three items its pending list did not yet hold: the no-load power (the deck's window end
@@ -212,5 +212,5 @@ the crossed corners (outside CI).
   `tests/faults/` the planted faults (patches).
 - `docs/`: `ports.md` (the blocks' contract), `review.md` (each review finding, its guard and
   state), `design-notes.md` (each design failure, its cause and fix), `results.md` (every row at
-  every corner of run T, written by `gen_results.py` from the run's values), `crossed-corners.md`,
+  every corner of run U, written by `gen_results.py` from the run's values), `crossed-corners.md`,
   `plots/`.
