@@ -35,7 +35,7 @@
 //   strobe            ^ rise                ^
 //   take                  v fall: gfire -> over_q or hi_q; gsel may change
 `default_nettype none
-`timescale 1ns/1ps
+`timescale 1ns/10ps
 
 module guard_ctrl (
     input  wire       clk,

@@ -4,7 +4,12 @@
 // the first port). The outputs are split because d_cosim with Icarus passes at most 32 bits a
 // port: a single 61-bit output came out scrambled.
 `default_nettype none
-`timescale 1ns/1ps
+// Time precision 10 ps (every module of the logic): d_cosim's Icarus shim reports an ngspice step
+// back of more than one Icarus tick after the logic has advanced ("time reversal"), an ngspice error
+// that voids a run; with 1 ps ticks the routine step-backs of a few ps did (converter at 2:1, VIN 2.5
+// V, tt; ratio change at ff_hot: run T). The logic has no delays of its own and the CLK period is
+// 20 ns, so 10 ps loses nothing; a step back of more than 10 ps is still reported (design notes).
+`timescale 1ns/10ps
 
 module scsupply_ctrl (
     // in: clk en ratio[1] ratio[0] gfire below fire firep vdrv_rdy

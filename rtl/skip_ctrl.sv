@@ -17,7 +17,7 @@
 //            cascades. Copies a and b start in opposite phases.
 // The per-position switch decode comes from model/avfi.py's table (ratio_decode.svh, generated).
 `default_nettype none
-`timescale 1ns/1ps
+`timescale 1ns/10ps
 
 module skip_ctrl (
     input  wire       clk,      // 50 MHz, rising edge = comparator strobe

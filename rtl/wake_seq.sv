@@ -61,7 +61,7 @@
 // likewise. The flag has no reset of its own: a finished discharge clears it, and until the first
 // one it may be unknown in simulation, which the top's bridge reads as 0 (nothing is charged).
 `default_nettype none
-`timescale 1ns/1ps
+`timescale 1ns/10ps
 
 module wake_seq (
     input  wire       clk,

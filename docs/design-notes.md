@@ -820,3 +820,15 @@ Figures name the bench and corner that showed them.
   converter run gave no power: its window ended at the run's last point, which a `find ... at`
   printed with seven digits can overshoot; the window now ends 1 ns before it (ef16cdc; 111.4 uW in
   a hand run of that deck, build/nlfix).
+- Symptom (RV-1, run T): two runs void by d_cosim's "time reversal in Icarus Shim VPI" (converter at
+  2:1, VIN 2.5 V, tt: 3.6 ps; ratio change at ff_hot: 4.5 ps) and the load step at tt stopped at
+  0.83 us. Cause of the voids: the shim reports a step back of ngspice's time of more than one
+  Icarus tick after the logic has advanced; the logic's time precision was 1 ps, so ngspice's
+  routine step-backs of a few ps were reported, and an ngspice error voids a run. Fix: the logic's
+  time precision is 10 ps (`timescale 1ns/10ps in every module; no module has delays, the CLK period
+  is 20 ns); a step back of more than 10 ps would still be reported. Hand runs with it (signoff sim,
+  a copy of this tree, build/x): the converter at 2:1, VIN 2.5 V, tt ran clean with VOUT 1.08323 V,
+  ripple 46.975 mV, efficiency 64.06 % (the void run printed 1.08323 V, 46.973 mV, 64.05 %); the
+  ratio change at ff_hot ran clean, lowest VOUT 0.98887 V (0.98871 V printed by the void run), t_good
+  0.670 us; the load step at tt ran to its end (lowest VOUT 1.045 V): its stop moved with the
+  changed step sequence, as the earlier stops did, so the stops are not shown mended by this.
