@@ -1,18 +1,9 @@
 * converter: regulation, ripple, efficiency and input power at ratio rsel, VIN vin, load iload
-* From steady state by .ic (VOUT, the flying capacitors, VDRV within the pump's band: steady.inc):
-* the stage starts once vin_guard has decided (about 0.31 us: its taps settle) and vdrv_pump's
-* monitor says VDRV is ready; nothing holds VOUT (design review RV-8). The load (a conductance iload/1.1 V) connects at 0.33 us, as the stage
-* starts, as a core held in reset until its supply runs would. The figures' window runs from the
-* first firing after 0.5 us (or after the precharge path's first turn-off + 20 ns, if later, up to
-* t_stop - 0.45 us) to the last firing before t_stop (whole firing-to-firing spans, so no window
-* rule can fail a run that regulates: RV-1), so the window is 0.45 us or more; t_stop is 1.2 us at
-* 2:1 below vin_guard's VIN-high threshold (2.9 V), where PGOOD comes latest (below), and 1.05 us
-* elsewhere; with the change of energy stored in C_out and
-* the flying capacitors taken out (DR-7). With the precharge path enabled (PRE) anywhere in the
-* window, the figures take failing values (RV-8): VOUT 0 V, ripple 10 V, efficiency 0 %, power 1 W.
-* Printed: vout_avg_v, ripple_mv, eff_pct, p_in_uw (VIN and VDD), p_vin_uw, p_vdd_uw, vdrv_min_v
-* (lowest VDRV in the window, RV-6), pgood_low_ns (time with PGOOD low in the window, RV-5),
-* window_us; converter_post.py adds the switch figures (von_min_v and others).
+
+* The figures' window runs from the first firing after 0.5 us, or 20 ns after the precharge path
+* turns off if that is later (at most t_stop - 0.45 us), to the last firing before t_stop. The
+* change of energy stored in C_out and the flying capacitors is taken out. With PRE high anywhere
+* in the window every figure takes a failing value.
 .param rsel = 0
 .param vin = 2.6
 .param iload = 3m
@@ -36,6 +27,10 @@ ven EN 0 pwl(0 0 15n 0 15.1n {vdd})
 vlon lon 0 pwl(0 0 {t_load} 0 {t_load+1n} 1)
 bload VOUT 0 i = v(VOUT)*v(lon)*{iload/1.1}
 .control
+* reltol 1e-3 here, not the configuration's 2e-3: with 2e-3 the steps grow to about 70 ps while
+* the comparators' latches regenerate, and a Newton step that fails there leaves ngspice retrying
+* from a diverged guess down to "timestep too small"
+option reltol=1e-3
 tran 0.1n $&p_tstop 0 0.5n
 * a run that stopped early (a rejected time step) gives no figure
 let t_last = vecmax(time)
@@ -44,15 +39,9 @@ if t_last < t_end1
   echo "converter: the run stopped at $&t_last s"
   quit 1
 end
-* window edges: firings, seen as FIREP rising; with no load, where firings are rare, 0.5 us to t_stop
+* window edges: firings, seen as FIREP rising; with no load, 0.5 us to t_stop
 let half = p_vdd/2
-* the window opens at 0.5 us, or 20 ns after the precharge path's first turn-off (PGOOD) if later,
-* at most at t_stop - 0.45 us (a PRE still on then gives the failing values below); pre_w is PRE
-* forced high before 0.1 us and low in the last 10 ns, so that its fall, and this measure, always
-* exist. The latest start was 0.6 us at every point until run R: at 2:1, VIN 2.5 V PGOOD rises
-* 0.65 to 0.67 us after EN (vin_guard's VIN-high decision at about 0.49 us, then 8 strobes in
-* band), so the precharge path was on in the window at a point that regulates (design notes,
-* sixth session)
+* pre_w is PRE forced high before 0.1 us and low in the last 10 ns, so its fall always exists
 let ts0 = 0.5e-6
 let t_end10 = p_tstop - 10e-9
 let pre_w = v(xdut.pre)*(time lt t_end10) + p_vdd*(time lt 0.1e-6)
@@ -92,7 +81,7 @@ let p_out = v(VOUT)*v(VOUT)*v(lon)*p_iload/1.1
 meas tran e_vin integ pv_in from=$&tw0 to=$&tw1
 meas tran e_vdd integ pv_dd from=$&tw0 to=$&tw1
 meas tran e_out integ p_out from=$&tw0 to=$&tw1
-* stored energy at the window's edges: C_out and the twelve flying capacitors (taken from VIN's share)
+* stored energy at the window edges, taken from the VIN share
 let cout = 2n*p_capf
 let cfly = 100p*p_capf
 let e_st = 0.5*cout*v(VOUT)*v(VOUT)
