@@ -19,7 +19,8 @@ A run without switching (no load, VOUT above VREF throughout) prints no deadtime
 or t_strobe_gate_ns (stderr says so): a row that asks for one there gets no value and fails.
 A switch is on when its gate is 0.5 V beyond the lower (NMOS) or higher (PMOS) of its two
 terminals. The switches are found by what they connect (T or B to VIN, VOUT, VSS or the next B),
-and the phase each belongs to comes from model/avfi.py's switch table for the ratio run.
+and the phase each belongs to comes from model/avfi.py's switch table for the ratio run. A cell
+that lacks one of its seven switches, or holds one twice, fails the run.
 """
 import os
 import sys
@@ -38,6 +39,7 @@ T_FALL = 1.5e-9     # and its last part, where the gate already falls
 T_SKIP = 20e-9      # the operating point's first steps are left out
 RATIOS = {0: (2, 1), 1: (4, 3), 2: (3, 4)}
 PLATES = [f"xdut.{p}{i}{c}" for c in "ab" for i in (1, 2, 3) for p in "tb"]
+SWITCHES = ("tpp", "tpn", "to", "bi", "bo", "bg", "bl")
 
 
 def switch_name(pol, a, b, plate_t, plate_b):
@@ -52,6 +54,31 @@ def switch_name(pol, a, b, plate_t, plate_b):
     if "B" in names and any(n.startswith("xdut.b") for n in names - {"B"}) or names == {"B"}:
         return "bl"
     return None
+
+
+def power_switches(devices):
+    """{(pos, copy): {switch: (path, pol, nodes)}} of the six cells; the run fails unless every
+    cell holds each of the seven switches exactly once (42 in all)."""
+    cells = {}
+    for copy in "ab":
+        for pos in (1, 2, 3):
+            cell = f"xdut.xstage.xc{pos}{copy}"
+            found = {}
+            for path, kind, pol, nodes, params in devices:
+                if not path.startswith(cell + ".") or path.count(".") != cell.count(".") + 1:
+                    continue
+                sw = switch_name(pol, nodes["d"], nodes["s"], f"xdut.t{pos}{copy}",
+                                 f"xdut.b{pos}{copy}")
+                if sw is None:
+                    continue
+                if sw in found:
+                    fail(f"{cell}: {found[sw][0]} and {path} both act as {sw}")
+                found[sw] = (path, pol, nodes)
+            missing = sorted(set(SWITCHES) - set(found))
+            if missing:
+                fail(f"{cell}: no {', '.join(missing)} found in the netlist")
+            cells[(pos, copy)] = found
+    return cells
 
 
 def on_levels(t, drive):
@@ -78,10 +105,7 @@ def main():
     vec = read_raw(os.path.join(folder, "converter.raw"))
     time = vec["time"]
     keep = time >= T_SKIP
-    subckts, top = read_netlist(folder)
-    devices = flatten(subckts, top)
-    if not devices:
-        fail("no MOS devices found in the netlist")
+    switches = power_switches(flatten(*read_netlist(folder)))
 
     # --- plates
     plates = [vec.get(p) for p in PLATES]
@@ -96,19 +120,13 @@ def main():
     worst = (0.0, "")
     for copy in "ab":
         for pos in (1, 2, 3):
-            cell = f"xdut.xstage.xc{pos}{copy}"
             phase_of = {}
             for sw in table[pos]["A"]:
                 phase_of[sw] = "A"
             for sw in table[pos]["B"]:
                 phase_of[sw] = "B"
             rises = {"A": [], "B": []}   # per phase, each switch: (turn-ons, turn-offs, on at start)
-            for path, kind, pol, nodes, params in devices:
-                if not path.startswith(cell + ".") or path.count(".") != cell.count(".") + 1:
-                    continue
-                sw = switch_name(pol, nodes["d"], nodes["s"], f"xdut.t{pos}{copy}", f"xdut.b{pos}{copy}")
-                if sw is None:
-                    continue
+            for sw, (path, pol, nodes) in switches[(pos, copy)].items():
                 v = {t: voltage(vec, nodes[t]) for t in "dgs"}
                 if any(x is None for x in v.values()):
                     fail(f"{path}: a terminal's voltage is missing from the raw file")
@@ -150,8 +168,6 @@ def main():
                         if gaps:
                             gap, off_path = min(gaps)
                             deadtimes.append((gap, t_on, off_path, on_path))
-    if not worst[1]:
-        fail("no power switch found in the netlist")
     print(f"vdev_max_v = {worst[0]:.4g}")
     print(f"post: largest switch voltage at {worst[1]}", file=sys.stderr)
     # A run without switching (no load: VOUT above VREF throughout) has no dead time, on level or

@@ -21,7 +21,7 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 from spicepost import crossings, fail, flatten, read_netlist, read_raw, voltage  # noqa: E402
-from converter_post import PLATES, switch_name  # noqa: E402
+from converter_post import PLATES, power_switches  # noqa: E402
 
 T_SKIP = 20e-9
 T_ON = 50e-9
@@ -37,32 +37,22 @@ def main():
     plates = [vec.get(p) for p in PLATES]
     if any(p is None for p in plates):
         fail("a flying-capacitor plate is missing from the raw file")
-    worst, ons, found, drive_max = (0.0, ""), 0, 0, 0.0
-    for copy in "ab":
-        for pos in (1, 2, 3):
-            cell = f"xdut.xstage.xc{pos}{copy}"
-            for path, kind, pol, nodes, params in devices:
-                if not path.startswith(cell + ".") or path.count(".") != cell.count(".") + 1:
-                    continue
-                if switch_name(pol, nodes["d"], nodes["s"], f"xdut.t{pos}{copy}",
-                               f"xdut.b{pos}{copy}") is None:
-                    continue
-                v = {t: voltage(vec, nodes[t]) for t in "dgs"}
-                if any(x is None for x in v.values()):
-                    fail(f"{path}: a terminal's voltage is missing from the raw file")
-                found += 1
-                vd, vg, vs = (np.broadcast_to(v[t], time.shape)[keep] for t in "dgs")
-                peak = max(np.abs(vg - vs).max(), np.abs(vg - vd).max(), np.abs(vd - vs).max())
-                if peak > worst[0]:
-                    worst = (peak, path)
-                drive = (vg - np.minimum(vd, vs)) if pol == "n" else (np.maximum(vd, vs) - vg)
-                late = time[keep] >= T_ON
-                ons += len(crossings(time[keep][late], drive[late], V_DRIVEN, rising=True))
-                if drive[late][0] > V_DRIVEN:
-                    ons += 1
-                drive_max = max(drive_max, float(drive[late].max()))
-    if not found:
-        fail("no power switch found in the netlist")
+    worst, ons, drive_max = (0.0, ""), 0, 0.0
+    for cell in power_switches(devices).values():
+        for path, pol, nodes in cell.values():
+            v = {t: voltage(vec, nodes[t]) for t in "dgs"}
+            if any(x is None for x in v.values()):
+                fail(f"{path}: a terminal's voltage is missing from the raw file")
+            vd, vg, vs = (np.broadcast_to(v[t], time.shape)[keep] for t in "dgs")
+            peak = max(np.abs(vg - vs).max(), np.abs(vg - vd).max(), np.abs(vd - vs).max())
+            if peak > worst[0]:
+                worst = (peak, path)
+            drive = (vg - np.minimum(vd, vs)) if pol == "n" else (np.maximum(vd, vs) - vg)
+            late = time[keep] >= T_ON
+            ons += len(crossings(time[keep][late], drive[late], V_DRIVEN, rising=True))
+            if drive[late][0] > V_DRIVEN:
+                ons += 1
+            drive_max = max(drive_max, float(drive[late].max()))
     print(f"vdev_max_v = {worst[0]:.4g}")
     print(f"post: largest switch voltage at {worst[1]}", file=sys.stderr)
     print(f"vnode_min_v = {min(p[keep].min() for p in plates):.4g}")

@@ -27,16 +27,19 @@ def read_raw(path):
     if marker < 0:
         fail(f"{path}: not a binary raw file")
     header = data[:marker].decode(errors="replace")
-    nvars = int(re.search(r"No\. Variables:\s*(\d+)", header)[1])
-    npoints = int(re.search(r"No\. Points:\s*(\d+)", header)[1])
-    if "complex" in re.search(r"Flags:\s*(.*)", header)[1]:
+    fields = {key: re.search(rf"(?m)^{re.escape(key)}:\s*({pattern})\s*$", header)
+              for key, pattern in (("Flags", ".*"), ("No. Variables", r"\d+"), ("No. Points", r"\d+"))}
+    if not all(fields.values()):
+        fail(f"{path}: the header lacks flags, variables or points")
+    if "complex" in fields["Flags"][1]:
         fail(f"{path}: complex data, not a transient")
-    names = []
+    nvars, npoints = int(fields["No. Variables"][1]), int(fields["No. Points"][1])
     lines = header.split("Variables:", 2)[-1].strip().splitlines()
-    for line in lines[:nvars]:
-        fields = line.split()
-        names.append(fields[1].lower())
-    values = np.frombuffer(data[marker + 8:], dtype=np.float64)
+    names = [line.split()[1].lower() for line in lines[:nvars] if len(line.split()) >= 3]
+    if len(names) != nvars or nvars == 0 or npoints == 0:
+        fail(f"{path}: {len(names)} variables listed, {nvars} declared, {npoints} points")
+    body = data[marker + 8:]
+    values = np.frombuffer(body[: len(body) // 8 * 8], dtype=np.float64)
     if values.size < nvars * npoints:
         fail(f"{path}: {values.size // nvars} of {npoints} points")
     values = values[: nvars * npoints].reshape(npoints, nvars)
@@ -72,12 +75,14 @@ def read_netlist(folder):
     seen = set()
 
     def load(path):
-        if path in seen or not path.exists():
+        if path in seen:
             return
+        if not path.exists():
+            fail(f"{path}: included by the netlist, missing")
         seen.add(path)
         text = path.read_text(errors="replace")
         texts.append(text)
-        for inc in re.findall(r"(?im)^\.include\s+['\"]?([^'\"\s]+)", text):
+        for inc in re.findall(r"(?im)^\.inc(?:lude)?\s+['\"]?([^'\"\s]+)", text):
             load((path.parent / inc) if not os.path.isabs(inc) else Path(inc))
 
     load(folder / "run.sp")
