@@ -1,18 +1,8 @@
 clkgen: toggles, non-overlap, class steps, reset to INIT = 0 and INIT = 1 (outputs 10 fF each)
-* 0-20 ns reset with INIT = 0; release at 20 ns (phase A comes up); TOG rises at 40, 60, 80 ns
-* (A->B, B->A, A->B); 100 ns reset with INIT = 1; release at 110 ns (phase B); TOG at 130 ns (B->A).
-* Edges are read at VDD/2.
-*   t_tog_edge_ns        TOG rise to the first output edge (the old phase's fall), worst of 4 toggles
-*   t_nonoverlap_min_ns  last fall of the old phase to the first rise of the new one, least of 4
-*   t_class_step_min_ns  the bottom-plate classes (1 and 3, together) to class 2 (the top-plate
-*                        switches): class 2's rise less the later of classes 1 and 3, least of the
-*                        6 phase starts (clkgen's order since the third cut: bottom plate first)
-*   t_fall_spread_ns     spread of the three falls of a phase, worst
-*   t_first_on_ns        TOG rise to the new phase's class-1 rise, worst (loop latency to the drivers)
-*   e_toggle_pj          energy from VDD a toggle, mean of the toggles at 40, 60 and 80 ns
-*   i_idle_vdd_ua        mean VDD current with TOG low and no reset edge, 142..150 ns
-*   ok_reset             1 when reset holds all six low and releases into INIT's phase; the deck
-*                        fails (prints nothing) otherwise, or when a toggle lands in the wrong phase
+
+* Reset with INIT = 0 until 20 ns, TOG at 40, 60 and 80 ns, reset with INIT = 1 at 100 ns,
+* release at 110 ns, TOG at 130 ns. Edges are read at VDD/2. The deck prints nothing when
+* reset or a toggle leaves the wrong phase.
 .param tr=50p
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -21,7 +11,8 @@ vtog togs 0 pwl(0 0 40n 0 {40n+tr} {vdd} 48n {vdd} {48n+tr} 0 60n 0 {60n+tr} {vd
 vrst rst_b 0 pwl(0 0 20n 0 {20n+tr} {vdd} 100n {vdd} {100n+tr} 0 110n 0 {110n+tr} {vdd})
 vinit init 0 pwl(0 0 95n 0 {95n+tr} {vdd})
 xdut togs rst_b init vdd vss pa1 pa2 pa3 pb1 pb2 pb3 clkgen
-* estimate: each enable drives about 7 lv gates of the cell's AND-OR decode and its wire
+
+* each enable drives about 7 decode gates and wire (estimate)
 cpa1 pa1 0 10f
 cpa2 pa2 0 10f
 cpa3 pa3 0 10f
@@ -35,7 +26,8 @@ run
 let vsup = mean(v(vdd))
 let vh = vsup/2
 let ok = 1
-* --- reset levels: all low in reset; INIT's phase high after release
+
+* reset levels
 meas tran r1 find v(pa1) at=15n
 meas tran r2 find v(pa2) at=15n
 meas tran r3 find v(pa3) at=15n
@@ -50,8 +42,8 @@ meas tran r4 find v(pb1) at=105n
 meas tran r5 find v(pb2) at=105n
 meas tran r6 find v(pb3) at=105n
 let ok = ok and (r1 lt 0.1*vsup) and (r2 lt 0.1*vsup) and (r3 lt 0.1*vsup) and (r4 lt 0.1*vsup) and (r5 lt 0.1*vsup) and (r6 lt 0.1*vsup)
-* after release with INIT = 0 (35 ns) phase A, with INIT = 1 (125 ns) phase B; after each toggle
-* (55, 75, 95, 145 ns) the other phase
+
+* phase after release and after each toggle
 foreach tm 35n 75n 145n
   meas tran r1 find v(pa1) at=$tm
   meas tran r2 find v(pa2) at=$tm
@@ -75,7 +67,8 @@ if ok_reset eq 0
   echo "clkgen bench: a level after reset or a toggle is wrong"
   quit 1
 end
-* --- class steps at each phase start: A at 20, 60, 130 ns; B at 40, 80, 110 ns
+
+* class steps at each phase start
 let step_min = 1
 foreach ts 20n 60n 130n
   let f1 = -1
@@ -103,7 +96,8 @@ foreach ts 40n 80n 110n
   end
   let step_min = min(step_min, f2 - max(f1, f3))
 end
-* --- toggles: A -> B at 40 and 80 ns, B -> A at 60 and 130 ns (TOG crosses VDD/2 25 ps after start)
+
+* toggles
 let edge_max = 0
 let gap_min = 1
 let spread_max = 0

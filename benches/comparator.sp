@@ -1,14 +1,8 @@
 comparator: resolution at 5 mV overdrive, FIRE and FIREP for both signs, energy a strobe (INN 1.09 V, CLK 50 MHz)
-* Six strobes (CLK rises at 10, 30, ... 110 ns): INP = INN + 5 mV (no fire), twice; INN - 5 mV (fire),
-* twice; INN + 5 mV, twice. INP moves only while CLK is low.
-*   t_res_ns      the later of CLK rise -> FIREP rise (fire) and CLK rise -> FIRE fall (no fire)
-*   t_firep_ns    CLK rise -> FIREP rise, t_fire_ns CLK rise -> FIRE rise, t_nofire_ns CLK rise -> FIRE fall
-*   t_rtz_ns      CLK fall -> FIREP fall (return to zero)
-*   e_strobe_pj   energy from VDD a strobe, mean of the six (outputs loaded by 10 fF each)
-*   i_idle_vdd_ua mean VDD current with CLK running and no firing (the last two strobes, 90..130 ns)
-*   ok_fire       1 when FIREP stays below 10 % of VDD on "no fire" strobes (no glitch from the
-*                 outputs' common-mode dip), FIRE stays above 90 % through precharge and follows
-*                 each decision; the deck fails (prints nothing) otherwise
+
+* Six strobes from 10 ns: INP = INN + 5 mV twice, INN - 5 mV twice, INN + 5 mV twice, moved
+* while CLK is low. The deck prints nothing when FIREP glitches past 10 % of VDD on a no-fire
+* strobe or FIRE does not follow a decision.
 .param vref=1.09 od=5m tr=50p
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -16,8 +10,8 @@ vclk clk 0 pulse(0 {vdd} 10n {tr} {tr} {10n-tr} 20n)
 vinn inn 0 {vref}
 vinp inp 0 pwl(0 {vref+od} 45n {vref+od} 45.1n {vref-od} 85n {vref-od} 85.1n {vref+od})
 xdut inp inn clk vdd vss fire firep comparator
-cfire fire 0 10f   $ estimate: the logic input that FIRE meets in the top (d_cosim bridge and wire)
-cfirep firep 0 10f $ estimate: likewise for FIREP
+cfire fire 0 10f  $ estimate: the logic input
+cfirep firep 0 10f  $ estimate
 .save v(vdd) v(clk) v(fire) v(firep) i(vdd)
 .tran 5p 130n
 .control
@@ -34,8 +28,8 @@ let hold = -1
 let hold0 = -1
 let q = 0
 let qi = 0
-* FIRE's first edge may come from the latch's undefined state at the operating point; the strobe
-* at 10 ns sets it, and every edge measured below is looked for after the first two strobes
+
+* the first two strobes settle the latch's start state
 meas tran t_firep trig v(clk) val=$&vh rise=3 targ v(firep) val=$&vh rise=1 td=45n
 meas tran t_fire trig v(clk) val=$&vh rise=3 targ v(fire) val=$&vh rise=1 td=45n
 meas tran t_nofire trig v(clk) val=$&vh rise=5 targ v(fire) val=$&vh fall=1 td=85n

@@ -1,12 +1,8 @@
-comparator_inband: the in-band (PGOOD) comparator with its reference divider in place (design review RV-5)
-* The comparator reads VOUT (INP) against vref_div's decoupled tap VREF_LO = 24/25 VREF (INN), strobed
-* at 50 MHz for 2 us. VOUT is a triangle from 1.01 to 1.13 V with a 310 ns period (not a multiple
-* of the 20 ns strobe period), so the strobes sample it at many distances from the threshold, as a
-* converter window's ripple does. Printed:
-*   kick_mv           largest excursion of the tap from its mean over the run (strobe kicks)
-*   wrong_decisions   strobes whose decision (FIRE, 5 ns after the strobe) disagrees with VOUT at
-*                     the strobe against the tap's mean, where the two differ by more than 5 mV
-*   strobes           strobes judged (a check of the bench)
+comparator_inband: the in-band (PGOOD) comparator with its reference divider in place
+
+* VOUT is a 1.01 to 1.13 V triangle of 310 ns, strobed at 50 MHz for 2 us, so strobes fall at
+* many distances from the threshold. A wrong decision is one that disagrees with VOUT against
+* the tap's mean by more than 5 mV.
 .param vref=1.09
 vdd vdd 0 {vdd}
 vrefsrc vref 0 {vref}
@@ -16,7 +12,7 @@ vinp inp 0 pwl(0 1.07 77.5n 1.13 232.5n 1.01 387.5n 1.13 542.5n 1.01 697.5n 1.13
 + 2092.5n 1.01)
 xdiv vref 0 vref_lo vref_g vref_div
 xdut inp vref_lo clk vdd 0 below below_p comparator
-cfire below 0 10f   $ estimate: the logic's input bridge and wire
+cfire below 0 10f  $ estimate: the logic input
 cfirep below_p 0 10f
 .save v(inp) v(vref_lo) v(below) v(clk)
 .csparam p_vdd = {vdd}

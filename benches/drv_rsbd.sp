@@ -1,32 +1,8 @@
 drv_rsbd: the switch drivers on their switches, IN 25 MHz, VDRV at the pump's lowest level under a six-cell burst
-* Each copy has its own VDD, VDRV and (P driver) VIN sources, so that each driver's energy is its
-* own. Every driver decodes in = (PA & SELA) | (PB & SELB): here PA pulses (high 20 ns of 40 ns,
-* from 10 ns), SELA = VDD, PB = SELB = 0. VDRV ramps from 0 in 2..7 ns (as from the pump at
-* power-up) to 2*VDD - dvl: dvl = the drop below 2*VDD the cell bench saw at each corner under a
-* six-cell firing in every cycle (avfi_cell vdrv_min_v, extracted cell, third cut: 1.932 / 2.174 /
-* 2.249 V at ss_cold / tt / ff_hot; the schematic's 1.915 / 2.074 / 2.231 V are lower and kept;
-* the drops rounded up; the corner is told by its VDD). Figures from cycles 2 and 3 (PA rising at
-* 50 and 90 ns).
-*   1 n     drv_rsbd_n nu=2.4 kb=2.0 (BO, BL) on 120 um: plate 100 pF and rail 1 nF at 1.1 V;
-*           10 mA through the switch 55.5..67.5 ns (ron_n_ohm)
-*   2 nvin  drv_rsbd_n nu=2.8 kb=2.4 (TP_N, BI) on 140 um, SB = 1.8 V (VIN at the top of 3:4: the
-*           lowest k*(SB + VDRV) - SB)
-*   3 to    drv_rsbd_n nu=2.0 kb=2.0 (TO) on 100 um, SB = VOUT 1.1 V, plate at 1.1 V, gate parked
-*           at VSS as BO's; 10 mA (ron_to_ohm)
-*   4 ng    drv_rsbd_ng nu=2.8 (BG) on 140 um, SB = VSS, plate at 0
-*   5 p     drv_rsbd_p on 360 um TP_P at VIN = vinp (2.6 V): energy and delay
-*   6 p17   drv_rsbd_p at VIN 1.7 V, 10 mA from T (ron_p_ohm)
-*   7 dis   drv_rsbd_n: one cycle, then VDRV to 0 (130..180 ns) with PA low, then plate and rail to
-*           0 (200..260 ns) and released: G must stay at VSS (vdis_max_v)
-*   8 lift  drv_rsbd_n nu=2.4 kb=2.0: plate grounded while off, lifted to 1.4 V 0.5 ns before
-*           turn-on (B after TP_P closes in 2:1): the on level as the plate meets the rail from above
-* Figures (benches/drv_rsbd_post.py): von_min_v (copies 1..4, 8: lowest G above the lower terminal
-* from 3 ns after PA rises to its fall; von_<copy>_v each), voff_max_v (highest from 3 ns after
-* PA falls), t_on_<copy>_ns / t_off_<copy>_ns (PA at 50 % to the switch on / off: G 0.5 V beyond
-* its lower terminal; P: 0.5 V below VIN), e_<copy>_pj (energy an on-off cycle: VDD, VDRV counted
-* at 2*VDD a coulomb as a doubler costs, and VIN for the P driver), ron_*_ohm, vdev_max_v (every
-* hv device of drivers and switches), vdis_max_v, i_idle_vdd_ua (copies 1..5, VDD and VDRV
-* current with PA low, 220..300 ns (90 ns after the last cycle), VDRV counted at 2x).
+
+* Each copy has its own supplies, so each driver's energy is its own. PA pulses 20 ns of 40 ns,
+* SELA = VDD. VDRV ramps from 0 to 2 VDD - dvl, the lowest the cell bench sees under a six-cell
+* firing. Figures come from benches/drv_rsbd_post.py over cycles 2 and 3.
 .param dvl={vdd < 1.1 ? 0.25 : (vdd < 1.25 ? 0.33 : 0.41)} vinp=2.6
 .model swaux sw vt=0.5 vh=0.1 ron=20 roff=1e10
 vpa pa 0 pwl(0 0 10n 0 10.1n {vdd} 30n {vdd} 30.1n 0 50n 0 50.1n {vdd} 70n {vdd} 70.1n 0
@@ -35,7 +11,7 @@ vpa7 pa7 0 pwl(0 0 10n 0 10.1n {vdd} 30n {vdd} 30.1n 0)
 vsel sel 0 {vdd}
 vrail rail 0 1.1
 
-* ---- copy 1: n
+* copy 1, n: bo and bl on 120 um, 10 mA
 vdd1 vdd1 0 {vdd}
 vdrv1 vdrv1 0 pwl(0 0 2n 0 7n {2*vdd-dvl})
 xd1 pa sel 0 0 vdd1 vdrv1 0 sa1 sb1 g1 drv_rsbd_n nu=2.4 kb=2.0
@@ -46,7 +22,7 @@ crl1 sb1 0 1n
 rrl1 sb1 rail 5
 iload1 0 sa1 pwl(0 0 55n 0 55.5n 10m 67.5n 10m 68n 0)
 
-* ---- copy 2: nvin
+* copy 2, nvin: tp_n and bi on 140 um, SB at 1.8 V
 vdd2 vdd2 0 {vdd}
 vdrv2 vdrv2 0 pwl(0 0 2n 0 7n {2*vdd-dvl})
 vrail2 rail2 0 1.8
@@ -57,7 +33,7 @@ cpl2 sa2 0 100p
 crl2 sb2 0 1n
 rrl2 sb2 rail2 5
 
-* ---- copy 3: to
+* copy 3, to on 100 um, SB at VOUT, 10 mA
 vdd3 vdd3 0 {vdd}
 vdrv3 vdrv3 0 pwl(0 0 2n 0 7n {2*vdd-dvl})
 xd3 pa sel 0 0 vdd3 vdrv3 0 sa3 sb3 g3 drv_rsbd_n nu=2.0 kb=2.0
@@ -68,7 +44,7 @@ crl3 sb3 0 1n
 rrl3 sb3 rail 5
 iload3 0 sa3 pwl(0 0 55n 0 55.5n 10m 67.5n 10m 68n 0)
 
-* ---- copy 4: ng
+* copy 4, ng: bg on 140 um
 vdd4 vdd4 0 {vdd}
 vdrv4 vdrv4 0 pwl(0 0 2n 0 7n {2*vdd-dvl})
 xd4 pa sel 0 0 vdd4 vdrv4 0 sa4 0 g4 drv_rsbd_ng nu=2.8
@@ -76,7 +52,7 @@ xsw4 sa4 g4 0 0 sg13_hv_nmos w=140u l=0.45u ng=14 as=27.2p ad=23.8p ps=165.4u pd
 cgw4 g4 0 20f
 cpl4 sa4 0 100p
 
-* ---- copy 5: p at vinp; the driver's supply and the switch's VIN side are separate sources
+* copy 5, p on 360 um at vinp
 vdd5 vdd5 0 {vdd}
 vdrv5 vdrv5 0 pwl(0 0 2n 0 7n {2*vdd-dvl})
 vsup5 vsup5 0 {vinp}
@@ -86,7 +62,7 @@ xsw5 t5 g5 vsw5 vsw5 sg13_hv_pmos w=360u l=0.4u ng=36 as=64.6p ad=61.2p ps=392.9
 cgw5 g5 0 50f
 cpl5 t5 0 100p
 
-* ---- copy 6: p at 1.7 V, 10 mA from T
+* copy 6, p at 1.7 V, 10 mA
 vdd6 vdd6 0 {vdd}
 vdrv6 vdrv6 0 pwl(0 0 2n 0 7n {2*vdd-dvl})
 vsup6 vsup6 0 1.7
@@ -96,7 +72,7 @@ cgw6 g6 0 50f
 cpl6 t6 0 100p
 iload6 t6 0 pwl(0 0 55n 0 55.5n 10m 67.5n 10m 68n 0)
 
-* ---- copy 7: dis
+* copy 7, dis: VDRV removed, G must stay at VSS
 vdd7 vdd7 0 {vdd}
 vdrv7 vdrv7 0 pwl(0 0 2n 0 7n {2*vdd-dvl} 130n {2*vdd-dvl} 180n 0)
 xd7 pa7 sel 0 0 vdd7 vdrv7 0 sa7 sb7 g7 drv_rsbd_n nu=2.4 kb=2.0
@@ -110,7 +86,7 @@ sfeed7 sb7 rail ctl7a 0 swaux
 sdisa7 sa7 0 ctl7b 0 swaux
 sdisb7 sb7 0 ctl7b 0 swaux
 
-* ---- copy 8: lift
+* copy 8, lift: plate lifted to 1.4 V before turn-on
 vdd8 vdd8 0 {vdd}
 vdrv8 vdrv8 0 pwl(0 0 2n 0 7n {2*vdd-dvl})
 xd8 pa sel 0 0 vdd8 vdrv8 0 sa8 sb8 g8 drv_rsbd_n nu=2.4 kb=2.0

@@ -1,15 +1,14 @@
-* macro.inc: the libscrationalsupply macro hooked to its bench sources (included by the decks).
-* The deck sets .param rsel (0 2:1, 1 4:3, 2 3:4), rnew and t_rat (below), vin and iload, and its
-* own VIN, EN and load.
+* macro.inc: the macro and its bench sources, included by the whole-circuit decks
 .include ../cells/avfi_stage.spice
 .include ../cells/scsupply.spice
 .param vref = 1.09
 vdd VDD 0 {vdd}
 vrefsrc VREF 0 {vref}
-* 50 MHz, first strobe (rising edge) at 10 ns
+
+* 50 MHz, first strobe at 10 ns
 vclk CLK 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
-* RATIO pins: rsel until t_rat, then rnew (3 = RATIO 11, parked); a deck that keeps its ratio sets
-* rnew = rsel and t_rat beyond its end
+
+* RATIO pins: rsel until t_rat, then rnew (3 parks)
 vr1 RATIO1 0 pwl(0 {rsel == 2 ? vdd : 0} {t_rat} {rsel == 2 ? vdd : 0}
 + {t_rat+0.1n} {rnew >= 2 ? vdd : 0})
 vr0 RATIO0 0 pwl(0 {rsel == 1 ? vdd : 0} {t_rat} {rsel == 1 ? vdd : 0}

@@ -1,19 +1,7 @@
 * pdown: precharge current at VIN {vin} into VOUT held at 1.0 V; discharge (DIS1, DIS2) with R34 = 1; off current
-* One transient, as the wake-up sequencer drives pdown (5 cycles of DIS1, 5 of DIS2, 20 ns a cycle):
-*   0.1-0.6 us   PRE high, FIRE high except 0.3-0.35 us: i_pre_ma is the mean current into VOUT
-*                over 0.5-0.6 us; t_start_ns from PRE to 5 mA, t_on_ns from FIRE (again high at
-*                0.35 us) to 5 mA.
-*   0.6-0.7 us   DIS1, 0.7-0.8 us DIS2, R34 = 1 (3:4), then all released.
-*   0.9-1.0 us   i_off_ua: mean current from VIN and VDD with PRE, DIS1 and DIS2 low (from the
-*                transient, not .op), as i_off_vin_ua and i_off_vdd_ua too.
-* Loads on the plates (ideal capacitors; the cell's own parasitics are estimates):
-*   cell 1a   100 pF T1A-B1A, V_C = 2.2 V (T1A 2.8 V, B1A 0.6 V): DIS1 grounds B1A, DIS2 then
-*             discharges the capacitor through T1A's and B1A's pull-downs in series.
-*   B2A, T2A  100 pF each to VSS from 2.2 V: a plain 100 pF node in each step.
-*   cell 3a   100 pF T3A-B3A, V_C = -0.6 V (T below B, as 3:4 leaves it): R34 makes DIS1 ground T3A
-*             first; DIS2 then grounds B3A while T3A is held.
-* t_dis_ns: the longest time from a step's DIS edge to its 100 pF node below 0.1 V (t_dis1_ns: B2A
-* in step 1; t_dis2_ns: T1A and T2A in step 2). vnode_min_v: lowest plate over 0.6-1.0 us.
+* PRE is high from 0.1 to 0.6 us with FIRE low over 0.3 to 0.35 us, then DIS1 and DIS2 run
+* 0.1 us each as the sequencer drives them, and the off current is taken over 0.9 to 1.0 us.
+* Cell 1a holds 2.2 V and cell 3a -0.6 V, as 3:4 leaves it.
 .param vin = 1.7
 vdd VDD 0 {vdd}
 vvin VIN 0 {vin}
@@ -24,18 +12,22 @@ vdis1 DIS1 0 pwl(0 0 600n 0 600.1n {vdd} 700n {vdd} 700.1n 0)
 vdis2 DIS2 0 pwl(0 0 700n 0 700.1n {vdd} 800n {vdd} 800.1n 0)
 vr34 R34 0 {vdd}
 xdut DIS1 DIS2 R34 R34 PRE FIRE VDD VIN VOUT 0 T1A B1A T2A B2A T3A B3A T1B B1B T2B B2B T3B B3B pdown
-* cell 1a: flying capacitor and estimated plate parasitics (0.5 pF each, to VSS)
+
+* cell 1a, plate parasitics estimated
 c1a T1A B1A 100p
 ct1a T1A 0 0.5p
 cb1a B1A 0 0.5p
+
 * plain 100 pF nodes
 cb2a B2A 0 100p
 ct2a T2A 0 100p
-* cell 3a: V_C = -0.6 V
+
+* cell 3a
 c3a T3A B3A 100p
 ct3a T3A 0 0.5p
 cb3a B3A 0 0.5p
-* the other plates: 1 pF each
+
+* other plates
 ct1b T1B 0 1p
 cb1b B1B 0 1p
 ct2b T2B 0 1p
@@ -62,7 +54,8 @@ if (ipre lt 0) or (ist lt 0) or (ion lt 0) or (td1 lt 0) or (td2a lt 0) or (td2b
   echo "pdown: a measure failed (precharge never reached 5 mA or a node never fell below 0.1 V)"
   quit 1
 end
-* every node grounded in step 1 stays grounded through step 2
+
+* a node grounded in step 1 stays grounded in step 2
 meas tran b1a_end find v(B1A) at=795n
 meas tran t3a_end find v(T3A) at=795n
 meas tran b3a_end find v(B3A) at=795n

@@ -1,14 +1,7 @@
-* powerdown: current with EN low after the discharge (VIN 3.3 V, 2:1), and the plates through the
-* discharge after 3:4 (design review RV-4): params rsel, vin, pdcase
-*   pdcase 0  2:1 at VIN 3.3 V from steady state; EN falls at 0.1 us; i_pd_ua is the mean of the
-*             VIN and VDD currents from 0.5 to 0.7 us, from a transient (DR-8; no .op)
-*   pdcase 1  3:4 running (rsel 2, VIN 1.7 V, 3 mA) from steady state; RATIO to 11 (parked) at
-*             0.5 us, EN low at 0.6 us: the discharge order of each cell 3 (T3 first where it
-*             was left in phase B, r34a / r34b) must hold through the park and the power-down
-*   pdcase 2  as 1, with RATIO changed to 2:1 in the same edge as EN falling (0.6 us)
-* vnode_min_v is the lowest plate from the first change to the end (DR-9: >= -0.3 V).
-* In cases 1 and 2 i_pd_ua is printed too (from 0.95 to 1.05 us), for information.
-* The in-band divider's current comes from the bench reference and is not counted.
+* powerdown: current with EN low after the discharge, and the plates through the discharge
+* pdcase 0 is 2:1 at VIN 3.3 V with EN falling at 0.1 us, and i_pd_ua is the mean VIN and VDD
+* current over 0.5 to 0.7 us. pdcase 1 parks 3:4 at 0.5 us and drops EN at 0.6 us, and pdcase 2
+* changes RATIO in the same edge as EN. vnode_min_v is the lowest plate from the first change on.
 .param rsel = 0
 .param vin = 3.3
 .param iload = 0
@@ -23,14 +16,16 @@
 .include macro.inc
 .include steady.inc
 vinsrc VIN 0 {vin}
-* EN low through the first strobe (the logic takes its reset from EN at a CLK edge), high, low at t_off
+
+* EN low through the first strobe, high, low at t_off
 ven EN 0 pwl(0 0 15n 0 15.1n {vdd} {t_off} {vdd} {t_off+0.1n} 0)
 gload VOUT 0 VOUT 0 {iload/1.1}
 .save v(VOUT) i(vinsrc) i(vdd) v(xdut.pre) v(xdut.r34a) v(xdut.r34b) v(xdut.dis1) v(xdut.dis2) v(EN) v(RATIO0) v(RATIO1) v(xdut.t1a) v(xdut.b1a) v(xdut.t2a) v(xdut.b2a)
 + v(xdut.t3a) v(xdut.b3a) v(xdut.t1b) v(xdut.b1b) v(xdut.t2b) v(xdut.b2b) v(xdut.t3b) v(xdut.b3b)
 .control
 tran 0.1n $&p_t_end 0 0.5n
-* a run that stopped early (a rejected time step) gives no figure
+
+* a run that stopped early gives no figure
 let t_last = vecmax(time)
 if t_last < p_t_end*0.999
   echo "powerdown: the run stopped at $&t_last s"
@@ -41,9 +36,8 @@ let ta = p_t_end - 0.2e-6
 let tb = p_t_end
 meas tran i_pd avg i_tot from=$&ta to=$&tb
 meas tran i_vin avg i(vinsrc) from=$&ta to=$&tb
-* from the first change (the stage's last toggle, 4 to 10 ns after a CLK rise, has ended by then:
-* RATIO and EN change on a CLK fall), so that switching in regulation (the converter's vnode rows)
-* is not counted here
+
+* from the first change, after the stage's last toggle
 let t0 = p_t_off
 if p_t_rat < p_t_off
   let t0 = p_t_rat

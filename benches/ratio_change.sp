@@ -1,10 +1,5 @@
-* ratio_change: VOUT through a ratio change at 3 mA, 4:3 to 2:1 at VIN 2.5 V (design review DR-11)
-* From steady state by .ic in 4:3; the RATIO pins change at 0.4 us (the stage runs from about 0.33 us). The sequencer restarts: the
-* stage parks, the precharge path (fired by the comparator) holds VOUT through the discharge
-* (DIS1, DIS2: 0.2 us), vin_guard decides the new ceiling (0.32 us), and the stage starts in 2:1.
-* Printed: vout_min_v, the lowest VOUT from the change to the end (>= 1.0 V); t_good_us, the time
-* from the change to PGOOD high again (1000 when PGOOD has not risen by the end: a failing value
-* for any row on it); vout_end_v, the mean VOUT over the last 0.1 us.
+* ratio_change: VOUT through a ratio change at 3 mA, 4:3 to 2:1 at VIN 2.5 V
+* RATIO changes at 0.4 us. t_good_us is 1000 when PGOOD has not risen again by the end.
 .param rsel = 1
 .param vin = 2.5
 .param iload = 3m
@@ -14,7 +9,8 @@
 .include macro.inc
 .include steady.inc
 vinsrc VIN 0 {vin}
-* EN low through the first strobe (10 ns): the logic takes its reset from EN at a CLK edge
+
+* EN low through the first strobe, which resets the logic
 ven EN 0 pwl(0 0 15n 0 15.1n {vdd})
 gload VOUT 0 VOUT 0 {iload/1.1}
 .save v(VOUT) v(xdut.pre) v(PGOOD) v(RATIO0) v(RATIO1) v(xdut.rst_n) v(xdut.dis1) v(xdut.dis2) v(xdut.fire)
@@ -22,7 +18,8 @@ gload VOUT 0 VOUT 0 {iload/1.1}
 + v(xdut.b2b) v(xdut.t3b) v(xdut.b3b) i(vinsrc)
 .control
 tran 0.1n 1.3u 0 0.5n
-* a run that stopped early (a rejected time step) gives no figure
+
+* a run that stopped early gives no figure
 let t_last = vecmax(time)
 if t_last < 1.299e-6
   echo "ratio_change: the run stopped at $&t_last s"

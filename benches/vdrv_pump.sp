@@ -1,24 +1,8 @@
 vdrv_pump: start-up, monitor levels, six-cell firing bursts, idle power, EN low (CLK 50 MHz)
-* 0-20 ns EN low, VDRV at 0 V by .ic; EN high at 20 ns, no load until 0.6 us.
-* 0.6-1.4 us: a six-cell firing in every CLK period (the worst case: the loop fires at every strobe),
-*   each a burst of qcell a cell toggle drawn from VDRV, six at once, 6 ns after the CLK rise (the
-*   strobe-to-gate delay), over 1 ns. qcell is the VDRV charge a cell toggle at 2:1 from the cell
-*   bench (avfi_cell.sp: e_vdrv_pj / 2*VDD, 1.25..1.63 pC over the corners, rounded up).
-* 1.4-2.4 us a steady 20 uA (leakage-like): the monitor cycles the pump between its two levels.
-* 2.4-11.4 us no load (idle: the monitor's own current and leakage drain VDRV, and the pump
-*   refills its band now and then). 11.4 us EN low.
-*   t_start_us       EN rise to VDRV first at 95 % of 2*VDD (from 0 V, no load)
-*   t_rdy_us         EN rise to RDY rise
-*   vdrv_rdy_v       VDRV at RDY rise (the monitor's rising level);  dv_rdy_mv = 2*VDD - vdrv_rdy_v
-*   vdrv_hi_v, vdrv_lo_v  highest and lowest VDRV under the 20 uA, 1.8-2.4 us: the band the
-*                    monitor keeps (its two levels plus one pump edge of overshoot)
-*   vdrv_burst_min_v lowest VDRV under the bursts, 0.8-1.4 us; vdrv_burst_v its mean
-*   p_idle_uw        power from VDD with EN high and no load, mean over 3.0-11.4 us, refills
-*                    included (budget 40 uW)
-*   i_idle_vdd_ua    the same as a current
-*   i_off_ua         mean current from VDD with EN low, 11.8-12.2 us (VDRV still charged)
-*   rdy_off_v        RDY at 12.2 us (must be low with EN low)
-*   vnode_max_v      highest flying node (n1, n2) or VDRV, against VSS, over the run
+
+* EN rises at 20 ns with VDRV at 0 V. From 0.6 to 1.4 us six cell bursts of qcell load VDRV
+* 6 ns after every CLK rise, from 1.4 to 2.4 us a steady 20 uA, then no load until EN falls
+* at 11.4 us. qcell is the VDRV charge of a cell toggle in the cell bench, rounded up.
 .param tr=50p qcell=1.7p
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -1,23 +1,19 @@
 vin_guard: OVER and VIN-high thresholds of each tap, and the VIN current in power-down
-* VIN ramps slowly up and down across each tap's threshold (GSEL one-hot, 4.5 us a tap); the guard
-* is strobed every 4 CLK periods as the logic does (GEN high from a CLK fall to the next, around
-* one rise). A threshold is the mean of VIN at the first "above" decision on the way up and at
-* the first "below" on the way down, which cancels the tap's settling lag (about 80 ns x
-* 0.15 V/us = 12 mV) and halves the 12 mV step between decisions.
-*   thr_34_v thr_43_v thr_21_v   OVER thresholds (3:4, 4:3, 2:1; DR-10: above the span's end and
-*                                at most its end + 0.1 V)
-*   thr_hi_v                     2:1 VIN-high (RV-9: about 2.9 V)
-*   i_off_na                     VIN current with EN low (from a transient), VIN 3.3 V
-* Each window: 0.25 us at thr - 0.15 V, up to thr + 0.15 V in 2 us, down in 2 us, 0.25 us low.
-* A decision that never comes fails the run (quit 1).
+
+* VIN ramps 0.3 V up and down across each tap's threshold in 4.5 us windows while the guard is
+* strobed every 4 CLK periods. A threshold is the mean of VIN at the first decision above on
+* the way up and below on the way down, which cancels the tap's settling lag. A decision
+* that never comes fails the run.
 .param t34=1.755 t43=2.566 t21=3.335 thi=2.900 d=0.15 w=4.5u t0=0.3u
 .param w0={t0} w1={t0+w} w2={t0+2*w} w3={t0+3*w} w4={t0+4*w}
 vdd VDD 0 {vdd}
 vrefsrc VREF 0 1.09
 vclk CLK 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
 vgen GEN 0 pulse(0 {vdd} 20n 50p 50p 19.95n 80n)
-* EN high from 0.1 us to w4 (the guard's divider on); low after: power-down current
+
+* EN high from 0.1 us, low after the last window
 ven EN 0 pwl(0 0 0.1u 0 0.1001u {vdd} {w4} {vdd} {w4+0.1n} 0)
+
 * one tap a window: 3:4, 4:3, VIN-high, 2:1
 vs3 GSEL3 0 pwl(0 {vdd} {w1} {vdd} {w1+0.1n} 0)
 vs2 GSEL2 0 pwl(0 0 {w1} 0 {w1+0.1n} {vdd} {w2} {vdd} {w2+0.1n} 0)
@@ -31,7 +27,7 @@ vinsrc VIN 0 pwl(0 {t34-d}
 + {w4+1n} 3.3)
 xref VREF 0 vref_lo VREFG vref_div
 xdut VIN VDD 0 CLK EN GEN GSEL3 GSEL2 GSEL1 GSEL0 VREFG GFIRE vin_guard
-cfire GFIRE 0 10f   $ estimate: the logic's input bridge and wire
+cfire GFIRE 0 10f  $ estimate: the logic input
 .save v(VIN) v(GFIRE) i(vinsrc) v(xdut.gin) v(VREFG)
 .csparam p_vdd = {vdd}
 .csparam p_w = {w}

@@ -1,13 +1,4 @@
-* avfi_stage: the power stage of libscrationalsupply (a parent, included by the decks).
-*
-* Two copies (a, b) of the AVFI three-cell cascade: cells 1a 2a 3a and 1b 2b 3b, 100 pF each,
-* and the on-chip output capacitor. Position p of a copy links its bottom plate to position
-* p+1's (BNEXT); position 3's link switch is never closed, so its BNEXT is its own B.
-* Cell i of the logic (tog[i], PA*_i, PB*_i): 0 1 2 = 1a 2a 3a, 3 4 5 = 1b 2b 3b. The switch
-* decode is shared by position (SELAp_*, SELBp_*); in 2:1 every position has the same decode.
-*
-* Ports: supplies, the twelve plate nodes (pdown reaches them), the six cells' phase enables
-* (PA1 PA2 PA3 PB1 PB2 PB3 for cell 0, then cell 1, ...), the decode of positions 1, 2, 3.
+* avfi_stage: two three-cell cascades (a, b) and the output capacitor
 .subckt avfi_stage VIN VOUT VDD VDRV VSS
 + T1A B1A T2A B2A T3A B3A T1B B1B T2B B2B T3B B3B
 + PA1_0 PA2_0 PA3_0 PB1_0 PB2_0 PB3_0
@@ -19,6 +10,8 @@
 + SELA1_TPP SELA1_TPN SELA1_TO SELA1_BI SELA1_BO SELA1_BG SELA1_BL SELB1_TPP SELB1_TPN SELB1_TO SELB1_BI SELB1_BO SELB1_BG SELB1_BL
 + SELA2_TPP SELA2_TPN SELA2_TO SELA2_BI SELA2_BO SELA2_BG SELA2_BL SELB2_TPP SELB2_TPN SELB2_TO SELB2_BI SELB2_BO SELB2_BG SELB2_BL
 + SELA3_TPP SELA3_TPN SELA3_TO SELA3_BI SELA3_BO SELA3_BG SELA3_BL SELB3_TPP SELB3_TPN SELB3_TO SELB3_BI SELB3_BO SELB3_BG SELB3_BL
+
+* cells 0..2 = 1a 2a 3a, 3..5 = 1b 2b 3b; position 3 links to its own plate
 xc1a VIN VOUT VDD VDRV VSS T1A B1A B2A
 + PA1_0 PA2_0 PA3_0 PB1_0 PB2_0 PB3_0
 + SELA1_TPP SELA1_TPN SELA1_TO SELA1_BI SELA1_BO SELA1_BG SELA1_BL SELB1_TPP SELB1_TPN SELB1_TO SELB1_BI SELB1_BO SELB1_BG SELB1_BL avfi_cell
@@ -37,7 +30,7 @@ xc2b VIN VOUT VDD VDRV VSS T2B B2B B3B
 xc3b VIN VOUT VDD VDRV VSS T3B B3B B3B
 + PA1_5 PA2_5 PA3_5 PB1_5 PB2_5 PB3_5
 + SELA3_TPP SELA3_TPN SELA3_TO SELA3_BI SELA3_BO SELA3_BG SELA3_BL SELB3_TPP SELB3_TPN SELB3_TO SELB3_BI SELB3_BO SELB3_BG SELB3_BL avfi_cell
-* Output capacitor: 2 nF of cap_cmim (1.33 mm2), 400 units of 57.7 um x 57.7 um (5.0 pF each),
-* the packet store of the pulse-skipping loop (architecture, Budgets: VOUT droop 3 mA x 26 ns / C).
-xcout VOUT VSS cap_cmim w=57.735u l=57.735u m=400
+
+* output capacitor, 400 units of 5 pF
+xcout VOUT VSS cap_cmim w=57.735u l=57.735u m=400  $ 2 nF: 30 mV of droop in a 20 ns period at 3 mA
 .ends avfi_stage

@@ -1,30 +1,17 @@
-* scsupply: the libscrationalsupply macro (a parent, included by the decks).
-*
-* Pins: VIN (1.0-3.3 V), VOUT (1.1 V, 2 nF on chip), VDD (1.2 V always-on rail), VSS, CLK (50 MHz),
-* VREF (1.09 V bench reference), EN (high: run), RATIO1 RATIO0 (00 2:1, 01 4:3, 10 3:4, 11 parked),
-* PGOOD.
-*
-* Contents: avfi_stage (six cells and C_out), six clkgen, the regulation comparator (VOUT against
-* VREF), the in-band comparator (VOUT against 0.96 VREF = 1.046 V, for PGOOD) with its decoupled
-* reference divider (vref_div, design review RV-5), vin_guard (VIN against the ratio's ceiling,
-* OVER, and the 2:1 VIN-high flag: DR-10, RV-9), vdrv_pump (enabled by EN, clocked by its own
-* VDRV monitor, RDY to the logic: RV-6), pdown, and the logic rtl/scsupply_ctrl.sv (skip_ctrl,
-* wake_seq, guard_ctrl) run by d_cosim in Icarus.
+* scsupply: the libscrationalsupply macro
 .subckt scsupply VIN VOUT VDD VSS CLK VREF EN RATIO1 RATIO0 PGOOD
 
-* ---- comparators, strobed only while EN is high (no clocking in power-down)
+* comparators, strobed while EN is high
 xclkg clk_en CLK EN VDD VSS sg13g2_and2_1
 xcmp VOUT VREF clk_en VDD VSS fire firep comparator
 xcmplo VOUT vref_lo clk_en VDD VSS below below_p comparator
-* in-band threshold 24/25 VREF (decoupled by 8 pF) and vin_guard's reference 15/25 VREF
 xvdiv VREF VSS vref_lo vref_g vref_div
 
-* ---- VIN guard: strobed by the logic once every 4 periods (gen), tap chosen by gsel
+* vin guard
 xguard VIN VDD VSS CLK EN gen gsel3 gsel2 gsel1 gsel0 vref_g gfire vin_guard
 
-* ---- logic: guard_ctrl, wake_seq and skip_ctrl (rtl/scsupply_ctrl.sv), compiled by `make rtl`
-* Bridges at VDD level; 10 ps in and 50 ps out stand for the gates of the FIREP -> TOG path.
-* Outputs in three vectors (oa 30, ob 28, oc 9 bits), in the order of rtl/scsupply_ctrl.sv.
+* logic, run by d_cosim
+* The bridges' 10 ps in and 50 ps out stand in for the gates of the firep to tog path.
 aadc [CLK EN RATIO1 RATIO0 gfire below fire firep vdrv_rdy]
 + [d_clk d_en d_r1 d_r0 d_gfire d_below d_fire d_firep d_vrdy] ctrl_in
 .model ctrl_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
@@ -53,13 +40,13 @@ adac [d_tog5 d_tog4 d_tog3 d_tog2 d_tog1 d_tog0 d_init5 d_init4 d_init3 d_init2 
 + SELA3_BI SELA3_TO SELA3_TPN SELA3_TPP SELB3_BL SELB3_BG SELB3_BO SELB3_BI SELB3_TO SELB3_TPN
 + SELB3_TPP pgood_i r34a r34b gen gsel3 gsel2 gsel1 gsel0 pshort] ctrl_out
 .model ctrl_out dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p)
-* The logic's own draw on VDD: an estimate, not a simulation (d_cosim draws nothing). About 55
-* flip-flops and 200 gates of sg13g2 cells clocked at 50 MHz: 25 uA while EN is high; leakage
-* 0.05 uA while EN is low (clock stopped by EN).
+
+* The logic's VDD draw is an estimate, not simulated: 25 uA while EN is high, 50 nA
+* while EN is low.
 blogic VDD VSS i=50n+25u*(v(EN)>{vdd/2})
 xpg PGOOD pgood_i VDD VSS sg13g2_buf_1
 
-* ---- one clock generator a cell
+* clock generators, one a cell
 xclk0 tog0 rst_n init0 VDD VSS PA1_0 PA2_0 PA3_0 PB1_0 PB2_0 PB3_0 clkgen
 xclk1 tog1 rst_n init1 VDD VSS PA1_1 PA2_1 PA3_1 PB1_1 PB2_1 PB3_1 clkgen
 xclk2 tog2 rst_n init2 VDD VSS PA1_2 PA2_2 PA3_2 PB1_2 PB2_2 PB3_2 clkgen
@@ -67,18 +54,19 @@ xclk3 tog3 rst_n init3 VDD VSS PA1_3 PA2_3 PA3_3 PB1_3 PB2_3 PB3_3 clkgen
 xclk4 tog4 rst_n init4 VDD VSS PA1_4 PA2_4 PA3_4 PB1_4 PB2_4 PB3_4 clkgen
 xclk5 tog5 rst_n init5 VDD VSS PA1_5 PA2_5 PA3_5 PB1_5 PB2_5 PB3_5 clkgen
 
-* ---- driver rail, power-down and precharge
-* the pump runs while EN is high; its monitor clocks it only while VDRV is low (RDY: ready)
+* driver rail
 xpump VDD VSS CLK EN VDRV vdrv_rdy vdrv_pump
-* pdown's FIRE: the comparator's latched FIRE while the stage is parked (pshort low); while it runs
-* (pshort high, wake_seq) FIREP & below, a short firing below the in-band threshold only, so that
-* the precharge and a cell's packet at VIN 3.3 V do not lift VOUT far past VREF (second review of
-* the plan, case 1). Two unit gates: a few fF more on the comparators' outputs (benches: 10 fF)
+
+* precharge firing
+* While the stage runs, the precharge fires only below the in-band threshold and until
+* the CLK fall, so it and a packet together cannot lift VOUT far past VREF.
 xpfs pf_s firep below VDD VSS sg13g2_and2_1
 xpfm pfire fire pf_s pshort VDD VSS sg13g2_mux2_1
+
+* power-down and precharge
 xpd dis1 dis2 r34a r34b pre pfire VDD VIN VOUT VSS T1A B1A T2A B2A T3A B3A T1B B1B T2B B2B T3B B3B pdown
 
-* ---- power stage
+* power stage
 xstage VIN VOUT VDD VDRV VSS
 + T1A B1A T2A B2A T3A B3A T1B B1B T2B B2B T3B B3B
 + PA1_0 PA2_0 PA3_0 PB1_0 PB2_0 PB3_0

@@ -1,19 +1,8 @@
-* vref_div: fractions of the bench reference VREF for the in-band (PGOOD) comparator and vin_guard
-*
-* 25 equal rhigh units from VREF (1.09 V) to VSS, 44 kohm each at tt (1.1 Mohm in all, 1.0 uA
-* from the bench reference, always on with it; equal units, so the ratios hold at every corner):
-*   VREF_LO = 24/25 VREF = 1.046 V   in-band threshold (PGOOD), the wake-up row's 5 % band
-*   VREF_G  = 15/25 VREF = 0.654 V   vin_guard's reference (VIN/102 taps, see vin_guard)
-* Both taps are decoupled by MIM (design review RV-5): a StrongARM strobe pulls about 37 fC from
-* each input (measured on cells/comparator.spice, tt), which kicked the undecoupled 38 kohm tap of
-* the first cut by 0.1 to 0.4 V within its 44 mV window. With 8 pF the kick is about 4.6 mV;
-* VREF_G gets 1 pF, the same as the guard's other input, so there the kick is common-mode.
-* Settling with VREF: 38 kohm x 8 pF = 0.3 us, 240 kohm x 1 pF = 0.24 us (VREF is up before EN).
-* Layout: the 25 units side by side in one row with a dummy at each end; the caps beside them.
-*
-* Ports: VREF VSS VREF_LO VREF_G
+* vref_div: 24/25 and 15/25 of VREF, decoupled
 .subckt vref_div VREF VSS VREF_LO VREF_G
-xr25 VREF VREF_LO VSS rhigh w=0.5u l=13.5u   $ unit: 44 kohm at tt; 1 uA from VREF in all
+
+* 25 equal units
+xr25 VREF VREF_LO VSS rhigh w=0.5u l=13.5u  $ 44 kohm at tt
 xr24 VREF_LO r23 VSS rhigh w=0.5u l=13.5u
 xr23 r23 r22 VSS rhigh w=0.5u l=13.5u
 xr22 r22 r21 VSS rhigh w=0.5u l=13.5u
@@ -38,6 +27,8 @@ xr4 r4 r3 VSS rhigh w=0.5u l=13.5u
 xr3 r3 r2 VSS rhigh w=0.5u l=13.5u
 xr2 r2 r1 VSS rhigh w=0.5u l=13.5u
 xr1 r1 VSS VSS rhigh w=0.5u l=13.5u
-xclo VREF_LO VSS cap_cmim w=73u l=73u      $ 8 pF: the in-band comparator's kick about 4.6 mV
-xcg VREF_G VSS cap_cmim w=25.8u l=25.8u    $ 1 pF: equal to vin_guard's input cap (common-mode kick)
+
+* decoupling
+xclo VREF_LO VSS cap_cmim w=73u l=73u  $ 8 pF: a strobe kicks the tap 4.6 mV
+xcg VREF_G VSS cap_cmim w=25.8u l=25.8u  $ 1 pF, equal to vin_guard's input
 .ends vref_div

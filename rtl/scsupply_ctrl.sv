@@ -1,27 +1,15 @@
-// scsupply_ctrl: the logic of libscrationalsupply as one block for the analog simulation.
-// skip_ctrl, wake_seq and guard_ctrl, with one input vector and the outputs in three vectors so
-// that ngspice's d_cosim maps its ports in a fixed order (first node = most significant bit of
-// the first port). The outputs are split because d_cosim with Icarus passes at most 32 bits a
-// port: a single 61-bit output came out scrambled.
+// scsupply_ctrl: the logic as one block for d_cosim
+// Outputs come in three vectors because d_cosim with Icarus passes at most 32 bits a port.
 `default_nettype none
-// Time precision 10 ps (every module of the logic): d_cosim's Icarus shim reports an ngspice step
-// back of more than one Icarus tick after the logic has advanced ("time reversal"), an ngspice error
-// that voids a run; with 1 ps ticks the routine step-backs of a few ps did (converter at 2:1, VIN 2.5
-// V, tt; ratio change at ff_hot: run T). The logic has no delays of its own and the CLK period is
-// 20 ns, so 10 ps loses nothing; a step back of more than 10 ps is still reported (design notes).
+// The shim reports any step back of ngspice's time by more than one tick after the
+// logic has advanced, and that voids the run. 10 ps ticks absorb the routine step-backs.
 `timescale 1ns/10ps
 
 module scsupply_ctrl (
-    // in: clk en ratio[1] ratio[0] gfire below fire firep vdrv_rdy
-    //     (gfire: vin_guard's comparator, tap above its reference; below: VOUT under the in-band
-    //     threshold; vdrv_rdy: vdrv_pump's monitor, VDRV ready)
-    input  wire [8:0]  in,
-    // oa: tog[5:0] init[5:0] sela1 selb1 (7 each: bl bg bo bi to tpn tpp) rst_n pre dis1 dis2
-    output wire [29:0] oa,
-    // ob: sela2 selb2 sela3 selb3
-    output wire [27:0] ob,
-    // oc: pgood r34a r34b gen gsel[3:0] pshort
-    output wire [8:0]  oc
+    input  wire [8:0]  in,  // clk en ratio[1:0] gfire below fire firep vdrv_rdy
+    output wire [29:0] oa,  // tog init sela1 selb1 rst_n pre dis1 dis2
+    output wire [27:0] ob,  // sela2 selb2 sela3 selb3
+    output wire [8:0]  oc  // pgood r34a r34b gen gsel pshort
 );
     wire       clk      = in[8];
     wire       en       = in[7];

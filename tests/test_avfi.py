@@ -43,7 +43,7 @@ def test_three_cases_present():
     assert {tuple(load(p)["ratio"]) for p in CASES} == {(2, 1), (4, 3), (3, 4)}
 
 
-# ---- the macro's ratios against the hand-worked table
+# the macro's ratios against the hand-worked table
 
 def test_configuration_matches_table(case):
     num, den = case["ratio"]
@@ -110,7 +110,7 @@ def test_switch_table_reproduces_ports_md():
             assert sorted(table[p]["B"]) == sorted(row["B"]), f"{num}:{den} position {p} phase B"
 
 
-# ---- the general rule: charge balance and energy
+# the general rule: charge balance and energy
 
 OTHER = [  # ratio, n_cells, charge multiplier of each cell, q_in per unit q_out
     ((4, 1), 3, "1/4", "1/4"),   # buck (n+1):1, one chain: q_out = (n+1) q
@@ -202,7 +202,7 @@ def test_checker_rejects_a_wrong_in_phase():
         avfi.charge_flows(wrong, 4, 3)
 
 
-# ---- the rational cell: what it can and cannot realise
+# the rational cell: what it can and cannot realise
 
 def test_doubler_on_the_cell():
     table = avfi.switch_table(1, 2)
@@ -216,7 +216,7 @@ def test_dickson_ratios_need_a_top_plate_at_vss(num, den):
         avfi.switch_table(num, den)
 
 
-# ---- ratios that three cells cannot make
+# ratios that three cells cannot make
 
 @pytest.mark.parametrize(
     "num,den,n_cells,why",
@@ -244,7 +244,7 @@ def test_ratio_is_reduced():
     assert avfi.switch_table(8, 6) == avfi.switch_table(4, 3)
 
 
-# ---- the generated SystemVerilog include
+# the generated SystemVerilog include
 
 def test_ratio_decode_svh_is_current():
     path = ROOT / "rtl" / "ratio_decode.svh"
