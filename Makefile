@@ -7,6 +7,9 @@
 #   make layout    draw the rational cell: build/layout/avfi_cell.gds from layout/avfi_cell.py (KLayout)
 #   make extracted the drawn cell extracted (signoff extract), its parallel fingers merged for simulation
 #   make crossed   each block's shortest bench at the crossed corners (outside CI; docs/crossed-corners.md)
+#   make sweep     the converter over VIN at every corner, 3 mA (outside CI; docs/sweep.md)
+#   make line-floor the line bench with VIN flat at every corner (outside CI; docs/line-floor.md)
+#   make datasheet docs/datasheet.md, the README's results and the plots from build/signoff (RUN="...")
 
 PYTHON ?= python3
 BUILD  := build
@@ -15,7 +18,7 @@ VVP    := $(BUILD)/rtl/scsupply_ctrl.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: rtl main test pytest signoff decode crossed layout extracted clean
+.PHONY: rtl main test pytest signoff decode crossed sweep line-floor layout extracted datasheet clean
 
 rtl: $(VVP)
 
@@ -48,8 +51,16 @@ main: rtl extracted
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the smaller configurations run beside the models one, which sets the time; their logs follow it
+SIDE_CONFIGS := $(filter-out signoff/scsupply.toml,$(CONFIGS))
 signoff: rtl extracted
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@mkdir -p $(BUILD)/signoff-logs; rc=0; \
+	  for c in $(SIDE_CONFIGS); do n=$$(basename $$c .toml); rm -f $(BUILD)/signoff-logs/$$n.rc; \
+	    (signoff run $$c > $(BUILD)/signoff-logs/$$n.log 2>&1; echo $$? > $(BUILD)/signoff-logs/$$n.rc) & done; \
+	  echo "== signoff run signoff/scsupply.toml"; signoff run signoff/scsupply.toml || rc=1; wait; \
+	  for c in $(SIDE_CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
+	    cat $(BUILD)/signoff-logs/$$n.log; [ "$$(cat $(BUILD)/signoff-logs/$$n.rc 2>/dev/null)" = 0 ] || rc=1; done; \
+	  exit $$rc
 
 test: pytest signoff
 
@@ -81,6 +92,37 @@ crossed:
 	  signoff sim signoff/crossed/crossed.toml $$b --corner $(CROSSED_CORNERS) --out $(BUILD)/crossed/$$b \
 	    || bad="$$bad $$b"; done; \
 	  if [ -n "$$bad" ]; then echo "crossed: failed:$$bad"; exit 1; fi
+
+# after a sign-off run of each configuration into build/signoff (make test):
+#   make datasheet RUN="command, commit, machine, wall time"
+datasheet: $(BUILD)/layout/avfi_cell.gds
+	@test -n "$(RUN)" || { echo 'datasheet: name the run: make datasheet RUN="command, commit, machine, wall time"'; exit 1; }
+	$(PYTHON) docs/gen_datasheet.py $(BUILD)/signoff "$(RUN)"
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r docs/plots/plot_layout.py
+
+# the converter over each ratio's span in 0.2 V steps, every corner, 3 mA; every point runs, and
+# docs/sweep.md lists the points that gave no figure with their reason
+SWEEP_POINTS := 3to4:2:1.0,1.2,1.4,1.6,1.7 4to3:1:1.7,1.9,2.1,2.3,2.5 2to1:0:2.5,2.7,2.9,3.1,3.3
+sweep: rtl extracted
+	@for p in $(SWEEP_POINTS); do n=$${p%%:*}; r=$${p#*:}; v=$${r#*:}; r=$${r%%:*}; \
+	  echo "== sweep: converter, $$n, VIN $$v V, 3 mA, every corner"; rm -rf $(BUILD)/sweep/$$n; mkdir -p $(BUILD)/sweep; \
+	  signoff sim signoff/scsupply.toml converter --corner tt,ss_cold,ff_hot --at rsel=$$r --at vin=$$v \
+	    --at iload=3e-3 --out $(BUILD)/sweep/$$n > $(BUILD)/sweep/$$n.log 2>&1 || true; done
+	$(PYTHON) docs/gen_sweep.py $(BUILD)/sweep "make sweep on commit $$(git rev-parse --short HEAD)"
+
+# the line figure's floor: the line deck with VIN flat, every corner; the table signoff sim leaves
+# becomes docs/line-floor.md, failures too
+line-floor: rtl extracted
+	@rm -rf $(BUILD)/line-floor; mkdir -p $(BUILD); \
+	  signoff sim signoff/line_floor/line_floor.toml line --corner tt,ss_cold,ff_hot --at tone=0 \
+	    --out $(BUILD)/line-floor > $(BUILD)/line-floor.log 2>&1; rc=$$?; \
+	  { echo "<!-- written by make line-floor from signoff sim's table; do not edit -->"; \
+	    echo "# Line figure floor"; echo; \
+	    echo "The line bench (benches/line.sp, line_post.py) with VIN flat, 2:1, VIN 2.6 V, 3 mA: the 1 MHz"; \
+	    echo "component that the fit reads from the skip ripple alone. Made by make line-floor on commit"; \
+	    echo "$$(git rev-parse --short HEAD) (signoff sim exit status $$rc)."; echo; \
+	    cat $(BUILD)/line-floor/spec/table.md; } > docs/line-floor.md; \
+	  grep -E "^line|^row" $(BUILD)/line-floor.log; exit $$rc
 
 clean:
 	rm -rf $(BUILD)

@@ -84,7 +84,10 @@ signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pend
 
 After a sign-off run, `make datasheet RUN="..."` writes `docs/datasheet.md`, the results table above
 and the datasheet's plots from `build/signoff/`. Other targets: `make layout`, `make extracted`,
-`make rtl`, `make decode` and `make crossed` (the leaf benches at crossed corners, outside CI).
+`make rtl`, `make decode`, and three runs outside CI whose records are committed: `make crossed` (the
+leaf benches at crossed corners, `docs/crossed-corners.md`), `make sweep` (the converter over VIN at
+every corner, `docs/sweep.md`) and `make line-floor` (the line bench with VIN flat,
+`docs/line-floor.md`).
 
 ## Files
 

@@ -342,6 +342,50 @@ showed it, the cause, and the fix. A failure that is still open says so and name
   time (16.5 against 13.2 min of CPU at 2:1, VIN 2.6 V, tt), and chgtol 1e-15 cost more still. The
   other whole-circuit decks keep 2e-3 for CI time.
 
+## Measurement code and the line bench (benches/*_post.py, spicepost.py)
+
+- A run folder whose netlist included a file that was not there still gave switch figures, from
+  the devices that were found. `spicepost.read_netlist` returned without a word on a missing
+  include (and on a missing run.sp). It now fails the run, and follows `.inc` as well as
+  `.include` (tests/test_measure.py).
+- The switch figures of the converter and guard_park benches failed only when no power switch at
+  all was found, so a cell that lost a switch, or a switch split over two instances, would have
+  been judged on fewer than 42. `converter_post.power_switches` now requires each of the six cells
+  to hold each of its seven switches exactly once, and guard_post uses it too.
+- A raw file cut inside a value stopped `read_raw` with numpy's own error, and a header without
+  its point count with a TypeError: failures, but without saying why. It now reads whole values
+  only, checks the header's fields and the variable list, and fails with the reason.
+- The line figure was the 1 MHz DFT of VOUT over one period (0.7 to 1.7 us), rectangular and
+  without detrend, about 30 ns after PGOOD. On a synthetic VOUT with no tone at all, a 10 mV/us
+  drift and 80 mV of 10 MHz skip ripple, it read 6.8 mV (tests/test_measure.py against the old
+  script). The bench now runs to 3.05 us, and line_post.py averages VOUT over each CLK period and
+  fits the 1 MHz tone with an offset and a linear trend over two tone periods, from the first CLK
+  rise at least 0.3 us after PGOOD rises. PGOOD low or PRE high from 0.3 us before the window to
+  its end, or no such window in the run, gives the failing value. The same synthetic VOUT now
+  reads 0.06 mV.
+- PGOOD does not rise at a fixed time, so the window follows it: at 2:1, VIN 2.6 V, tt it rose at
+  0.49 us with the tone on and at 0.65 us with VIN flat (runs below), and the window started at
+  0.81 and 0.97 us.
+- Two periods leave the fit a finite selectivity (the rectangular window's sidelobes): a tone of
+  equal size reads up to 9 % at 2 MHz, 3.5 % at 5 MHz and 2 % at 9 MHz. Irregular skipping has a
+  true 1 MHz content, which no fit can tell from a line response: 80 mV of synthetic ripple with
+  firings 5 or 6 strobes apart in a random order read 0.6 to 1.9 mV. The same deck with
+  `tone = 0` gives this floor (row line_floor), and the stimulus itself is judged
+  (line_stimulus, VIN's fitted tone 95 to 105 mV, printed only with the tone on).
+- The 3.05 us run is longer than the old 1.7 us one: 40.6 min (tt) and 35.7 min (ff_hot) of wall
+  time with two runs at once on a loaded machine, and the first ss_cold run reached the bench's
+  45-minute time-out and gave no figure. The bench's `minutes` is now 75. With the floor row,
+  CI runs the line deck twice at each corner, about 240 core-minutes in place of about 85.
+- At 2:1, VIN 2.6 V, 3 mA (`signoff sim signoff/scsupply.toml line --corner C`, with
+  `--at tone=0` for the floor at tt): tone 4.709 / 5.621 / 2.961 mV and floor 0.570 / 1.173 mV /
+  not run (tt / ss_cold / ff_hot), VIN's fitted tone 100 mV at each. The old one-period DFT on the
+  same raw files reads 3.851 / 10.136 / 7.170 mV, as the review found. PGOOD rose at 0.49 / 0.63 /
+  0.49 us with the tone and 0.65 / 0.67 us without (tt / ss_cold). Moving the window's start in
+  40 ns steps (six starts from 0.81 us) moves the figure over 4.04 to 5.14 mV at tt, 5.66 to
+  7.61 mV at ss_cold and 2.96 to 5.06 mV at ff_hot, and the floor over 0.26 to 0.95 mV at tt and
+  0.22 to 2.24 mV at ss_cold: the skip ripple's irregularity, of the order of the floor. The
+  floor row's limit is 2 mV, a fifth of the line limit.
+
 ## Layout (layout/avfi_cell.py)
 
 - Slt.c failed on Metal2 to Metal5 in BG's source column (38 x 34 um), since metal wider than 30 um
