@@ -9,6 +9,7 @@
 #   make crossed   each block's shortest bench at the crossed corners (outside CI; docs/crossed-corners.md)
 #   make sweep     the converter over VIN at every corner, 3 mA (outside CI; docs/sweep.md)
 #   make line-floor the line bench with VIN flat at every corner (outside CI; docs/line-floor.md)
+#   make guards    the whole-circuit guards kept out of CI for its time (docs/guards.md)
 #   make datasheet docs/datasheet.md, the README's results and the plots from build/signoff (RUN="...")
 
 PYTHON ?= python3
@@ -18,7 +19,7 @@ VVP    := $(BUILD)/rtl/scsupply_ctrl.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: rtl main test pytest signoff decode crossed sweep line-floor layout extracted datasheet clean
+.PHONY: rtl main test pytest signoff decode crossed sweep line-floor guards layout extracted datasheet clean
 
 rtl: $(VVP)
 
@@ -123,6 +124,22 @@ line-floor: rtl extracted
 	    echo "$$(git rev-parse --short HEAD) (signoff sim exit status $$rc)."; echo; \
 	    cat $(BUILD)/line-floor/spec/table.md; } > docs/line-floor.md; \
 	  grep -E "^line|^row" $(BUILD)/line-floor.log; exit $$rc
+
+# the guards of signoff/guards/guards.toml at every corner (the peak at ff_hot, as its row says);
+# every run goes, a failing one too, and docs/guards.md gathers the tables signoff sim leaves
+GUARD_RUNS := wakeup:rsel=2,vin=1.0,iload=3e-3:tt,ss_cold,ff_hot wakeup:rsel=0,vin=3.3,iload=0:ff_hot \
+  guard_park::tt,ss_cold,ff_hot ratio_change::tt,ss_cold,ff_hot
+guards: rtl extracted
+	@rm -rf $(BUILD)/guards; mkdir -p $(BUILD)/guards; k=0; rc=0; \
+	  { echo "<!-- written by make guards from signoff sim's tables; do not edit -->"; echo "# Guards outside CI"; echo; \
+	    echo "Made by make guards on commit $$(git rev-parse --short HEAD)."; } > docs/guards.md; \
+	  for g in $(GUARD_RUNS); do b=$${g%%:*}; r=$${g#*:}; at=$${r%%:*}; c=$${r#*:}; k=$$((k+1)); \
+	    args=""; for a in $$(echo $$at | tr , ' '); do args="$$args --at $$a"; done; \
+	    echo "== guards: $$b $$at at $$c"; \
+	    signoff sim signoff/guards/guards.toml $$b --corner $$c $$args --out $(BUILD)/guards/$$k \
+	      > $(BUILD)/guards/$$k.log 2>&1 || rc=1; grep -E "^row" $(BUILD)/guards/$$k.log; \
+	    { echo; echo "## $$b $$at, $$c"; echo; cat $(BUILD)/guards/$$k/spec/table.md; } >> docs/guards.md; done; \
+	  exit $$rc
 
 clean:
 	rm -rf $(BUILD)

@@ -87,7 +87,7 @@ The architecture
      - A
      - ``vin_guard`` parks the stage and drops PGOOD above the ratio's ceiling plus 0.1 V.
      - ``guard_over_*``, ``guard_park_*``
-     - open: ``scsupply:spec:guard_park_vdev``
+     - open, outside CI (``make guards``): ``guards_ci``
    * - DR-11
      - A ratio change restarts with no precharge and VOUT falls to 0.6 V. PGOOD stays high with
        VOUT low.
@@ -95,7 +95,7 @@ The architecture
      - Precharge from the first cycle of any start. PGOOD falls on EN low, restart, OVER, 4 strobes
        below band or 16 firings at full k.
      - ``ratio_change_vout``, ``ratio_change_good``, sequencer bench
-     - open: ``scsupply:spec:ratio_change_vout``, ``sequencer_flow``
+     - open, outside CI (``make guards``): ``guards_ci``, ``sequencer_flow``
    * - DR-12
      - About 36 whole-circuit runs take 40 to 60 min of simulation on 8 cores.
      - B
@@ -121,8 +121,8 @@ Second review of the architecture
      - A
      - Current-limited precharge (6 to 8 mA). While the stage runs it fires only below the
        in-band threshold and until the CLK fall.
-     - ``precharge_current``, ``wakeup_peak_2to1``
-     - met
+     - ``precharge_current``, ``wakeup_peak_2to1`` (``make guards``)
+     - met; the peak row outside CI: ``guards_ci``
    * - Case 2
      - PGOOD taken from skips stays low at 3:4, VIN 1.0 V, where the stage fires on many strobes.
      - B
@@ -224,8 +224,8 @@ The whole circuit on transistors
      - Start-up below VIN 1.45 V runs on switching alone and no bench shows it.
      - B
      - A wake-up case at 3:4, VIN 1.0 V, 3 mA from zero.
-     - ``wakeup_3to4``
-     - met at tt, open at ss_cold and ff_hot: ``ci_corners``
+     - ``wakeup_3to4`` (``make guards``, every corner)
+     - outside CI: ``guards_ci``
    * - RV-13
      - VDD draws about 0.6 mA that does not follow the load.
      - A
@@ -249,37 +249,38 @@ The lean drive, the corners and the drawn cell
    * - RS-1
      - No measurement code of the project has a test, so a factor of 2 or a swapped edge would pass.
      - A
-     - Short pytest cases on synthetic raw files for each post script.
-     - pytest in CI
-     - not built yet
+     - Short pytest cases on synthetic raw files for each post script, ``spicepost.py``,
+       ``gen_steady.py`` and ``merge_fingers.py``.
+     - ``tests/test_measure.py`` in CI
+     - met
    * - RS-2
      - Checks pass on a missing input (no tone on VIN, no qualifying strobe, a missing include,
        fewer than 42 switches).
      - A
      - Rows on the stimulus and on ``strobes``, a missing include fails, exactly 42 switches.
-     - those rows, RS-1's tests
-     - not built yet
+     - ``line_stimulus``, ``inband_strobes``, ``tests/test_measure.py``
+     - met
    * - RS-3
      - Guards run at fewer corners or one way only, and DR-9's own case is judged by nothing.
      - B
      - Every corner, the change 2:1 to 4:3, a row on the 2:1 discharge.
      - ``wakeup_3to4``, ``discharge_*``, ``ratio_change_*``
-     - open: ``ci_corners``
+     - open: the guards run outside CI (``guards_ci``), the discharge rows at ff_hot only
    * - RS-4
      - The line figure is taken over one period with no detrend, and its own spread exceeds the
        limit's margin.
      - A
      - Two periods or more, 0.3 us after PGOOD, fitted with offset and trend to VOUT averaged over
        each CLK period, with the floor of the same deck without the tone.
-     - ``line_tone_2to1``
-     - open: ``scsupply:spec:line_tone_2to1``, ``line_periods``
+     - ``line_tone_2to1``, ``line_stimulus``; the floor by ``make line-floor``
+     - met; the floor outside CI: ``line_floor_ci``
    * - RS-5
      - BI, off, sees 3.44 to 3.57 V at 2:1, VIN 3.3 V, and the switch figure takes no gate-to-bulk
        voltage.
      - A
      - Stack TP_N and BI, Vgb in the switch figure, the drivers' check at VIN 3.3 V.
      - ``vdev_2to1``, ``guard_park_vdev``, ``driver_vdev``
-     - open: ``scsupply:spec:vdev_2to1``, ``scsupply:spec:guard_park_vdev``
+     - open: ``scsupply:spec:vdev_2to1``; ``guard_park_vdev`` outside CI: ``guards_ci``
    * - RS-6
      - VDRV steps above 2 VDD at the pump's first restart in the steady-state decks.
      - A
@@ -313,7 +314,7 @@ The lean drive, the corners and the drawn cell
      - B
      - The logic fault, the model fault and a regenerated layout patch.
      - ``[[fault]]`` entries
-     - not built yet: ``fault_logic``, ``fault_circuit_model``
+     - model fault and layout patch met; the logic fault not built yet: ``fault_logic``
    * - RS-11
      - CI takes 65 min on 8 cores against 45.
      - B
@@ -332,10 +333,12 @@ The lean drive, the corners and the drawn cell
      - C
      - Estimated wire loads, rows on start-up and loop phase margin.
      - ``precharge_start``, ``precharge_loop_pm``
-     - not built yet: ``scsupply:spec:precharge_start``, ``scsupply:spec:precharge_loop_pm``
+     - start-up met; the loop and the wire loads not built yet:
+       ``scsupply:spec:precharge_loop_pm``
    * - RS-14
      - ``make main`` stops at 4:3, VIN 1.8 V, tt with "timestep too small".
      - A
-     - Find the stop, then run ``make main`` on a clean clone after the last change.
-     - regulation at the three nominal points, every corner
-     - open, no pending key yet
+     - Both latches regenerated under 70 ps steps, and a failed Newton step there was retried down
+       to the floor. The converter deck runs its transient at reltol 1e-3.
+     - ``regulation_nominal_*`` at every corner, ``make main`` on a clean clone
+     - met

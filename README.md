@@ -77,6 +77,11 @@ Figures from RUN (make datasheet RUN="command, commit, machine, wall time" write
 figure set of each point and fails when a point gives none. `make test` runs pytest and then the
 whole sign-off on each configuration in `signoff/`, which is what CI runs.
 
+`make main` on a clean clone of commit e4341c3 with an empty HOME, with `.ci/run` sharing the
+machine, took 3,046 s and printed the three figure sets: 2:1, VIN 2.6 V: VOUT 1.0946 V, ripple
+80.3 mV, efficiency 68.1 %; 4:3, VIN 1.8 V: 1.0928 V, 63.4 mV, 62.3 %; 3:4, VIN 1.2 V: 1.0896 V,
+68.1 mV, 51.9 %.
+
 The sign-off command is `signoff`, a tool the project needs on the machine beside ngspice 45 with
 d_cosim, Icarus Verilog, and KLayout with the IHP SG13G2 PDK in `$PDK_ROOT`. It judges every figure
 against the specification's locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is
@@ -84,10 +89,12 @@ signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pend
 
 After a sign-off run, `make datasheet RUN="..."` writes `docs/datasheet.md`, the results table above
 and the datasheet's plots from `build/signoff/`. Other targets: `make layout`, `make extracted`,
-`make rtl`, `make decode`, and three runs outside CI whose records are committed: `make crossed` (the
+`make rtl`, `make decode`, and four runs outside CI, each writing its record: `make crossed` (the
 leaf benches at crossed corners, `docs/crossed-corners.md`), `make sweep` (the converter over VIN at
-every corner, `docs/sweep.md`) and `make line-floor` (the line bench with VIN flat,
-`docs/line-floor.md`).
+every corner, `docs/sweep.md`), `make line-floor` (the line bench with VIN flat,
+`docs/line-floor.md`) and `make guards` (the wake-up at 3:4 from zero, the wake-up peak, the guard
+park and the ratio change, which CI's time limit leaves out, `docs/guards.md`). `signoff/pending`
+says which of these records are not made for the current commit.
 
 ## Files
 
