@@ -654,6 +654,8 @@ def main(argv):
     report, items = read_report(run / "report.json")
     values, netlists, places = read_values(run / "spec/values.csv")
     rows = read_rows("signoff/scsupply.toml")
+    for row in tomllib.loads(need(ROOT / "signoff/guards/guards.toml").read_text()).get("spec", []):
+        rows.setdefault(row["name"], dict(row, locked=False))
     keys = read_pending(pending)
     unknown = sorted(set(values) - set(rows))
     if unknown:

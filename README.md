@@ -63,7 +63,39 @@ The table holds the specification's rows at each corner, from the run named abov
 
 <!-- results: written by docs/gen_datasheet.py from a sign-off run; do not edit by hand -->
 
-Figures from RUN (make datasheet RUN="command, commit, machine, wall time" writes this table).
+Figures from .ci/run (make test) on a clean clone of commit e4341c3 with an empty HOME, 8 cores, 7,248 s with make main sharing the machine for its first 51 min, which ended `SIGNOFF OPEN`.
+
+| figure | condition | limit | tt | ss_cold | ff_hot | state |
+|---|---|---|---|---|---|---|
+| VOUT mean | 2:1, VIN 2.5 V, 3 mA | 1.045 to 1.155 V | 1.083 | 1.075 | 1.086 | met |
+| VOUT mean | 2:1, VIN 3.3 V, 3 mA | 1.045 to 1.155 V | 1.089 | 1.085 | 1.095 | met |
+| VOUT mean | 4:3, VIN 1.7 V, 3 mA | 1.045 to 1.155 V | 1.083 | 1.075 | 1.084 | met |
+| VOUT mean | 4:3, VIN 2.5 V, 3 mA | 1.045 to 1.155 V | 1.111 | 1.108 | 1.112 | met |
+| VOUT mean | 3:4, VIN 1.0 V, 3 mA | 1.045 to 1.155 V | 1.078 | 1.07 | 1.08 | met |
+| VOUT mean | 3:4, VIN 1.7 V, 3 mA | 1.045 to 1.155 V | 1.105 | 1.107 | 1.116 | met |
+| efficiency | 2:1, VIN 2.6 V, 3 mA | >= 60 % | 68.12 | 63.86 | 66.34 | met |
+| ripple, peak to peak | 2:1, VIN 2.6 V, 3 mA | <= 100 mV | 80.27 | 79.06 | 72.21 | met |
+| lowest VOUT, 0.5 to 4 mA step in 1 ns | 4:3, VIN 1.8 V | >= 1 V | 1.045 | 1.036 | 1.058 | met |
+| 1 MHz at VOUT for 100 mV p-p on VIN | 2:1, VIN 2.6 V, 3 mA | <= 10 mV | 4.709 | 5.621 | 2.961 | met |
+| enable to VOUT within 5 % | 4:3, VIN 1.7 V, 3 mA | <= 3 us | 0.4062 | 0.588 | 0.4086 | met |
+| power-down current | EN low, VIN 3.3 V | <= 5 uA |  |  | 2.449 | met |
+| no-load power | 2:1, VIN 2.6 V, no load | <= 300 uW | 111.9 |  |  | met |
+| comparator offset, mean -/+ 3 sigma | 30 mismatch samples, 3sigma of 30 samples | -20 to 20 mV | -15.8 / 14 | no figure | no figure | met |
+| precharge start-up, PRE to 5 mA | VIN 1.7 V | <= 100 ns | 26 | 42.08 | 19.6 | met |
+| precharge start-up, PRE to 5 mA | VIN 3.3 V | <= 100 ns | 22.19 | 34.01 | 16.9 | met |
+| precharge loop phase margin | VIN 1.7 and 3.3 V | >= 45 deg |  |  |  | not run (pending) |
+| model less transistor efficiency | 2:1, VIN 2.6 V, 3 mA | -5 to 5 pts | -2.211 | 0.7884 | -0.7233 | met |
+| sequencer bench failures | self-checking bench | <= 0 |  |  |  | not run (pending) |
+| unknown outputs after reset | Icarus reset test | <= 0 |  |  |  | not run (pending) |
+| route violations | stock flow | <= 0 |  |  |  | not run (pending) |
+| setup slack, slow corner | stock flow, 5 % derate | >= 0 ns |  |  |  | not run (pending) |
+| hold slack, slow corner | stock flow, 5 % derate | >= 0 ns |  |  |  | not run (pending) |
+| setup slack, fast corner | stock flow, 5 % derate | >= 0 ns |  |  |  | not run (pending) |
+| hold slack, fast corner | stock flow, 5 % derate | >= 0 ns |  |  |  | not run (pending) |
+| model efficiency | 3:4, VIN 1.0 V, 3 mA | >= 55 % | 47 | 44.16 | 47.67 | not run, stretch |
+| model efficiency | 4:3, VIN 1.8 V, 3 mA | >= 55 % | 59.41 | 57.45 | 59.7 | not run, stretch |
+| model efficiency | 2:1, VIN 2.6 V, 3 mA | >= 55 % | 65.9 | 64.65 | 65.62 | not run, stretch |
+| efficiency | 3:4, VIN 1.0 V, 2 mA | >= 70 % | 47.84 |  |  | not run, stretch |
 
 <!-- end of results -->
 
