@@ -114,6 +114,12 @@ machine, took 3,046 s and printed the three figure sets: 2:1, VIN 2.6 V: VOUT 1.
 80.3 mV, efficiency 68.1 %; 4:3, VIN 1.8 V: 1.0928 V, 63.4 mV, 62.3 %; 3:4, VIN 1.2 V: 1.0896 V,
 68.1 mV, 51.9 %.
 
+`.ci/run` on a clean clone of commit e4341c3 with an empty HOME took 7,248 s on 8 cores, with
+`make main` sharing the machine for its first 51 min, and ended `SIGNOFF OPEN` with every failing
+item in `signoff/pending` (the results above). That is over the plan's 45 min and at CI's limit of
+120 min, so the guards from zero then moved to `make guards`. The time of `.ci/run` on the last
+commit was not measured (`signoff/pending`, ci_time).
+
 The sign-off command is `signoff`, a tool the project needs on the machine beside ngspice 45 with
 d_cosim, Icarus Verilog, and KLayout with the IHP SG13G2 PDK in `$PDK_ROOT`. It judges every figure
 against the specification's locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is
