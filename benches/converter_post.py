@@ -81,6 +81,15 @@ def power_switches(devices):
     return cells
 
 
+def terminal_waves(vec, nodes, time, keep, path):
+    """Drain, gate and source voltages of a switch over the kept points, and its largest voltage."""
+    v = {t: voltage(vec, nodes[t]) for t in "dgs"}
+    if any(x is None for x in v.values()):
+        fail(f"{path}: a terminal's voltage is missing from the raw file")
+    vd, vg, vs = (np.broadcast_to(v[t], time.shape)[keep] for t in "dgs")
+    return vd, vg, vs, max(np.abs(vg - vs).max(), np.abs(vg - vd).max(), np.abs(vd - vs).max())
+
+
 def on_levels(t, drive):
     """Lowest drive of each on-interval (drive > V_ON) after its first T_RISE, to T_FALL before
     its end (the gate's fall); intervals shorter than T_RISE + T_FALL + 0.5 ns are left out."""
@@ -127,11 +136,7 @@ def main():
                 phase_of[sw] = "B"
             rises = {"A": [], "B": []}   # per phase, each switch: (turn-ons, turn-offs, on at start)
             for sw, (path, pol, nodes) in switches[(pos, copy)].items():
-                v = {t: voltage(vec, nodes[t]) for t in "dgs"}
-                if any(x is None for x in v.values()):
-                    fail(f"{path}: a terminal's voltage is missing from the raw file")
-                vd, vg, vs = (np.broadcast_to(v[t], time.shape)[keep] for t in "dgs")
-                peak = max(np.abs(vg - vs).max(), np.abs(vg - vd).max(), np.abs(vd - vs).max())
+                vd, vg, vs, peak = terminal_waves(vec, nodes, time, keep, path)
                 if peak > worst[0]:
                     worst = (peak, path)
                 if sw not in phase_of:

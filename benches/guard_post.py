@@ -20,8 +20,8 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from spicepost import crossings, fail, flatten, read_netlist, read_raw, voltage  # noqa: E402
-from converter_post import PLATES, power_switches  # noqa: E402
+from spicepost import crossings, fail, flatten, read_netlist, read_raw  # noqa: E402
+from converter_post import PLATES, power_switches, terminal_waves  # noqa: E402
 
 T_SKIP = 20e-9
 T_ON = 50e-9
@@ -40,11 +40,7 @@ def main():
     worst, ons, drive_max = (0.0, ""), 0, 0.0
     for cell in power_switches(devices).values():
         for path, pol, nodes in cell.values():
-            v = {t: voltage(vec, nodes[t]) for t in "dgs"}
-            if any(x is None for x in v.values()):
-                fail(f"{path}: a terminal's voltage is missing from the raw file")
-            vd, vg, vs = (np.broadcast_to(v[t], time.shape)[keep] for t in "dgs")
-            peak = max(np.abs(vg - vs).max(), np.abs(vg - vd).max(), np.abs(vd - vs).max())
+            vd, vg, vs, peak = terminal_waves(vec, nodes, time, keep, path)
             if peak > worst[0]:
                 worst = (peak, path)
             drive = (vg - np.minimum(vd, vs)) if pol == "n" else (np.maximum(vd, vs) - vg)
