@@ -19,11 +19,11 @@ xls_p2 en_h en_hb VIN VIN sg13_hv_pmos w=1u l=1u ng=1 as=3.4e-13 ad=3.4e-13 ps=2
 
 * divider, 102 units
 xsw vtop en_hb VIN VIN sg13_hv_pmos w=10u l=0.45u ng=2 as=2.7e-12 ad=1.5e-12 ps=1.668e-05 pd=7.68e-06  $ about 1 kohm: 0.3 % of the divider
-xs5 vtop t38 VSS rhigh w=0.5u l=63.94u  $ 64 units
-xs4 t38 t26 VSS rhigh w=0.5u l=11.91u  $ 12 units
-xs3 t26 t23 VSS rhigh w=0.5u l=2.903u  $ 3 units
-xs2 t23 t20 VSS rhigh w=0.5u l=2.903u  $ 3 units
-xs1 t20 VSS VSS rhigh w=0.5u l=19.91u  $ 20 units
+xs5 vtop t38 VSS rhigh w=2u l=292.6u  $ 64 units; w 2u, 16x the area of w 0.5u: a quarter of the taps' mismatch
+xs4 t38 t26 VSS rhigh w=2u l=54.79u  $ 12 units
+xs3 t26 t23 VSS rhigh w=2u l=13.61u  $ 3 units
+xs2 t23 t20 VSS rhigh w=2u l=14.16u  $ 3.12 units
+xs1 t20 VSS VSS rhigh w=2u l=90.81u  $ 19.88 units: the 2:1 ceiling about 0.07 V above 3.3 V, over 3 sigma of mismatch
 
 * tap mux
 xsb3_p gsel3_b GSEL3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06

@@ -343,3 +343,10 @@ The lean drive, the corners and the drawn cell
        to the floor. The converter deck runs its transient at reltol 1e-3.
      - ``regulation_nominal_*`` at every corner, ``make main`` on a clean clone
      - met
+   * - RS-15
+     - On mismatched dies the OVER ceilings fall inside their spans (2:1 at 3.223 V, mean less
+       3 sigma).
+     - A
+     - Divider sections w 2 um, vref_div units w 1 um, the 2:1 tap 0.6 % lower.
+     - ``guard_over_*_mismatch``
+     - met

@@ -16,7 +16,9 @@ The limits are the rows of `signoff/scsupply.toml`.
 | ff_hot_ps | ff | 1.32 V | 85 C | wcs, bcs | slow passives, fast transistors |
 
 The figures below come from `make crossed` on the blocks of commit b5df279. clkgen, the
-comparator, vdrv_pump and drv_rsbd_p have changed since, and the crossings have not been run again.
+comparator, vdrv_pump and drv_rsbd_p have changed since, and their crossings have not been run again.
+vin_guard's rows come from `signoff sim signoff/crossed/crossed.toml vin_guard` at the five
+crossings on its wider divider, the commit that widened it.
 They are not part of the sign-off and `make datasheet` does not rewrite them.
 
 ## Misses
@@ -45,10 +47,10 @@ every crossing, the same miss as at the locked corners. Each miss stands in `sig
 | vdrv_pump, pump_start (us) | <= 0.3 | 0.242 | 0.140 | 0.149 | 0.282 | 0.100 |
 | vdrv_pump, pump_idle_power (uW) | <= 40 | 0.73 | 1.09 | 6.10 | 0.63 | 9.04 |
 | pdown, discharge_node_min (V) | >= -0.3 | -0.104 | -0.109 | -0.133 | -0.091 | no figure |
-| vin_guard, guard_over_3to4 (V) | 1.7 to 1.8 | 1.761 | 1.761 | 1.761 | 1.761 | 1.761 |
-| vin_guard, guard_over_4to3 (V) | 2.5 to 2.6 | 2.584 | 2.572 | 2.572 | 2.572 | 2.584 |
-| vin_guard, guard_over_2to1 (V) | 3.3 to 3.4 | 3.347 | 3.347 | 3.335 | 3.347 | 3.347 |
-| vin_guard, guard_vin_high (V) | 2.8 to 3.0 | 2.912 | 2.906 | 2.912 | 2.912 | 2.912 |
+| vin_guard, guard_over_3to4 (V) | 1.7 to 1.8 | 1.761 | 1.761 | 1.767 | 1.761 | 1.761 |
+| vin_guard, guard_over_4to3 (V) | 2.5 to 2.6 | 2.578 | 2.572 | 2.572 | 2.572 | 2.578 |
+| vin_guard, guard_over_2to1 (V) | 3.3 to 3.4 | 3.371 | 3.371 | 3.359 | 3.371 | 3.371 |
+| vin_guard, guard_vin_high (V) | 2.8 to 3.0 | 2.912 | 2.912 | 2.912 | 2.912 | 2.912 |
 | avfi_cell, cell_deadtime, VIN 2.6 / 3.3 V (ns) | >= 0.3 | 0.795 / 0.797 | 0.782 / 0.778 | 0.608 / 0.615 | 1.092 / 1.094 | 0.389 / 0.404 |
 | avfi_cell, cell_vnode_min, VIN 2.6 / 3.3 V (V) | >= -0.3 | -0.113 / -0.248 | -0.104 / -0.176 | -0.108 / -0.201 | -0.093 / -0.146 | -0.116 / -0.246 |
 | drv_rsbd, driver_vdev (V) | <= 3.3 | 3.020 | 3.046 | 3.011 | 3.047 | 3.050 |

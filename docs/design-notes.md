@@ -233,6 +233,19 @@ showed it, the cause, and the fix. A failure that is still open says so and name
 - guard_park gives 3.302 V across a parked switch at every corner. A switch from VIN to a node at
   0 V, its gate at VSS, is kicked a few mV below VSS as VDRV starts, and any such switch sees exactly
   VIN. Open (`scsupply:spec:guard_park_vdev`).
+- On mismatched dies the OVER ceilings fell inside their spans (guard_mismatch, 30 samples, tt):
+  means 1.750, 2.557 and 3.339 V for 3:4, 4:3 and 2:1, sigma 13.8, 28.6 and 39.0 mV, mean less
+  3 sigma 1.709, 2.471 and 3.223 V. The trip points had been set on the corners without mismatch,
+  and the divider's w 0.5 um sections (the 3-unit ones about 1.5 um2) and vref_div's 6.75 um2 units
+  carried most of the error, times VIN/VREFG = 2.7 to 5.1 at the comparator. The mean also sat 8 mV
+  below the nominal 3.347 V at 2:1; the kit's rhigh mismatch section draws its number of sigmas as
+  gauss(1, 1, 1), centred on one. Three attempts, each with the same bench and samples:
+  w 2 um sections (16 times the area) with vref_div's units at w 1 um and four parallel copies of
+  the comparator's matched devices gave sigma 4.4, 7.8 and 10.4 mV, but the larger strobe kick lifted
+  4:3 to 2.596 V at ff_hot against 2.6 V. The same resistors with one comparator gave 6.2, 9.6 and
+  13.2 mV and 3.305 V at 2:1, 5 mV of margin. Adopted: those resistors and the 2:1 tap at 19.88 in
+  place of 20 units, for sigma 5.9, 9.6 and 12.8 mV, mean less 3 sigma 1.742, 2.541 and 3.326 V, and
+  the corners at 3.365 to 3.371 V (vin_guard bench, tt, ss_cold, ff_hot).
 
 ## Logic (rtl/)
 

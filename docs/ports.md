@@ -197,23 +197,26 @@ latched FIRE while the stage is parked and FIREP & below while it runs (wake_seq
 
 ### vin_guard
 
-A switched divider of VIN (102 rhigh units, on while EN) has four taps. A one-hot `GSEL` mux passes
-one tap to a `comparator` against `VREFG` = 0.6 VREF, strobed at CLK rises while `GEN` is high.
-`GFIRE` = 1 when the tap is above VREFG. The comparator's input node has 1 pF, equal to VREFG's, so
-each strobe's kick is common-mode. The node settles through the tap in about 80 ns.
+A switched divider of VIN (102 rhigh units in five sections of w 2 um, on while EN) has four taps. A
+one-hot `GSEL` mux passes one tap to a `comparator` against `VREFG` = 0.6 VREF, strobed at CLK rises
+while `GEN` is high. `GFIRE` = 1 when the tap is above VREFG. The comparator's input node has 1 pF,
+equal to VREFG's, so each strobe's kick is common-mode. The node settles through the tap in about
+80 ns. The trip points below are the vin_guard bench's at tt (`signoff sim signoff/scsupply.toml
+vin_guard --corner tt`); the guard_mismatch bench gives each ceiling's spread over 30 mismatch
+samples at tt.
 
-| select | tap (units from VSS) | trips at VIN | use |
-|---|---|---|---|
-| GSEL3 | 38 | 1.755 V | 3:4 ceiling |
-| GSEL2 | 26 | 2.566 V | 4:3 ceiling |
-| GSEL1 | 20 | 3.335 V | 2:1 ceiling |
-| GSEL0 | 23 | 2.900 V | 2:1 VIN-high, one cell a firing |
+| select | tap (units from VSS) | trips at VIN, tt | mismatch, mean less 3 sigma | use |
+|---|---|---|---|---|
+| GSEL3 | 38 | 1.761 V | 1.742 V | 3:4 ceiling |
+| GSEL2 | 26 | 2.572 V | 2.541 V | 4:3 ceiling |
+| GSEL1 | 19.88 | 3.371 V | 3.326 V | 2:1 ceiling |
+| GSEL0 | 23 | 2.912 V | not run | 2:1 VIN-high, one cell a firing |
 
 ### vref_div
 
-25 equal rhigh units from VREF to VSS give `VREF_LO` = 24/25 VREF (1.046 V, the in-band threshold,
-decoupled by 8 pF) and `VREF_G` = 15/25 VREF (0.654 V, vin_guard's reference, 1 pF). The divider
-draws 1 uA from VREF.
+25 equal rhigh units of w 1 um from VREF to VSS give `VREF_LO` = 24/25 VREF (1.046 V, the in-band
+threshold, decoupled by 8 pF) and `VREF_G` = 15/25 VREF (0.654 V, vin_guard's reference, 1 pF). The
+divider draws 1 uA from VREF.
 
 ### Parents
 
