@@ -7,6 +7,7 @@ only figures are printed as `name = value`.
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -105,10 +106,15 @@ class Runner:
         if not self.netlist_path.exists():
             raise BenchError(f"netlist {netlist} is missing")
 
-    def start(self, name, body, klu=True, init=()):
-        """Write one deck (title, header, netlist, body) and start ngspice on it."""
+    def start(self, name, body, klu=True, init=(), files=()):
+        """Write one deck (title, header, netlist, body), copy the files it names into its folder,
+        and start ngspice on it."""
         folder = self.work / name
         folder.mkdir(parents=True, exist_ok=True)
+        for path in files:
+            if not Path(path).exists():
+                raise BenchError(f"{name}: {path} is missing")
+            shutil.copyfile(path, folder / Path(path).name)
         header = self.header
         if not klu:
             # KLU breaks .noise: back to the sparse solver
@@ -235,11 +241,22 @@ def control_run(runner):
     return read_figures(text, ["p_vdd_w", "p_vin_w", "c_out_f"], "control")
 
 
+LOGIC_VVP = ROOT / "build/rtl/scsupply_ctrl.vvp"
+
+
 def converter_deck():
-    """The converter deck with its includes, at its own defaults: 2:1, VIN 2.6 V, 3 mA."""
+    """The converter deck with its includes, at its own defaults: 2:1, VIN 2.6 V, 3 mA. The
+    logic's compiled file is named from the run folder, where the runner copies it: ngspice folds
+    the case of a path in d_cosim's arguments, so an absolute path with capitals is not found."""
     body = expand_includes(BENCHES / "converter.sp")
     body = "\n".join(body.splitlines()[1:])  # its title line; the runner writes its own
-    body = re.sub(r"(?m)^\.end\s*$", "", body.replace("$ROOT", str(ROOT)))
+    logic = f"$ROOT/{LOGIC_VVP.relative_to(ROOT)}"
+    if logic not in body:
+        raise BenchError(f"benches/converter.sp no longer runs the logic from {logic}")
+    body = body.replace(logic, f"./{LOGIC_VVP.name}")
+    if "$ROOT" in body:
+        raise BenchError("benches/converter.sp names $ROOT for a file the runner does not copy")
+    body = re.sub(r"(?m)^\.end\s*$", "", body)
     params = read_param_defaults(body)
     if (params.get("rsel"), params.get("vin"), params.get("iload")) != ("0", "2.6", "3m"):
         raise BenchError(f"benches/converter.sp no longer defaults to 2:1, VIN 2.6 V, 3 mA: {params}")
@@ -425,7 +442,8 @@ def main(argv=None):
     start = time.monotonic()
 
     # the whole circuit runs beside the block runs: it takes longest
-    converter = None if args.blocks_only else runner.start("converter", converter_deck(), init=("set xtrtol=7",))
+    converter = None if args.blocks_only else runner.start("converter", converter_deck(), init=("set xtrtol=7",),
+                                                            files=(LOGIC_VVP,))
 
     try:
         cell = cell_runs(runner)

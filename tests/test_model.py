@@ -332,5 +332,8 @@ def test_converter_defaults_checked():
 def test_converter_deck_is_whole():
     deck = characterise.converter_deck()
     assert not [line for line in deck.splitlines() if line.lower().startswith(".include")]
-    assert "$ROOT" not in deck and str(ROOT / "build/rtl/scsupply_ctrl.vvp") in deck
+    # the logic is named from the run folder, where the runner copies it: ngspice folds the case
+    # of an absolute path in d_cosim's arguments
+    assert "$ROOT" not in deck and str(ROOT) not in deck
+    assert 'sim_args=["./scsupply_ctrl.vvp"]' in deck
     assert "vout_avg_v" in deck and not deck.rstrip().lower().endswith(".end")

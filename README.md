@@ -120,6 +120,13 @@ item in `signoff/pending` (the results above). That is over the plan's 45 min an
 120 min, so the guards from zero then moved to `make guards`. The time of `.ci/run` on the last
 commit was not measured (`signoff/pending`, ci_time).
 
+vin_guard's divider has changed since that run (issue 20), so the results above and the datasheet
+still give its earlier OVER ceilings and lack the rows `guard_over_*_mismatch`. The vin_guard bench
+now gives 1.761, 2.572 to 2.578 and 3.365 to 3.371 V at tt, ss_cold and ff_hot, and the
+guard_mismatch bench a mean less 3 sigma of 1.742, 2.541 and 3.326 V (`docs/ports.md`, vin_guard).
+`make main` on a clean clone of commit 467e586 with an empty HOME, with a `.ci/run` sharing the
+machine, took 1,657 s and printed the same three figure sets as above to the digits given.
+
 The sign-off command is `signoff`, a tool the project needs on the machine beside ngspice 45 with
 d_cosim, Icarus Verilog, and KLayout with the IHP SG13G2 PDK in `$PDK_ROOT`. It judges every figure
 against the specification's locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is
