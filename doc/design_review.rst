@@ -157,7 +157,7 @@ The whole circuit on transistors
      - xtrtol 7, abstol 1 nA, VOUT started 10 mV above VREF, a window of whole firing spans, the
        logic's time precision 10 ps.
      - every row has a figure at every corner
-     - met in the ``.ci/run`` of e4341c3 (no run stopped or void); the converter deck's reltol
+     - met in the ``.ci/run`` of c46c242 (no run stopped or void); the converter deck's reltol
        1e-3 mends RS-14's stop
    * - RV-2
      - Efficiency 45 to 58 % at 2:1. The drive takes 13.8 pJ a toggle against 6.

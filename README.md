@@ -63,7 +63,7 @@ The table holds the specification's rows at each corner, from the run named abov
 
 <!-- results: written by docs/gen_datasheet.py from a sign-off run; do not edit by hand -->
 
-Figures from .ci/run (make test) on a clean clone of commit e4341c3 with an empty HOME, 8 cores, 7,248 s with make main sharing the machine for its first 51 min, which ended `SIGNOFF OPEN`.
+Figures from .ci/run on a clean clone of commit c46c242 with an empty HOME, 8 cores, 3,150 s, which ended `SIGNOFF OPEN`.
 
 | figure | condition | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|---|
@@ -74,17 +74,17 @@ Figures from .ci/run (make test) on a clean clone of commit e4341c3 with an empt
 | VOUT mean | 3:4, VIN 1.0 V, 3 mA | 1.045 to 1.155 V | 1.078 | 1.07 | 1.08 | met |
 | VOUT mean | 3:4, VIN 1.7 V, 3 mA | 1.045 to 1.155 V | 1.105 | 1.107 | 1.116 | met |
 | efficiency | 2:1, VIN 2.6 V, 3 mA | >= 60 % | 68.12 | 63.86 | 66.34 | met |
-| ripple, peak to peak | 2:1, VIN 2.6 V, 3 mA | <= 100 mV | 80.27 | 79.06 | 72.21 | met |
+| ripple, peak to peak | 2:1, VIN 2.6 V, 3 mA | <= 100 mV | 80.27 | 79.05 | 72.18 | met |
 | lowest VOUT, 0.5 to 4 mA step in 1 ns | 4:3, VIN 1.8 V | >= 1 V | 1.045 | 1.036 | 1.058 | met |
-| 1 MHz at VOUT for 100 mV p-p on VIN | 2:1, VIN 2.6 V, 3 mA | <= 10 mV | 4.709 | 5.621 | 2.961 | met |
-| enable to VOUT within 5 % | 4:3, VIN 1.7 V, 3 mA | <= 3 us | 0.4062 | 0.588 | 0.4086 | met |
+| 1 MHz at VOUT for 100 mV p-p on VIN | 2:1, VIN 2.6 V, 3 mA | <= 10 mV | 4.725 | 5.632 | 2.927 | met |
+| enable to VOUT within 5 % | 4:3, VIN 1.7 V, 3 mA | <= 3 us | 0.4064 | 0.588 | 0.4086 | met |
 | power-down current | EN low, VIN 3.3 V | <= 5 uA |  |  | 2.449 | met |
 | no-load power | 2:1, VIN 2.6 V, no load | <= 300 uW | 111.9 |  |  | met |
 | comparator offset, mean -/+ 3 sigma | 30 mismatch samples, 3sigma of 30 samples | -20 to 20 mV | -15.8 / 14 | no figure | no figure | met |
 | precharge start-up, PRE to 5 mA | VIN 1.7 V | <= 100 ns | 26 | 42.08 | 19.6 | met |
 | precharge start-up, PRE to 5 mA | VIN 3.3 V | <= 100 ns | 22.19 | 34.01 | 16.9 | met |
 | precharge loop phase margin | VIN 1.7 and 3.3 V | >= 45 deg |  |  |  | not run (pending) |
-| model less transistor efficiency | 2:1, VIN 2.6 V, 3 mA | -5 to 5 pts | -2.211 | 0.7884 | -0.7233 | met |
+| model less transistor efficiency | 2:1, VIN 2.6 V, 3 mA | -5 to 5 pts | -2.212 | 0.7883 | -0.723 | met |
 | sequencer bench failures | self-checking bench | <= 0 |  |  |  | not run (pending) |
 | unknown outputs after reset | Icarus reset test | <= 0 |  |  |  | not run (pending) |
 | route violations | stock flow | <= 0 |  |  |  | not run (pending) |
@@ -94,7 +94,7 @@ Figures from .ci/run (make test) on a clean clone of commit e4341c3 with an empt
 | hold slack, fast corner | stock flow, 5 % derate | >= 0 ns |  |  |  | not run (pending) |
 | model efficiency | 3:4, VIN 1.0 V, 3 mA | >= 55 % | 47 | 44.16 | 47.67 | not run, stretch |
 | model efficiency | 4:3, VIN 1.8 V, 3 mA | >= 55 % | 59.41 | 57.45 | 59.7 | not run, stretch |
-| model efficiency | 2:1, VIN 2.6 V, 3 mA | >= 55 % | 65.9 | 64.65 | 65.62 | not run, stretch |
+| model efficiency | 2:1, VIN 2.6 V, 3 mA | >= 55 % | 65.9 | 64.65 | 65.61 | not run, stretch |
 | efficiency | 3:4, VIN 1.0 V, 2 mA | >= 70 % | 47.84 |  |  | not run, stretch |
 
 <!-- end of results -->
@@ -109,23 +109,16 @@ Figures from .ci/run (make test) on a clean clone of commit e4341c3 with an empt
 figure set of each point and fails when a point gives none. `make test` runs pytest and then the
 whole sign-off on each configuration in `signoff/`, which is what CI runs.
 
-`make main` on a clean clone of commit e4341c3 with an empty HOME, with `.ci/run` sharing the
-machine, took 3,046 s and printed the three figure sets: 2:1, VIN 2.6 V: VOUT 1.0946 V, ripple
-80.3 mV, efficiency 68.1 %; 4:3, VIN 1.8 V: 1.0928 V, 63.4 mV, 62.3 %; 3:4, VIN 1.2 V: 1.0896 V,
-68.1 mV, 51.9 %.
-
-`.ci/run` on a clean clone of commit e4341c3 with an empty HOME took 7,248 s on 8 cores, with
-`make main` sharing the machine for its first 51 min, and ended `SIGNOFF OPEN` with every failing
-item in `signoff/pending` (the results above). That is over the plan's 45 min and at CI's limit of
-120 min, so the guards from zero then moved to `make guards`. The time of `.ci/run` on the last
-commit was not measured (`signoff/pending`, ci_time).
-
-vin_guard's divider has changed since that run (issue 20), so the results above and the datasheet
-still give its earlier OVER ceilings and lack the rows `guard_over_*_mismatch`. The vin_guard bench
-now gives 1.761, 2.572 to 2.578 and 3.365 to 3.371 V at tt, ss_cold and ff_hot, and the
-guard_mismatch bench a mean less 3 sigma of 1.742, 2.541 and 3.326 V (`docs/ports.md`, vin_guard).
 `make main` on a clean clone of commit 467e586 with an empty HOME, with a `.ci/run` sharing the
-machine, took 1,657 s and printed the same three figure sets as above to the digits given.
+machine, took 1,657 s and printed the three figure sets: 2:1, VIN 2.6 V: VOUT 1.0946 V, ripple
+80.3 mV, efficiency 68.1 %; 4:3, VIN 1.8 V: 1.0928 V, 63.4 mV, 62.3 %; 3:4, VIN 1.2 V: 1.0896 V,
+68.1 mV, 51.9 %. The next commit changed only the model bench's script and the documents.
+
+`.ci/run` on a clean clone of commit c46c242 with an empty HOME took 3,150 s on 8 cores with
+nothing else running, and ended `SIGNOFF OPEN` with every failing item in `signoff/pending` (the
+results above). That is over the plan's 45 min (`signoff/pending`, ci_time). The guards from zero
+run outside CI by `make guards`, which was not run on this code, so the datasheet gives their rows
+as not run; their last figures stand in `signoff/pending` (guards_ci).
 
 The sign-off command is `signoff`, a tool the project needs on the machine beside ngspice 45 with
 d_cosim, Icarus Verilog, and KLayout with the IHP SG13G2 PDK in `$PDK_ROOT`. It judges every figure

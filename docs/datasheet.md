@@ -57,7 +57,7 @@ Every figure is taken at the three corners below. VDD follows the corner.
 
 ## Figures
 
-Every figure below comes from .ci/run (make test) on a clean clone of commit e4341c3 with an empty HOME, 8 cores, 7,248 s with make main sharing the machine for its first 51 min, which ended `SIGNOFF OPEN`. The source
+Every figure below comes from .ci/run on a clean clone of commit c46c242 with an empty HOME, 8 cores, 3,150 s, which ended `SIGNOFF OPEN`. The source
 column says whether a figure comes from the model, from the schematic, or from the circuit
 with the rational cells extracted from their layout (extraction, the rest of the circuit
 schematic). The bench column names the bench and figure that the row judges. Where a row
@@ -75,16 +75,16 @@ gave none. A pending state names an open item in `signoff/pending`.
 | VOUT mean | 3:4, VIN 1.0 V, 3 mA | 1.045 to 1.155 V | 1.078 | 1.07 | 1.08 | met | extraction | `converter.vout_avg_v` |
 | VOUT mean | 3:4, VIN 1.7 V, 3 mA | 1.045 to 1.155 V | 1.105 | 1.107 | 1.116 | met | extraction | `converter.vout_avg_v` |
 | efficiency | 2:1, VIN 2.6 V, 3 mA | >= 60 % | 68.12 | 63.86 | 66.34 | met | extraction | `converter.eff_pct` |
-| ripple, peak to peak | 2:1, VIN 2.6 V, 3 mA | <= 100 mV | 80.27 | 79.06 | 72.21 | met | extraction | `converter.ripple_mv` |
+| ripple, peak to peak | 2:1, VIN 2.6 V, 3 mA | <= 100 mV | 80.27 | 79.05 | 72.18 | met | extraction | `converter.ripple_mv` |
 | no-load power | 2:1, VIN 2.6 V, no load | <= 300 uW | 111.9 |  |  | met | extraction | `converter.p_in_uw` |
 | efficiency | 3:4, VIN 1.0 V, 2 mA | >= 70 % | 47.84 |  |  | not run, stretch | extraction | `converter.eff_pct` |
 | mean VOUT within 5 % of 1.1 V at 3 mA, 2:1, VIN 2.6 V | 2:1, VIN 2.6 V, 3 mA | 1.045 to 1.155 V | 1.095 | 1.086 | 1.093 | met | extraction | `converter.vout_avg_v` |
 | mean VOUT within 5 % of 1.1 V at 3 mA, 4:3, VIN 1.8 V | 4:3, VIN 1.8 V, 3 mA | 1.045 to 1.155 V | 1.093 | 1.091 | 1.09 | met | extraction | `converter.vout_avg_v` |
 | mean VOUT within 5 % of 1.1 V at 3 mA, 3:4, VIN 1.2 V | 3:4, VIN 1.2 V, 3 mA | 1.045 to 1.155 V | 1.09 | 1.084 | 1.091 | met | extraction | `converter.vout_avg_v` |
-| VOUT peak to peak, 2:1 at both span ends, 3 mA | 2:1, VIN 2.5 V, 3 mA | <= 100 mV | 47 | 92.97 | 59.58 | met | extraction | `converter.ripple_mv` |
-| VOUT peak to peak, 2:1 at both span ends, 3 mA | 2:1, VIN 3.3 V, 3 mA | <= 100 mV | 52.19 | 52.68 | 49.65 | met | extraction | `converter.ripple_mv` |
-| VOUT peak to peak, 4:3 at both span ends, 3 mA | 4:3, VIN 1.7 V, 3 mA | <= 100 mV | 54.5 | 50.76 | 50.79 | met | extraction | `converter.ripple_mv` |
-| VOUT peak to peak, 4:3 at both span ends, 3 mA | 4:3, VIN 2.5 V, 3 mA | <= 100 mV | 90.06 | 95.76 | 94.17 | met | extraction | `converter.ripple_mv` |
+| VOUT peak to peak, 2:1 at both span ends, 3 mA | 2:1, VIN 2.5 V, 3 mA | <= 100 mV | 46.99 | 92.97 | 59.58 | met | extraction | `converter.ripple_mv` |
+| VOUT peak to peak, 2:1 at both span ends, 3 mA | 2:1, VIN 3.3 V, 3 mA | <= 100 mV | 52.21 | 52.64 | 49.65 | met | extraction | `converter.ripple_mv` |
+| VOUT peak to peak, 4:3 at both span ends, 3 mA | 4:3, VIN 1.7 V, 3 mA | <= 100 mV | 54.52 | 50.75 | 50.79 | met | extraction | `converter.ripple_mv` |
+| VOUT peak to peak, 4:3 at both span ends, 3 mA | 4:3, VIN 2.5 V, 3 mA | <= 100 mV | 90.06 | 95.75 | 94.17 | met | extraction | `converter.ripple_mv` |
 | VOUT peak to peak, 3:4 at both span ends, 3 mA | 3:4, VIN 1.0 V, 3 mA | <= 100 mV | 59.45 | 63.81 | 51.49 | missed (pending) | extraction | `converter.ripple_mv` |
 | VOUT peak to peak, 3:4 at both span ends, 3 mA | 3:4, VIN 1.7 V, 3 mA | <= 100 mV | 103.6 | 151.3 | 103.3 | missed (pending) | extraction | `converter.ripple_mv` |
 | time with PGOOD low in the converter window, 2:1 | 2:1, VIN 2.5 V, 3 mA | <= 0 ns | 0 | 0 | 0 | met | extraction | `converter.pgood_low_ns` |
@@ -99,13 +99,13 @@ gave none. A pending state names an open item in `signoff/pending`.
 | figure | condition | limit | tt | ss_cold | ff_hot | state | source | bench |
 |---|---|---|---|---|---|---|---|---|
 | lowest VOUT, 0.5 to 4 mA step in 1 ns | 4:3, VIN 1.8 V | >= 1 V | 1.045 | 1.036 | 1.058 | met | extraction | `loadstep.vout_min_v` |
-| 1 MHz at VOUT for 100 mV p-p on VIN | 2:1, VIN 2.6 V, 3 mA | <= 10 mV | 4.709 | 5.621 | 2.961 | met | extraction | `line.tone_pp_mv` |
-| enable to VOUT within 5 % | 4:3, VIN 1.7 V, 3 mA | <= 3 us | 0.4062 | 0.588 | 0.4086 | met | extraction | `wakeup.t_settle_us` |
+| 1 MHz at VOUT for 100 mV p-p on VIN | 2:1, VIN 2.6 V, 3 mA | <= 10 mV | 4.725 | 5.632 | 2.927 | met | extraction | `line.tone_pp_mv` |
+| enable to VOUT within 5 % | 4:3, VIN 1.7 V, 3 mA | <= 3 us | 0.4064 | 0.588 | 0.4086 | met | extraction | `wakeup.t_settle_us` |
 | 1 MHz tone on VIN, peak to peak, as the line bench fits it (100 mV meant) | - | 95 to 105 mV | 100 | 100 | 100 | met | extraction | `line.vin_tone_pp_mv` |
-| enable to VOUT within 5 % at 3 mA, 3:4, VIN 1.0 V, from zero | 3:4, VIN 1.0 V, 3 mA | <= 3 us | 1.945 | no figure | no figure | met | extraction | `wakeup.t_settle_us` |
-| lowest VOUT through a change from 4:3 to 2:1 at VIN 2.5 V, 3 mA | - | >= 1 V | 1.001 | 1.035 | 0.9889 | missed | extraction | `ratio_change.vout_min_v` |
-| RATIO change to PGOOD high again, 4:3 to 2:1 at VIN 2.5 V, 3 mA | - | <= 1 us | 0.6902 | 0.6702 | 0.6702 | met | extraction | `ratio_change.t_good_us` |
-| highest VOUT through a wake-up at 2:1, VIN 3.3 V, no load | 2:1, VIN 3.3 V, no load | <= 1.155 V |  |  | 1.108 | met | extraction | `wakeup.vout_peak_v` |
+| enable to VOUT within 5 % at 3 mA, 3:4, VIN 1.0 V, from zero | 3:4, VIN 1.0 V, 3 mA | <= 3 us |  |  |  | not run |  | `wakeup.t_settle_us` |
+| lowest VOUT through a change from 4:3 to 2:1 at VIN 2.5 V, 3 mA | - | >= 1 V |  |  |  | not run |  | `ratio_change.vout_min_v` |
+| RATIO change to PGOOD high again, 4:3 to 2:1 at VIN 2.5 V, 3 mA | - | <= 1 us |  |  |  | not run |  | `ratio_change.t_good_us` |
+| highest VOUT through a wake-up at 2:1, VIN 3.3 V, no load | 2:1, VIN 3.3 V, no load | <= 1.155 V |  |  |  | not run |  | `wakeup.vout_peak_v` |
 
 ### Power-down and protection
 
@@ -120,44 +120,47 @@ gave none. A pending state names an open item in `signoff/pending`.
 | lowest plate through a discharge of a cell holding V_C = -0.6 V with R34 | - | >= -0.3 V | -0.1305 | -0.09077 | -0.1803 | met | schematic | `pdown.vnode_min_v` |
 | precharge current into VOUT at 1.0 V, VIN 1.7 and 3.3 V | VIN 1.7 V | 6 to 8 mA | 6.743 | 6.896 | 6.464 | met | schematic | `pdown.i_pre_ma` |
 | precharge current into VOUT at 1.0 V, VIN 1.7 and 3.3 V | VIN 3.3 V | 6 to 8 mA | 7.3 | 7.615 | 7.004 | met | schematic | `pdown.i_pre_ma` |
-| VIN at which OVER rises with 3:4 selected | - | 1.7 to 1.8 V | 1.761 | 1.767 | 1.761 | met | schematic | `vin_guard.thr_34_v` |
-| VIN at which OVER rises with 4:3 selected | - | 2.5 to 2.6 V | 2.572 | 2.578 | 2.572 | met | schematic | `vin_guard.thr_43_v` |
-| VIN at which OVER rises with 2:1 selected | - | 3.3 to 3.4 V | 3.347 | 3.347 | 3.353 | met | schematic | `vin_guard.thr_21_v` |
-| VIN above which 2:1 fires one cell a strobe | - | 2.8 to 3 V | 2.912 | 2.912 | 2.912 | met | schematic | `vin_guard.thr_hi_v` |
-| vin_guard's VIN current with EN low, VIN 3.3 V | - | <= 100 nA | 0.3824 | 0.727 | 0.4374 | met | schematic | `vin_guard.i_off_na` |
-| largest voltage across a power switch, 3:4 selected at VIN 3.3 V from zero | - | <= 3.3 V | 3.302 | 3.302 | 3.302 | missed | extraction | `guard_park.vdev_max_v` |
-| power switch turn-ons with 3:4 selected at VIN 3.3 V | - | <= 0 | 0 | 0 | 0 | met | extraction | `guard_park.switch_ons` |
-| highest PGOOD with 3:4 selected at VIN 3.3 V | - | <= 0.3 V | 5.916e-08 | 1.159e-09 | 4.551e-06 | met | extraction | `guard_park.pgood_max_v` |
+| VIN at which OVER rises with 3:4 selected | - | 1.7 to 1.8 V | 1.761 | 1.761 | 1.761 | met | schematic | `vin_guard.thr_34_v` |
+| VIN at which OVER rises with 4:3 selected | - | 2.5 to 2.6 V | 2.572 | 2.578 | 2.578 | met | schematic | `vin_guard.thr_43_v` |
+| VIN at which OVER rises with 2:1 selected | - | 3.3 to 3.4 V | 3.371 | 3.365 | 3.371 | met | schematic | `vin_guard.thr_21_v` |
+| VIN above which 2:1 fires one cell a strobe | - | 2.8 to 3 V | 2.912 | 2.906 | 2.918 | met | schematic | `vin_guard.thr_hi_v` |
+| vin_guard's VIN current with EN low, VIN 3.3 V | - | <= 100 nA | 0.5955 | 1.146 | 0.5122 | met | schematic | `vin_guard.i_off_na` |
+| VIN at which OVER rises with 3:4 selected, mean less 3 sigma of 30 fixed-seed mismatch samples at tt | 3sigma of 30 samples | >= 1.7 V | 1.742 / 1.778 | no figure | no figure | met | schematic | `guard_mismatch.thr_34_v` |
+| VIN at which OVER rises with 4:3 selected, mean less 3 sigma of 30 fixed-seed mismatch samples at tt | 3sigma of 30 samples | >= 2.5 V | 2.541 / 2.599 | no figure | no figure | met | schematic | `guard_mismatch.thr_43_v` |
+| VIN at which OVER rises with 2:1 selected, mean less 3 sigma of 30 fixed-seed mismatch samples at tt | 3sigma of 30 samples | >= 3.3 V | 3.326 / 3.403 | no figure | no figure | met | schematic | `guard_mismatch.thr_21_v` |
+| largest voltage across a power switch, 3:4 selected at VIN 3.3 V from zero | - | <= 3.3 V |  |  |  | not run |  | `guard_park.vdev_max_v` |
+| power switch turn-ons with 3:4 selected at VIN 3.3 V | - | <= 0 |  |  |  | not run |  | `guard_park.switch_ons` |
+| highest PGOOD with 3:4 selected at VIN 3.3 V | - | <= 0.3 V |  |  |  | not run |  | `guard_park.pgood_max_v` |
 
 ### Switches and drivers
 
 | figure | condition | limit | tt | ss_cold | ff_hot | state | source | bench |
 |---|---|---|---|---|---|---|---|---|
-| lowest flying plate, 2:1 regulation points | 2:1, VIN 2.5 V, 3 mA | >= -0.3 V | -0.1123 | -0.09229 | -0.1182 | met | extraction | `converter.vnode_min_v` |
-| lowest flying plate, 2:1 regulation points | 2:1, VIN 3.3 V, 3 mA | >= -0.3 V | -0.2154 | -0.1414 | -0.2688 | met | extraction | `converter.vnode_min_v` |
+| lowest flying plate, 2:1 regulation points | 2:1, VIN 2.5 V, 3 mA | >= -0.3 V | -0.1119 | -0.09229 | -0.1181 | met | extraction | `converter.vnode_min_v` |
+| lowest flying plate, 2:1 regulation points | 2:1, VIN 3.3 V, 3 mA | >= -0.3 V | -0.2157 | -0.1414 | -0.2688 | met | extraction | `converter.vnode_min_v` |
 | lowest flying plate, 4:3 regulation points | 4:3, VIN 1.7 V, 3 mA | >= -0.3 V | -0.08336 | -0.07222 | -0.09032 | met | extraction | `converter.vnode_min_v` |
 | lowest flying plate, 4:3 regulation points | 4:3, VIN 2.5 V, 3 mA | >= -0.3 V | -0.2099 | -0.1394 | -0.2761 | met | extraction | `converter.vnode_min_v` |
-| lowest flying plate, 3:4 regulation points | 3:4, VIN 1.0 V, 3 mA | >= -0.3 V | -0.08497 | -0.07802 | -0.09306 | met | extraction | `converter.vnode_min_v` |
-| lowest flying plate, 3:4 regulation points | 3:4, VIN 1.7 V, 3 mA | >= -0.3 V | -0.1065 | -0.09566 | -0.1175 | met | extraction | `converter.vnode_min_v` |
+| lowest flying plate, 3:4 regulation points | 3:4, VIN 1.0 V, 3 mA | >= -0.3 V | -0.08497 | -0.07802 | -0.09305 | met | extraction | `converter.vnode_min_v` |
+| lowest flying plate, 3:4 regulation points | 3:4, VIN 1.7 V, 3 mA | >= -0.3 V | -0.1065 | -0.09575 | -0.1175 | met | extraction | `converter.vnode_min_v` |
 | highest flying plate, 2:1 regulation points | 2:1, VIN 2.5 V, 3 mA | <= 3.6 V | 2.544 | 2.524 | 2.549 | met | extraction | `converter.vnode_max_v` |
 | highest flying plate, 2:1 regulation points | 2:1, VIN 3.3 V, 3 mA | <= 3.6 V | 3.341 | 3.319 | 3.348 | met | extraction | `converter.vnode_max_v` |
 | highest flying plate, 4:3 regulation points | 4:3, VIN 1.7 V, 3 mA | <= 3.6 V | 1.747 | 1.746 | 1.748 | met | extraction | `converter.vnode_max_v` |
-| highest flying plate, 4:3 regulation points | 4:3, VIN 2.5 V, 3 mA | <= 3.6 V | 2.57 | 2.965 | 2.548 | met | extraction | `converter.vnode_max_v` |
+| highest flying plate, 4:3 regulation points | 4:3, VIN 2.5 V, 3 mA | <= 3.6 V | 2.569 | 2.966 | 2.548 | met | extraction | `converter.vnode_max_v` |
 | highest flying plate, 3:4 regulation points | 3:4, VIN 1.0 V, 3 mA | <= 3.6 V | 1.47 | 1.476 | 1.463 | met | extraction | `converter.vnode_max_v` |
 | highest flying plate, 3:4 regulation points | 3:4, VIN 1.7 V, 3 mA | <= 3.6 V | 2.589 | 2.621 | 2.559 | met | extraction | `converter.vnode_max_v` |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| of any hv device, 2:1 regulation points | 2:1, VIN 2.5 V, 3 mA | <= 3.3 V | 2.612 | 2.592 | 2.725 | missed (pending) | extraction | `converter.vdev_max_v` |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| of any hv device, 2:1 regulation points | 2:1, VIN 3.3 V, 3 mA | <= 3.3 V | 3.515 | 3.441 | 3.569 | missed (pending) | extraction | `converter.vdev_max_v` |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| of any hv device, 2:1 regulation points | 2:1, VIN 2.5 V, 3 mA | <= 3.3 V | 2.612 | 2.592 | 2.724 | missed (pending) | extraction | `converter.vdev_max_v` |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| of any hv device, 2:1 regulation points | 2:1, VIN 3.3 V, 3 mA | <= 3.3 V | 3.516 | 3.441 | 3.569 | missed (pending) | extraction | `converter.vdev_max_v` |
 | largest \|Vgs\|, \|Vgd\|, \|Vds\| of any hv device, 4:3 regulation points | 4:3, VIN 1.7 V, 3 mA | <= 3.3 V | 2.463 | 2.13 | 2.608 | met | extraction | `converter.vdev_max_v` |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| of any hv device, 4:3 regulation points | 4:3, VIN 2.5 V, 3 mA | <= 3.3 V | 2.71 | 2.951 | 2.786 | met | extraction | `converter.vdev_max_v` |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| of any hv device, 3:4 regulation points | 3:4, VIN 1.0 V, 3 mA | <= 3.3 V | 2.31 | 2.085 | 2.568 | met | extraction | `converter.vdev_max_v` |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| of any hv device, 4:3 regulation points | 4:3, VIN 2.5 V, 3 mA | <= 3.3 V | 2.71 | 2.95 | 2.786 | met | extraction | `converter.vdev_max_v` |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| of any hv device, 3:4 regulation points | 3:4, VIN 1.0 V, 3 mA | <= 3.3 V | 2.31 | 2.085 | 2.569 | met | extraction | `converter.vdev_max_v` |
 | largest \|Vgs\|, \|Vgd\|, \|Vds\| of any hv device, 3:4 regulation points | 3:4, VIN 1.7 V, 3 mA | <= 3.3 V | 2.578 | 2.613 | 2.804 | met | extraction | `converter.vdev_max_v` |
-| shortest dead time between a cell's phases at the switch gates, 2:1 | 2:1, VIN 2.5 V, 3 mA | >= 0.3 ns | 0.4949 | 0.7129 | 0.4716 | met | extraction | `converter.deadtime_min_ns` |
-| shortest dead time between a cell's phases at the switch gates, 2:1 | 2:1, VIN 3.3 V, 3 mA | >= 0.3 ns | 0.4893 | 0.7089 | 0.5016 | met | extraction | `converter.deadtime_min_ns` |
-| shortest dead time between a cell's phases at the switch gates, 4:3 | 4:3, VIN 1.7 V, 3 mA | >= 0.3 ns | 0.6671 | 0.917 | 0.6133 | met | extraction | `converter.deadtime_min_ns` |
-| shortest dead time between a cell's phases at the switch gates, 4:3 | 4:3, VIN 2.5 V, 3 mA | >= 0.3 ns | 0.7983 | 1.057 | 0.753 | met | extraction | `converter.deadtime_min_ns` |
+| shortest dead time between a cell's phases at the switch gates, 2:1 | 2:1, VIN 2.5 V, 3 mA | >= 0.3 ns | 0.4951 | 0.7138 | 0.4716 | met | extraction | `converter.deadtime_min_ns` |
+| shortest dead time between a cell's phases at the switch gates, 2:1 | 2:1, VIN 3.3 V, 3 mA | >= 0.3 ns | 0.4892 | 0.7065 | 0.502 | met | extraction | `converter.deadtime_min_ns` |
+| shortest dead time between a cell's phases at the switch gates, 4:3 | 4:3, VIN 1.7 V, 3 mA | >= 0.3 ns | 0.6671 | 0.9183 | 0.6133 | met | extraction | `converter.deadtime_min_ns` |
+| shortest dead time between a cell's phases at the switch gates, 4:3 | 4:3, VIN 2.5 V, 3 mA | >= 0.3 ns | 0.7982 | 1.057 | 0.753 | met | extraction | `converter.deadtime_min_ns` |
 | shortest dead time between a cell's phases at the switch gates, 3:4 | 3:4, VIN 1.0 V, 3 mA | >= 0.3 ns | 0.5538 | 0.7941 | 0.4659 | met | extraction | `converter.deadtime_min_ns` |
-| shortest dead time between a cell's phases at the switch gates, 3:4 | 3:4, VIN 1.7 V, 3 mA | >= 0.3 ns | 0.5333 | 0.7639 | 0.4529 | met | extraction | `converter.deadtime_min_ns` |
-| strobe (CLK rise) to the last switch gate of a firing turning on, 2:1, VIN 2.6 V | 2:1, VIN 2.6 V, 3 mA | <= 7.5 ns | 4.897 | 6.921 | 4.366 | met | extraction | `converter.t_strobe_gate_ns` |
+| shortest dead time between a cell's phases at the switch gates, 3:4 | 3:4, VIN 1.7 V, 3 mA | >= 0.3 ns | 0.5401 | 0.7639 | 0.4529 | met | extraction | `converter.deadtime_min_ns` |
+| strobe (CLK rise) to the last switch gate of a firing turning on, 2:1, VIN 2.6 V | 2:1, VIN 2.6 V, 3 mA | <= 7.5 ns | 4.897 | 6.921 | 4.407 | met | extraction | `converter.t_strobe_gate_ns` |
 | lowest gate-source on level of drv_rsbd_n on its switch | - | >= 1.8 V | 1.85 | 1.666 | 1.999 | missed (pending) | schematic | `drv_rsbd.von_min_v` |
 | largest voltage across any device of the drivers and their switches | - | <= 3.3 V | 2.994 | 2.976 | 2.975 | met | schematic | `drv_rsbd.vdev_max_v` |
 | VDRV from 0 to within 5 % in the wake-up's pump slot | - | <= 0.3 us | 0.1112 | 0.2423 | 0.07577 | met | schematic | `vdrv_pump.t_start_us` |
@@ -169,7 +172,7 @@ gave none. A pending state names an open item in `signoff/pending`.
 | lowest plate of one cell entering phase B, 2:1 | VIN 2.6 V | >= -0.3 V | -0.1099 | -0.09023 | -0.1201 | met | extraction | `avfi_cell.vnode_min_v` |
 | lowest plate of one cell entering phase B, 2:1 | VIN 3.3 V | >= -0.3 V | -0.2133 | -0.1402 | -0.2578 | met | extraction | `avfi_cell.vnode_min_v` |
 | drive energy a cell toggle, 2:1, VIN 2.6 V | VIN 2.6 V | <= 7 pJ | 9.172 |  |  | missed (pending) | extraction | `avfi_cell.e_toggle_pj` |
-| lowest gate-source on level of a conducting NMOS switch in the circuit, 2:1 | 2:1, VIN 2.5 V, 3 mA | >= 1.8 V | 1.928 | 1.761 | 2.096 | missed (pending) | extraction | `converter.von_min_v` |
+| lowest gate-source on level of a conducting NMOS switch in the circuit, 2:1 | 2:1, VIN 2.5 V, 3 mA | >= 1.8 V | 1.929 | 1.761 | 2.096 | missed (pending) | extraction | `converter.von_min_v` |
 | lowest gate-source on level of a conducting NMOS switch in the circuit, 2:1 | 2:1, VIN 3.3 V, 3 mA | >= 1.8 V | 1.945 | 1.79 | 2.11 | missed (pending) | extraction | `converter.von_min_v` |
 | lowest gate-source on level of a conducting NMOS switch in the circuit, 4:3 | 4:3, VIN 1.7 V, 3 mA | >= 1.8 V | 1.918 | 1.726 | 2.099 | missed (pending) | extraction | `converter.von_min_v` |
 | lowest gate-source on level of a conducting NMOS switch in the circuit, 4:3 | 4:3, VIN 2.5 V, 3 mA | >= 1.8 V | 1.945 | 1.776 | 2.112 | missed (pending) | extraction | `converter.von_min_v` |
@@ -180,7 +183,7 @@ gave none. A pending state names an open item in `signoff/pending`.
 | lowest VDRV in the converter window, 4:3 | 4:3, VIN 1.7 V, 3 mA | >= 1.8 V | 2.129 | 1.942 | 2.32 | met | extraction | `converter.vdrv_min_v` |
 | lowest VDRV in the converter window, 4:3 | 4:3, VIN 2.5 V, 3 mA | >= 1.8 V | 2.254 | 2.005 | 2.345 | met | extraction | `converter.vdrv_min_v` |
 | lowest VDRV in the converter window, 3:4 | 3:4, VIN 1.0 V, 3 mA | >= 1.8 V | 2.102 | 1.888 | 2.315 | met | extraction | `converter.vdrv_min_v` |
-| lowest VDRV in the converter window, 3:4 | 3:4, VIN 1.7 V, 3 mA | >= 1.8 V | 2.175 | 2.018 | 2.35 | met | extraction | `converter.vdrv_min_v` |
+| lowest VDRV in the converter window, 3:4 | 3:4, VIN 1.7 V, 3 mA | >= 1.8 V | 2.174 | 2.017 | 2.35 | met | extraction | `converter.vdrv_min_v` |
 
 ### Comparators
 
@@ -188,7 +191,7 @@ gave none. A pending state names an open item in `signoff/pending`.
 |---|---|---|---|---|---|---|---|---|
 | comparator offset, mean -/+ 3 sigma | 30 mismatch samples, 3sigma of 30 samples | -20 to 20 mV | -15.8 / 14 | no figure | no figure | met | schematic | `comp_offset.offset_mv` |
 | CLK rise to decision at 5 mV overdrive | - | <= 2 ns | 1.024 | 1.534 | 0.8308 | met | schematic | `comparator.t_res_ns` |
-| largest excursion of the in-band tap from its mean under 50 MHz strobes | - | <= 10 mV | 7.049 | 6.76 | 7.188 | met | schematic | `comparator_inband.kick_mv` |
+| largest excursion of the in-band tap from its mean under 50 MHz strobes | - | <= 10 mV | 7.043 | 6.754 | 7.181 | met | schematic | `comparator_inband.kick_mv` |
 | in-band decisions against VOUT more than 5 mV from the tap, over 88 strobes | - | <= 0 | 0 | 0 | 0 | met | schematic | `comparator_inband.wrong_decisions` |
 | strobes judged by inband_decisions, more than 5 mV from the tap | - | >= 88 | 88 | 91 | 88 | met | schematic | `comparator_inband.strobes` |
 
@@ -196,7 +199,7 @@ gave none. A pending state names an open item in `signoff/pending`.
 
 | figure | condition | limit | tt | ss_cold | ff_hot | state | source | bench |
 |---|---|---|---|---|---|---|---|---|
-| model less transistor efficiency | 2:1, VIN 2.6 V, 3 mA | -5 to 5 pts | -2.211 | 0.7884 | -0.7233 | met | model | `model.eff_gap_pts` |
+| model less transistor efficiency | 2:1, VIN 2.6 V, 3 mA | -5 to 5 pts | -2.212 | 0.7883 | -0.723 | met | model | `model.eff_gap_pts` |
 | sequencer bench failures | self-checking bench | <= 0 |  |  |  | not run (pending) |  | `seq_bench.failures` |
 | unknown outputs after reset | Icarus reset test | <= 0 |  |  |  | not run (pending) |  | `seq_reset.unknown_outputs` |
 | route violations | stock flow | <= 0 |  |  |  | not run (pending) |  | `seq_flow.route_violations` |
@@ -206,8 +209,8 @@ gave none. A pending state names an open item in `signoff/pending`.
 | hold slack, fast corner | stock flow, 5 % derate | >= 0 ns |  |  |  | not run (pending) |  | `seq_flow.hold_slack_fast_ns` |
 | model efficiency | 3:4, VIN 1.0 V, 3 mA | >= 55 % | 47 | 44.16 | 47.67 | not run, stretch | model | `model.eff_vin1v0_pct` |
 | model efficiency | 4:3, VIN 1.8 V, 3 mA | >= 55 % | 59.41 | 57.45 | 59.7 | not run, stretch | model | `model.eff_vin1v8_pct` |
-| model efficiency | 2:1, VIN 2.6 V, 3 mA | >= 55 % | 65.9 | 64.65 | 65.62 | not run, stretch | model | `model.eff_vin2v6_pct` |
-| model efficiency from this corner's block runs (cell, pump, comparator, idle blocks), 2:1, VIN 2.6 V, 3 mA | - | >= 60 % | 65.9 | 64.65 | 65.62 | met | schematic | `model_blocks.model_eff_2to1_pct` |
+| model efficiency | 2:1, VIN 2.6 V, 3 mA | >= 55 % | 65.9 | 64.65 | 65.61 | not run, stretch | model | `model.eff_vin2v6_pct` |
+| model efficiency from this corner's block runs (cell, pump, comparator, idle blocks), 2:1, VIN 2.6 V, 3 mA | - | >= 60 % | 65.9 | 64.65 | 65.61 | met | schematic | `model_blocks.model_eff_2to1_pct` |
 
 ## The drawn rational cell
 
