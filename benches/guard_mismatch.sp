@@ -6,9 +6,9 @@ vin_guard mismatch: the OVER ceilings of one mismatch sample, vin_guard with vre
 * One window a ceiling (3:4, 4:3, 2:1), each with its tap selected: VIN rests 0.3 us at the
 * span's end less 0.1 V, then rises 0.25 V in 104 strobes (2.4 mV a strobe) while the guard is
 * strobed every 4 CLK periods, as guard_ctrl strobes it. A ceiling is VIN at the first strobe
-* that fires, less half a strobe's step. The tap follows VIN with its RC of about 40 ns, so a
-* ceiling reads about 1 mV of VIN high at this rate. The deck fails if the guard fires before
-* its ramp starts or never fires on it.
+* that fires, less half a strobe's step. The tap lags VIN through its RC (about 40 ns, an
+* estimate), which reads a ceiling about 1 mV of VIN high at this rate. The deck fails if a
+* measure fails, or if the guard fires before its ramp starts or never fires on it.
 .param e34=1.7 e43=2.5 e21=3.3 below=0.1 rise=0.25 hold=0.3u ramp=8.32u t0=0.1u
 .param w={hold+ramp}
 .param w0={t0} w1={t0+w} w2={t0+2*w} w3={t0+3*w}
@@ -49,6 +49,10 @@ while k < 3
   let tup = -1
   meas tran g0 find v(GFIRE) at=$&tr0
   meas tran tup when v(GFIRE)=$&half rise=1 td=$&tr0
+  if g0 < 0
+    echo "guard_mismatch: no GFIRE level at the start of window $&k"
+    quit 1
+  end
   if g0 > half
     echo "guard_mismatch: the guard fires below window $&k"
     quit 1
@@ -57,7 +61,12 @@ while k < 3
     echo "guard_mismatch: no decision in window $&k"
     quit 1
   end
+  let vup = -1
   meas tran vup find v(VIN) at=$&tup
+  if vup < 0
+    echo "guard_mismatch: no VIN at the decision in window $&k"
+    quit 1
+  end
   let thr[k] = vup - p_step/2
   let k = k + 1
 end

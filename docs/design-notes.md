@@ -17,9 +17,10 @@ showed it, the cause, and the fix. A failure that is still open says so and name
 
 ## Model (model/sc_model.py, model/characterise.py)
 
-- Symptom: in a clone at /tmp/ciA the model bench's converter run sat idle at ff_hot for 38 min,
-  its log saying "/tmp/cia/build/rtl/scsupply_ctrl.vvp: Unable to open input file". Cause: the
-  script wrote the logic's absolute path into d_cosim's arguments, and ngspice folds their case.
+- Symptom: in a clone whose path had capitals the model bench's converter run sat idle at ff_hot
+  for 38 min, its log saying that the logic's compiled file, its path in lower case, could not be
+  opened. Cause: the script wrote the logic's absolute path into d_cosim's arguments, and ngspice
+  folds their case.
   Fix: the runner copies the compiled logic into the run folder and the deck names it from there,
   as signoff does for its own benches.
 - Symptom: the first command bench's log gave signoff figures named signoff_corner, signoff_dir and
