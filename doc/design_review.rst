@@ -350,3 +350,10 @@ The lean drive, the corners and the drawn cell
      - Divider sections w 2 um, vref_div units w 1 um, the 2:1 tap 0.6 % lower.
      - ``guard_over_*_mismatch``
      - met
+   * - RS-16
+     - With a 3 mA sink at 4:3, VIN 1.7 V, ss_cold, the second firing's valley reaches 1.0445 V
+       every fourth strobe, as one cascade's packet falls short of the load.
+     - A
+     - A regulation point a few mV above VREF, or a shorter strobe-to-switch path.
+     - ``wakeup_4to3``, ``wakeup_valley_4to3``
+     - open: ``scsupply:spec:wakeup_4to3``
