@@ -351,9 +351,9 @@ The lean drive, the corners and the drawn cell
      - ``guard_over_*_mismatch``
      - met
    * - RS-16
-     - With a 3 mA sink at 4:3, VIN 1.7 V, ss_cold, the second firing's valley reaches 1.0445 V
-       every fourth strobe, as one cascade's packet falls short of the load.
+     - A 3 mA sink at 4:3, VIN 1.7 V, ss_cold: every fourth strobe VOUT's valley reaches 1.0445 V,
+       one cascade's packet falling short of the load.
      - A
-     - A regulation point a few mV above VREF, or a shorter strobe-to-switch path.
-     - ``wakeup_4to3``, ``wakeup_valley_4to3``
-     - open: ``scsupply:spec:wakeup_4to3``
+     - reg_tap: VOUT regulates 4.0 mV above VREF.
+     - ``wakeup_4to3``, ``wakeup_valley_4to3``, ``regulation_threshold``
+     - met

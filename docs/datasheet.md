@@ -246,8 +246,9 @@ parameters from block runs at the same corner. The curves below are its sweep fr
 ## Load step and wake-up
 
 The load step runs at 4:3, VIN 1.8 V, from 0.5 to 4 mA with a 1 ns edge, 3 ns after a strobe
-that skipped. The wake-up runs at 4:3, VIN 1.7 V, 3 mA, from every capacitor at 0 V, with EN
-rising at 0.03 us.
+that skipped. The wake-up runs at 4:3, VIN 1.7 V, from every capacitor at 0 V, with EN rising
+at 0.03 us and a sink that draws 3 mA above about 0.2 V; VOUT must then hold the band over the
+last 0.5 us of the run.
 
 ![load step](plots/loadstep.png)
 
