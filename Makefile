@@ -85,7 +85,7 @@ $(EXTRACTED): $(BUILD)/layout/avfi_cell.gds layout/merge_fingers.py cells/avfi_c
 	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/avfi_cell.spice $@
 
 # crossed corners (signoff/crossed/crossed.toml): the leaf benches once at each crossing; not run by CI
-CROSSED_BENCHES := drv_rsbd avfi_cell clkgen comparator reg_tap vdrv_pump pdown vin_guard
+CROSSED_BENCHES := drv_rsbd avfi_cell clkgen comparator vdrv_pump pdown vin_guard
 CROSSED_CORNERS := ss_hot,ff_cold_lv,ff_hot_lv,ss_cold_pf,ff_hot_ps
 # every bench runs, a failing one too; the target fails at the end if any did
 crossed:

@@ -3,8 +3,7 @@
 
 * comparators, strobed while EN is high
 xclkg clk_en CLK EN VDD VSS sg13g2_and2_1
-xtap VOUT VREF VSS vout_s vref_s reg_tap
-xcmp vout_s vref_s clk_en VDD VSS fire firep comparator
+xcmp VOUT VREF clk_en VDD VSS fire firep comparator
 xcmplo VOUT vref_lo clk_en VDD VSS below below_p comparator
 xvdiv VREF VSS vref_lo vref_g vref_div
 

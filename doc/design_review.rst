@@ -354,6 +354,6 @@ The lean drive, the corners and the drawn cell
      - A 3 mA sink at 4:3, VIN 1.7 V, ss_cold: every fourth strobe VOUT's valley reaches 1.0445 V,
        one cascade's packet falling short of the load.
      - A
-     - reg_tap: VOUT regulates 4.0 mV above VREF.
-     - ``wakeup_4to3``, ``wakeup_valley_4to3``, ``regulation_threshold``
-     - met
+     - Open: a regulation point 3.0, 4.0 or 5.9 mV above VREF cost ripple_3to4 or line_tone_2to1.
+     - ``wakeup_4to3``, ``wakeup_valley_4to3``
+     - open: ``scsupply:spec:wakeup_4to3``

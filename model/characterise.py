@@ -228,20 +228,6 @@ def subckt_devices(netlist, cell, names):
     return "\n".join(lines)
 
 
-def tap_ratio(netlist):
-    """VOUT's share at the regulation comparator: reg_tap's n_top equal units in parallel from VOUT to
-    VOUTS against n_bot in series from VOUTS to VSS, n_bot / (n_bot + 1/n_top)."""
-    match = re.search(r"^\.subckt\s+reg_tap\s.*?^\.ends", netlist, re.M | re.S | re.I)
-    if not match:
-        raise BenchError("the netlist has no subcircuit reg_tap")
-    units = re.findall(r"^(xr[tb]\d+)\s+(\S+)\s+(\S+)\s+\S+\s+rhigh\s+(w=\S+\s+l=\S+)", match.group(0), re.M | re.I)
-    top = [u for u in units if u[0].lower().startswith("xrt") and (u[1].upper(), u[2].upper()) == ("VOUT", "VOUTS")]
-    bottom = [u for u in units if u[0].lower().startswith("xrb")]
-    if not top or not bottom or len({u[3] for u in top + bottom}) != 1:
-        raise BenchError("reg_tap: its divider is not equal rhigh units from VOUT to VOUTS and VOUTS to VSS")
-    return len(bottom) / (len(bottom) + 1.0 / len(top))
-
-
 def control_run(runner):
     logic = re.search(r"^blogic\s.*$", (ROOT / "cells/scsupply.spice").read_text(), re.M)
     if not logic:
@@ -422,7 +408,6 @@ def parameters(corner, cell, strobe, noise, control, netlist, vdrv_cost):
         sigma_noise=noise_sigma(freq, density, 1.0 / t_decision),
         p_ctrl=control["p_vdd_w"] + control["p_vin_w"],
         c_out=control["c_out_f"],
-        tap=tap_ratio(netlist),
     )
 
 

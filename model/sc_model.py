@@ -6,11 +6,10 @@
 The charge multipliers a and the ideal ratio come from avfi.py. A unit (one cell in 2:1, a three-cell
 cascade in 4:3 and 3:4) toggled once in a strobe period T moves the packet q_p = 2 q_out[p] dV T/R_out
 into VOUT as it enters phase p, dV being the headroom VIN den/num - VOUT and R_out taken at
-f = 1/(2T). The loop is skip_ctrl's: a strobe fires when VOUT is below VREF/tap (reg_tap's divider),
-a firing toggles k units (k = 1 after a skip, doubled on each firing in a row up to its ceiling), and
-the packet lands t_lat after the strobe. The comparator noise is an estimate from .noise: ngspice has
-no periodic noise analysis, so the density of the input pair at the start of a decision is
-integrated up to 1/t_dec.
+f = 1/(2T). The loop is skip_ctrl's: a strobe fires when VOUT is below VREF, a firing toggles k units
+(k = 1 after a skip, doubled on each firing in a row up to its ceiling), and the packet lands t_lat
+after the strobe. The comparator noise is an estimate from .noise: ngspice has no periodic noise
+analysis, so the density of the input pair at the start of a decision is integrated up to 1/t_dec.
 """
 
 from dataclasses import dataclass
@@ -67,8 +66,6 @@ class Parameters:
     """F: the output capacitor, cap_cmim as drawn in avfi_stage, charged by 1 mA (control run)."""
     vref: float = 1.09
     """V: VREF of the benches."""
-    tap: float = 272.0 / 273.0
-    """VOUT's share at the regulation comparator, reg_tap's divider: VOUT regulates at VREF / tap."""
     t_strobe: float = 20e-9
     """s: strobe period, CLK at 50 MHz."""
     vin_high: float = 2.9
@@ -213,9 +210,9 @@ def regulate(params, ratio, vin, iload, strobes=600, settle=200):
     """VOUT through `strobes` strobe periods of skip_ctrl's loop, a conductance load iload at 1.1 V.
 
     Every unit stays on VOUT in its phase p and holds g_p/2 there beside C_out (a 2:1 cell: C), so
-    between firings the load drains C_out and the idle units together. A strobe fires if
-    VOUT < VREF/tap; t_lat later each unit toggled into phase p moves g_p (v_target - v_mean) into
-    VOUT, v_mean being the mean of VOUT before and after. Statistics over the strobes after `settle`.
+    between firings the load drains C_out and the idle units together. A strobe fires if VOUT < VREF;
+    t_lat later each unit toggled into phase p moves g_p (v_target - v_mean) into VOUT, v_mean being
+    the mean of VOUT before and after. Statistics over the strobes after `settle`.
     """
     g_unit = unit_conductance(params, ratio)
     v_target = target_vout(ratio, vin)
@@ -242,7 +239,7 @@ def regulate(params, ratio, vin, iload, strobes=600, settle=200):
 
     for n in range(strobes):
         keep = n >= settle
-        fire = params.tap * v < params.vref
+        fire = v < params.vref
         k_eff = min(k, k_max)
         v_land, a1 = droop(v, t_lat)
         if fire:

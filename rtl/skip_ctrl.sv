@@ -6,7 +6,7 @@ module skip_ctrl (
     input  wire       clk,  // strobe on rise
     input  wire       rst_n,  // low: cells parked
     input  wire [1:0] ratio,
-    input  wire       fire,  // latched decision, 1 = VOUT below VREF 273/272 (reg_tap)
+    input  wire       fire,  // latched decision, 1 = VOUT below VREF
     input  wire       firep,  // return-to-zero decision
     input  wire       vin_hi,
     output wire       k_full,

@@ -144,31 +144,13 @@ def test_idle_cells_hold_vout():
     assert loop.fire_rate == 0.0
 
 
-def test_loop_valley_below_the_regulation_point_and_ripple():
+def test_loop_valley_below_vref_and_ripple():
     loop = sc_model.regulate(NO_OVERHEAD, "2:1", 2.6, 3e-3)
     droop = 3e-3 * NO_OVERHEAD.t_strobe / NO_OVERHEAD.c_out  # 30 mV a strobe period
-    v_reg = NO_OVERHEAD.vref / NO_OVERHEAD.tap
-    assert loop.vout_min < v_reg
-    assert loop.vout_min > v_reg - 2 * droop
-    assert loop.vout_max > v_reg
+    assert loop.vout_min < NO_OVERHEAD.vref
+    assert loop.vout_min > NO_OVERHEAD.vref - 2 * droop
+    assert loop.vout_max > NO_OVERHEAD.vref
     assert loop.vout_min < loop.vout_avg < loop.vout_max
-
-
-def test_tap_lifts_the_loop_by_vref_over_tap():
-    # reg_tap's divider: the same loop regulates VREF (1/tap - 1) higher, 4.0 mV at 272/273
-    plain = sc_model.regulate(dataclasses.replace(NO_OVERHEAD, tap=1.0), "4:3", 1.7, 3e-3)
-    tapped = sc_model.regulate(NO_OVERHEAD, "4:3", 1.7, 3e-3)
-    lift = NO_OVERHEAD.vref * (1 / NO_OVERHEAD.tap - 1)
-    assert lift == pytest.approx(4.0e-3, abs=0.01e-3)
-    assert tapped.vout_min - plain.vout_min == pytest.approx(lift, abs=2e-3)
-
-
-def test_tap_ratio_from_the_cell():
-    # the model's default is the drawn divider's: 8 units in parallel against 34 in series
-    text = (ROOT / "cells/reg_tap.spice").read_text()
-    assert characterise.tap_ratio(text) == pytest.approx(sc_model.Parameters.tap)
-    with pytest.raises(characterise.BenchError):
-        characterise.tap_ratio(text.replace("xrb1 b1 VSS VSS rhigh w=1u", "xrb1 b1 VSS VSS rhigh w=2u"))
 
 
 def test_loop_k_escalates_under_heavy_load():

@@ -27,7 +27,7 @@ and operation are in `docs/ports.md`.
  VOUT ─┴─────┴───────────────┴───────────────┴──┬── C_out 2 nF ── VSS
    pdown: precharge VIN to VOUT, discharge of T and B
    clkgen x 6: phase flip-flop and class enables ◄── TOG[5:0]
-   skip_ctrl.sv ◄── FIREP, FIRE ── comparator: VOUT 272/273 against VREF (reg_tap)
+   skip_ctrl.sv ◄── FIREP, FIRE ── comparator: VOUT against VREF
    wake_seq.sv ── PRE, DIS1, DIS2, PGOOD ◄── comparator: VOUT against 24/25 VREF
    guard_ctrl.sv ── vin_guard's tap and strobe
    vdrv_pump: VDRV = 2 VDD for the drivers, RDY to wake_seq

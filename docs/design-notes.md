@@ -361,19 +361,25 @@ showed it, the cause, and the fix. A failure that is still open says so and name
   time (16.5 against 13.2 min of CPU at 2:1, VIN 2.6 V, tt), and chgtol 1e-15 cost more still. The
   other whole-circuit decks keep 2e-3 for CI time.
 - The wake-up at 4:3, VIN 1.7 V, ss_cold passed with a conductance load (about 2.85 mA at the
-  valley) but not with a 3 mA sink: every fourth strobe VOUT fell to 1.0445 V, to the run's end
+  valley) but not with a 3 mA sink: every fourth strobe VOUT falls to 1.0445 V, to the run's end
   (1.0522 / 1.0602 V at tt / ff_hot). After a skip the first firing toggles one cascade, whose packet
   there is short of a period of the load, so VOUT is 5 mV lower at the next strobe, and that
-  firing's valley comes 7 ns later, 33 mV under VREF. reg_tap now gives the regulation comparator
-  VOUT 272/273, so VOUT regulates 4.0 mV above VREF. Three shifts were run (signoff sim, one corner a
-  run), each with the wakeup bench at ss_cold and the converter at 3:4, VIN 1.7 V, 3 mA
-  (ripple_3to4, missed: 103.6 / 151.3 / 103.3 mV): 5.9 mV gave a valley of 1.0512 V and 195.7 mV of ripple at ss_cold, 3.0 mV 1.0478 V
-  and 195.2 mV, 4.0 mV 1.0485 V and 99.0 mV (98.7 / 101.8 mV at tt / ff_hot). That row's window
-  (0.55 to 1.03 us) catches or misses the first firing of both cascades after the start: in 2.5 us
-  runs at ss_cold each later 0.5 us window read 147.5 to 152.3 mV with any of the three shifts and
-  148.7 to 151.3 mV without one. A skewed input pair would shift the threshold by the overdrive's
-  corner spread and move the comparator_offset row's mean (-15.8 to 14.0 mV at mean -/+ 3 sigma)
-  by as much; it was not tried.
+  firing's valley comes 7 ns later, 33 mV under VREF. Open (`scsupply:spec:wakeup_4to3`). Three
+  attempts raised the regulation point by a divider of VOUT at the regulation comparator (8 rhigh
+  units in parallel from VOUT against 23, 46 or 34 in series to VSS, 4 pF across the upper section,
+  VREF through the same 5.5 kohm with 4 pF to VSS), each run with signoff sim one corner a run:
+  5.9 mV gave a valley of 1.0512 V at ss_cold but 195.7 mV of ripple at 3:4, VIN 1.7 V, ss_cold
+  (listed 151.3 mV); 3.0 mV gave 1.0478 V and 195.2 mV. 4.0 mV gave 1.0485 V, 99.0 mV there and
+  98.7 / 101.8 mV at tt / ff_hot, and in the .ci/run of its commit every row held except
+  line_tone_2to1: 10.19 mV at tt against 10 (8.30 to 10.19 mV over the three corners, against 4.73 /
+  5.63 / 2.93 mV without the divider). The ripple row's window (0.55 to 1.03 us) catches or misses
+  the first firing of both cascades after the start: in 2.5 us runs at ss_cold each later 0.5 us
+  window read 147.5 to 152.3 mV with any of the shifts and 148.7 to 151.3 mV without one. Not
+  examined: why the tone doubled. One candidate is the taps' 23 ns recovery, which carries part of
+  each strobe's decision-dependent kick into the next decision; a tap an order faster is the next
+  attempt. A skewed input pair would shift the threshold by the overdrive's corner spread and move
+  the comparator_offset row's mean (-15.8 to 14.0 mV at mean -/+ 3 sigma) by as much; it was not
+  tried.
 
 ## Measurement code and the line bench (benches/*_post.py, spicepost.py)
 

@@ -218,25 +218,14 @@ samples at tt.
 threshold, decoupled by 8 pF) and `VREF_G` = 15/25 VREF (0.654 V, vin_guard's reference, 1 pF). The
 divider draws 1 uA from VREF.
 
-### reg_tap
-
-The regulation comparator's inputs. `VOUTS` = 272/273 VOUT, from 8 rhigh units of w 1 um in
-parallel (5.5 kohm) from VOUT against 34 in series (1.5 Mohm) to VSS, so VOUT regulates at
-VREF 273/272, 4.0 mV above VREF at 1.09 V; the divider draws 0.73 uA from VOUT. 4 pF from VOUT to
-VOUTS carry VOUT's ripple to the comparator at once. `VREFS` is VREF through the same 5.5 kohm with
-4 pF to VSS, so a strobe's kick of about 9 mV is alike on both inputs. The reg_tap bench (VOUT
-ramped 0.25 mV a strobe through the comparator, no mismatch) gives its first strobe without a
-firing at VREF + 4.125 mV at tt, ss_cold and ff_hot, so the threshold lies 3.9 to 4.1 mV above VREF
-(`signoff sim signoff/scsupply.toml reg_tap --corner C`).
-
 ### Parents
 
 `avfi_stage` holds copies a and b of the three-cell cascade and C_out (400 `cap_cmim` units, 2 nF).
 Cell i of the logic is 1a, 2a, 3a for i = 0, 1, 2 and 1b, 2b, 3b for i = 3, 4, 5. The decode is
 shared by position.
 
-`scsupply` is the macro: the stage, six clkgens, the regulation comparator (VOUTS against VREFS
-from reg_tap), the in-band comparator (VOUT against VREF_LO), vref_div, vin_guard, vdrv_pump, pdown and the logic. Its
+`scsupply` is the macro: the stage, six clkgens, the regulation comparator (VOUT against VREF), the
+in-band comparator (VOUT against VREF_LO), vref_div, vin_guard, vdrv_pump, pdown and the logic. Its
 pins are `VIN VOUT VDD VSS CLK VREF EN RATIO1 RATIO0 PGOOD`. The comparators are strobed only while
 EN is high. The logic runs in ngspice through d_cosim with Icarus, behind bridges at VDD level of
 10 ps in and 50 ps out, and its draw on VDD is a behavioural estimate of 25 uA while EN is high.
