@@ -63,7 +63,7 @@ The table holds the specification's rows at each corner, from the run named abov
 
 <!-- results: written by docs/gen_datasheet.py from a sign-off run; do not edit by hand -->
 
-Figures from .ci/run on a clean clone of commit c46c242 with an empty HOME, 8 cores, 3,150 s, which ended `SIGNOFF OPEN`.
+Figures from .ci/run on a clean clone of commit ba9c69b with an empty HOME, 8 cores, 3,139 s, which ended `SIGNOFF OPEN`.
 
 | figure | condition | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ Figures from .ci/run on a clean clone of commit c46c242 with an empty HOME, 8 co
 | ripple, peak to peak | 2:1, VIN 2.6 V, 3 mA | <= 100 mV | 80.27 | 79.05 | 72.18 | met |
 | lowest VOUT, 0.5 to 4 mA step in 1 ns | 4:3, VIN 1.8 V | >= 1 V | 1.045 | 1.036 | 1.058 | met |
 | 1 MHz at VOUT for 100 mV p-p on VIN | 2:1, VIN 2.6 V, 3 mA | <= 10 mV | 4.725 | 5.632 | 2.927 | met |
-| enable to VOUT within 5 % | 4:3, VIN 1.7 V, 3 mA | <= 3 us | 0.4064 | 0.588 | 0.4086 | met |
+| enable to VOUT within 5 % | 4:3, VIN 1.7 V, 3 mA | <= 3 us | 0.4462 | 1000 | 0.447 | missed (pending) |
 | power-down current | EN low, VIN 3.3 V | <= 5 uA |  |  | 2.449 | met |
 | no-load power | 2:1, VIN 2.6 V, no load | <= 300 uW | 111.9 |  |  | met |
 | comparator offset, mean -/+ 3 sigma | 30 mismatch samples, 3sigma of 30 samples | -20 to 20 mV | -15.8 / 14 | no figure | no figure | met |
@@ -109,12 +109,12 @@ Figures from .ci/run on a clean clone of commit c46c242 with an empty HOME, 8 co
 figure set of each point and fails when a point gives none. `make test` runs pytest and then the
 whole sign-off on each configuration in `signoff/`, which is what CI runs.
 
-`make main` on a clean clone of commit 467e586 with an empty HOME, with a `.ci/run` sharing the
-machine, took 1,657 s and printed the three figure sets: 2:1, VIN 2.6 V: VOUT 1.0946 V, ripple
-80.3 mV, efficiency 68.1 %; 4:3, VIN 1.8 V: 1.0928 V, 63.4 mV, 62.3 %; 3:4, VIN 1.2 V: 1.0896 V,
-68.1 mV, 51.9 %. The next commit changed only the model bench's script and the documents.
+`make main` on a clean clone of commit ba9c69b with an empty HOME, with nothing else running,
+took 1,246 s and printed the three figure sets: 2:1, VIN 2.6 V: VOUT 1.0946 V, ripple 80.3 mV,
+efficiency 68.1 %; 4:3, VIN 1.8 V: 1.0928 V, 63.4 mV, 62.3 %; 3:4, VIN 1.2 V: 1.0896 V, 68.1 mV,
+51.9 %. The next commit changed only the documents and `signoff/pending`.
 
-`.ci/run` on a clean clone of commit c46c242 with an empty HOME took 3,150 s on 8 cores with
+`.ci/run` on a clean clone of commit ba9c69b with an empty HOME took 3,139 s on 8 cores with
 nothing else running, and ended `SIGNOFF OPEN` with every failing item in `signoff/pending` (the
 results above). That is over the plan's 45 min (`signoff/pending`, ci_time). The guards from zero
 run outside CI by `make guards`, which was not run on this code, so the datasheet gives their rows

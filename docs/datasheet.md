@@ -57,7 +57,7 @@ Every figure is taken at the three corners below. VDD follows the corner.
 
 ## Figures
 
-Every figure below comes from .ci/run on a clean clone of commit c46c242 with an empty HOME, 8 cores, 3,150 s, which ended `SIGNOFF OPEN`. The source
+Every figure below comes from .ci/run on a clean clone of commit ba9c69b with an empty HOME, 8 cores, 3,139 s, which ended `SIGNOFF OPEN`. The source
 column says whether a figure comes from the model, from the schematic, or from the circuit
 with the rational cells extracted from their layout (extraction, the rest of the circuit
 schematic). The bench column names the bench and figure that the row judges. Where a row
@@ -100,8 +100,9 @@ gave none. A pending state names an open item in `signoff/pending`.
 |---|---|---|---|---|---|---|---|---|
 | lowest VOUT, 0.5 to 4 mA step in 1 ns | 4:3, VIN 1.8 V | >= 1 V | 1.045 | 1.036 | 1.058 | met | extraction | `loadstep.vout_min_v` |
 | 1 MHz at VOUT for 100 mV p-p on VIN | 2:1, VIN 2.6 V, 3 mA | <= 10 mV | 4.725 | 5.632 | 2.927 | met | extraction | `line.tone_pp_mv` |
-| enable to VOUT within 5 % | 4:3, VIN 1.7 V, 3 mA | <= 3 us | 0.4064 | 0.588 | 0.4086 | met | extraction | `wakeup.t_settle_us` |
+| enable to VOUT within 5 % | 4:3, VIN 1.7 V, 3 mA | <= 3 us | 0.4462 | 1000 | 0.447 | missed (pending) | extraction | `wakeup.t_settle_us` |
 | 1 MHz tone on VIN, peak to peak, as the line bench fits it (100 mV meant) | - | 95 to 105 mV | 100 | 100 | 100 | met | extraction | `line.vin_tone_pp_mv` |
+| lowest VOUT over the last 0.5 us of the wake-up at 4:3, VIN 1.7 V, a 3 mA sink | - | >= 1.045 V | 1.052 | 1.044 | 1.06 | missed (pending) | extraction | `wakeup.vout_valley_v` |
 | enable to VOUT within 5 % at 3 mA, 3:4, VIN 1.0 V, from zero | 3:4, VIN 1.0 V, 3 mA | <= 3 us |  |  |  | not run |  | `wakeup.t_settle_us` |
 | lowest VOUT through a change from 4:3 to 2:1 at VIN 2.5 V, 3 mA | - | >= 1 V |  |  |  | not run |  | `ratio_change.vout_min_v` |
 | RATIO change to PGOOD high again, 4:3 to 2:1 at VIN 2.5 V, 3 mA | - | <= 1 us |  |  |  | not run |  | `ratio_change.t_good_us` |
