@@ -41,8 +41,8 @@ adac [d_tog5 d_tog4 d_tog3 d_tog2 d_tog1 d_tog0 d_init5 d_init4 d_init3 d_init2 
 + SELB3_TPP pgood_i r34a r34b gen gsel3 gsel2 gsel1 gsel0 pshort] ctrl_out
 .model ctrl_out dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p)
 
-* The logic's VDD draw is an estimate, not simulated: 25 uA while EN is high, 50 nA
-* while EN is low.
+* The logic's VDD draw is not simulated: 25 uA while EN is high is an estimate, and 50 nA
+* while EN is low a placeholder.
 blogic VDD VSS i=50n+25u*(v(EN)>{vdd/2})
 xpg PGOOD pgood_i VDD VSS sg13g2_buf_1
 

@@ -357,3 +357,10 @@ The lean drive, the corners and the drawn cell
      - Open: a regulation point 3.0, 4.0 or 5.9 mV above VREF cost ripple_3to4 or line_tone_2to1.
      - ``wakeup_4to3``, ``wakeup_valley_4to3``
      - open: ``scsupply:spec:wakeup_4to3``
+   * - RS-17
+     - The datasheet is silent on VREF's source, CLK in power-down and PGOOD above the band; stretch
+       rows read not run.
+     - B
+     - Pin table, operating conditions and notes say them; stretch rows take the sign-off's state.
+     - ``docs/datasheet.md``
+     - met

@@ -83,6 +83,29 @@ def test_report_items(tmp_path):
     assert items["ripple_2to1"]["status"] == "pass" and items["vdev_2to1"]["status"] == "fail"
 
 
+def test_report_stretch_notes(tmp_path):
+    checks = spec_check(("ripple_2to1", "pass"))
+    checks["spec"]["notes"] = [
+        "stretch row model_efficiency_1v0, missed: 44.16 (at least 55) at ss_cold; 3 values from 44.16 to 47.67, 3 outside",
+        "stretch row model_efficiency_2v6, met: 64.65 (at least 55) at ss_cold; 3 values from 64.65 to 65.9",
+        "stretch row efficiency_3to4_2ma, not measured: 1 of 1 runs gave no value",
+        "a note on something else"]
+    _, items = gen.read_report(write_report(tmp_path, checks))
+    row = {"stretch": True}
+    assert gen.state("model_efficiency_1v0", row, items, []) == "missed (stretch)"
+    assert gen.state("model_efficiency_2v6", row, items, []) == "met (stretch)"
+    assert gen.state("efficiency_3to4_2ma", row, items, [], measured=False) == "not run (stretch)"
+    with pytest.raises(SystemExit):
+        gen.state("model_efficiency_1v8", row, items, [])
+
+
+def test_report_stretch_note_garbled_fails(tmp_path):
+    checks = spec_check(("ripple_2to1", "pass"))
+    checks["spec"]["notes"] = ["stretch row model_efficiency_1v0 missed 44.16"]
+    with pytest.raises(SystemExit):
+        gen.read_report(write_report(tmp_path, checks))
+
+
 @pytest.mark.parametrize("content", [
     {"verdict": "PASS"},                                        # no checks
     {"checks": spec_check(("x", "pass"))},                      # no verdict
@@ -160,7 +183,6 @@ def test_pending_and_state(tmp_path):
     assert gen.state("ripple_4to3", {}, items, keys) == "met"
     assert gen.state("vdev_2to1", {}, items, keys) == "missed"
     assert gen.state("von_min_2to1", {}, items, keys) == "not run (pending)"
-    assert gen.state("ripple_4to3", {"stretch": True}, items, keys) == "met, stretch"
     assert gen.state("ripple_3to4", {}, items, keys, measured=False) == "not run (pending)"
 
 

@@ -42,12 +42,18 @@ and operation are in `docs/ports.md`.
 | VDD | supply | always-on 1.2 V logic rail |
 | VSS | ground | |
 | CLK | input | 50 MHz, the comparator strobes on its rise |
-| VREF | input | 1.09 V reference |
+| VREF | input | 1.09 V reference, from a low-impedance source |
 | EN | input | high runs the macro, low powers it down |
 | RATIO1, RATIO0 | input | ratio select |
-| PGOOD | output | high while VOUT is in band |
+| PGOOD | output | high once VOUT has held above 24/25 VREF for 8 strobes in a row |
 
 EN must be low for at least one CLK rise after power-up, because the logic takes its reset from it.
+VREF must be driven from a low-impedance source: the macro does not decouple it, and the regulation
+comparator's strobes kick it. Every figure is taken with VREF from an ideal source. The power-down
+current applies with CLK stopped from the end of the discharge, 10 CLK periods after EN falls, and
+CLK must run again before EN rises. PGOOD tests only the band's lower edge and does not flag VOUT
+above the band; the stage only sources current, so after a power-down VOUT needs a load of its own
+(the core's leakage) to come down into the band.
 
 | RATIO1 RATIO0 | ratio | VIN span |
 |---|---|---|
@@ -59,7 +65,8 @@ EN must be low for at least one CLK rise after power-up, because the logic takes
 ## Results
 
 The table holds the specification's rows at each corner, from the run named above it. A row in
-`signoff/pending` is marked pending. Every row of the project, with its source, is in the datasheet.
+`signoff/pending` is marked pending. A stretch row gates nothing, and its state is the one the
+sign-off prints for it. Every row of the project, with its source, is in the datasheet.
 
 <!-- results: written by docs/gen_datasheet.py from a sign-off run; do not edit by hand -->
 
@@ -92,10 +99,10 @@ Figures from .ci/run on a clean clone of commit ba9c69b with an empty HOME, 8 co
 | hold slack, slow corner | stock flow, 5 % derate | >= 0 ns |  |  |  | not run (pending) |
 | setup slack, fast corner | stock flow, 5 % derate | >= 0 ns |  |  |  | not run (pending) |
 | hold slack, fast corner | stock flow, 5 % derate | >= 0 ns |  |  |  | not run (pending) |
-| model efficiency | 3:4, VIN 1.0 V, 3 mA | >= 55 % | 47 | 44.16 | 47.67 | not run, stretch |
-| model efficiency | 4:3, VIN 1.8 V, 3 mA | >= 55 % | 59.41 | 57.45 | 59.7 | not run, stretch |
-| model efficiency | 2:1, VIN 2.6 V, 3 mA | >= 55 % | 65.9 | 64.65 | 65.61 | not run, stretch |
-| efficiency | 3:4, VIN 1.0 V, 2 mA | >= 70 % | 47.84 |  |  | not run, stretch |
+| model efficiency | 3:4, VIN 1.0 V, 3 mA | >= 55 % | 47 | 44.16 | 47.67 | missed (stretch) |
+| model efficiency | 4:3, VIN 1.8 V, 3 mA | >= 55 % | 59.41 | 57.45 | 59.7 | met (stretch) |
+| model efficiency | 2:1, VIN 2.6 V, 3 mA | >= 55 % | 65.9 | 64.65 | 65.61 | met (stretch) |
+| efficiency | 3:4, VIN 1.0 V, 2 mA | >= 70 % | 47.84 |  |  | missed (stretch) |
 
 <!-- end of results -->
 
@@ -112,7 +119,8 @@ whole sign-off on each configuration in `signoff/`, which is what CI runs.
 `make main` on a clean clone of commit ba9c69b with an empty HOME, with nothing else running,
 took 1,246 s and printed the three figure sets: 2:1, VIN 2.6 V: VOUT 1.0946 V, ripple 80.3 mV,
 efficiency 68.1 %; 4:3, VIN 1.8 V: 1.0928 V, 63.4 mV, 62.3 %; 3:4, VIN 1.2 V: 1.0896 V, 68.1 mV,
-51.9 %. The next commit changed only the documents and `signoff/pending`.
+51.9 %. The commits since changed only documents, the datasheet's generator and its tests, a
+comment in `cells/scsupply.spice` and `signoff/pending`.
 
 `.ci/run` on a clean clone of commit ba9c69b with an empty HOME took 3,139 s on 8 cores with
 nothing else running, and ended `SIGNOFF OPEN` with every failing item in `signoff/pending` (the

@@ -18,11 +18,11 @@ ports are described in docs/ports.md.
 | VOUT | output | regulated 1.1 V, 2 nF on chip |
 | VDD | supply | always-on logic rail, 1.2 V +- 10 % |
 | VSS | ground | |
-| CLK | input | 50 MHz clock, VDD level, the comparator strobes on its rise |
-| VREF | input | 1.09 V reference from the host |
+| CLK | input | 50 MHz clock, VDD level, the comparator strobes on its rise. The power-down current applies with CLK stopped from the end of the discharge, 10 CLK periods after EN falls, and CLK must run again before EN rises |
+| VREF | input | 1.09 V reference from the host, from a low-impedance source: the macro does not decouple VREF, and the regulation comparator's strobes kick it |
 | EN | input | high runs the macro. It must be low for at least one CLK rise after power-up, because the logic takes its reset from it |
 | RATIO1, RATIO0 | input | ratio select, below |
-| PGOOD | output | high while VOUT is in band |
+| PGOOD | output | high once VOUT has held above 24/25 VREF for 8 strobes in a row, low again after 4 strobes below it in a row or 16 firings in a row at the full packet. It does not flag VOUT above the band |
 
 ## Ratios
 
@@ -47,7 +47,13 @@ restarts the stage through the discharge with the precharge path holding VOUT.
 | VREF | | 1.09 | | V |
 | temperature | -40 | | 85 | C |
 
-Every figure is taken at the three corners below. VDD follows the corner.
+VREF must come from a low-impedance source, because the macro does not decouple it and the
+regulation comparator's strobes kick it. The stage only sources current, so a VOUT left above the
+band, as after a power-down with nothing on it, comes down into the band only through a load of its
+own (the core's leakage); PGOOD tests only the band's lower edge and does not flag it.
+
+Every figure is taken with VREF from an ideal source, at the three corners below. VDD follows the
+corner.
 
 | corner | process | VDD | temperature | resistors | MIM |
 |---|---|---|---|---|---|
@@ -62,7 +68,8 @@ column says whether a figure comes from the model, from the schematic, or from t
 with the rational cells extracted from their layout (extraction, the rest of the circuit
 schematic). The bench column names the bench and figure that the row judges. Where a row
 is judged at fewer corners, the others are blank, and "no figure" marks a corner whose run
-gave none. A pending state names an open item in `signoff/pending`.
+gave none. A pending state names an open item in `signoff/pending`. A stretch row gates
+nothing, and its state is the one the sign-off prints for it.
 
 ### Regulation and power
 
@@ -77,7 +84,7 @@ gave none. A pending state names an open item in `signoff/pending`.
 | efficiency | 2:1, VIN 2.6 V, 3 mA | >= 60 % | 68.12 | 63.86 | 66.34 | met | extraction | `converter.eff_pct` |
 | ripple, peak to peak | 2:1, VIN 2.6 V, 3 mA | <= 100 mV | 80.27 | 79.05 | 72.18 | met | extraction | `converter.ripple_mv` |
 | no-load power | 2:1, VIN 2.6 V, no load | <= 300 uW | 111.9 |  |  | met | extraction | `converter.p_in_uw` |
-| efficiency | 3:4, VIN 1.0 V, 2 mA | >= 70 % | 47.84 |  |  | not run, stretch | extraction | `converter.eff_pct` |
+| efficiency | 3:4, VIN 1.0 V, 2 mA | >= 70 % | 47.84 |  |  | missed (stretch) | extraction | `converter.eff_pct` |
 | mean VOUT within 5 % of 1.1 V at 3 mA, 2:1, VIN 2.6 V | 2:1, VIN 2.6 V, 3 mA | 1.045 to 1.155 V | 1.095 | 1.086 | 1.093 | met | extraction | `converter.vout_avg_v` |
 | mean VOUT within 5 % of 1.1 V at 3 mA, 4:3, VIN 1.8 V | 4:3, VIN 1.8 V, 3 mA | 1.045 to 1.155 V | 1.093 | 1.091 | 1.09 | met | extraction | `converter.vout_avg_v` |
 | mean VOUT within 5 % of 1.1 V at 3 mA, 3:4, VIN 1.2 V | 3:4, VIN 1.2 V, 3 mA | 1.045 to 1.155 V | 1.09 | 1.084 | 1.091 | met | extraction | `converter.vout_avg_v` |
@@ -93,6 +100,10 @@ gave none. A pending state names an open item in `signoff/pending`.
 | time with PGOOD low in the converter window, 4:3 | 4:3, VIN 2.5 V, 3 mA | <= 0 ns | 0 | 0 | 0 | met | extraction | `converter.pgood_low_ns` |
 | time with PGOOD low in the converter window, 3:4 | 3:4, VIN 1.0 V, 3 mA | <= 0 ns | 0 | 0 | 0 | met | extraction | `converter.pgood_low_ns` |
 | time with PGOOD low in the converter window, 3:4 | 3:4, VIN 1.7 V, 3 mA | <= 0 ns | 0 | 0 | 0 | met | extraction | `converter.pgood_low_ns` |
+
+At 3:4, VIN 1.7 V the ripple is over 100 mV and depends on the firing pattern: a firing of both
+cascades lifts VOUT in one step, and the converter's window catches such a firing or misses it. The
+row's figures there are those of its window, not the largest.
 
 ### Dynamic behaviour
 
@@ -132,6 +143,11 @@ gave none. A pending state names an open item in `signoff/pending`.
 | largest voltage across a power switch, 3:4 selected at VIN 3.3 V from zero | - | <= 3.3 V |  |  |  | not run |  | `guard_park.vdev_max_v` |
 | power switch turn-ons with 3:4 selected at VIN 3.3 V | - | <= 0 |  |  |  | not run |  | `guard_park.switch_ons` |
 | highest PGOOD with 3:4 selected at VIN 3.3 V | - | <= 0.3 V |  |  |  | not run |  | `guard_park.pgood_max_v` |
+
+The power-down current is taken with CLK running and the logic's draw as the 50 nA placeholder of
+the Estimates. The row applies with CLK stopped from the end of the discharge, 10 CLK periods after
+EN falls: with EN low the logic is held in reset, but a running CLK still reaches its flip-flops,
+and their clock power is not simulated. CLK must run again before EN rises.
 
 ### Switches and drivers
 
@@ -208,9 +224,9 @@ gave none. A pending state names an open item in `signoff/pending`.
 | hold slack, slow corner | stock flow, 5 % derate | >= 0 ns |  |  |  | not run (pending) |  | `seq_flow.hold_slack_slow_ns` |
 | setup slack, fast corner | stock flow, 5 % derate | >= 0 ns |  |  |  | not run (pending) |  | `seq_flow.setup_slack_fast_ns` |
 | hold slack, fast corner | stock flow, 5 % derate | >= 0 ns |  |  |  | not run (pending) |  | `seq_flow.hold_slack_fast_ns` |
-| model efficiency | 3:4, VIN 1.0 V, 3 mA | >= 55 % | 47 | 44.16 | 47.67 | not run, stretch | model | `model.eff_vin1v0_pct` |
-| model efficiency | 4:3, VIN 1.8 V, 3 mA | >= 55 % | 59.41 | 57.45 | 59.7 | not run, stretch | model | `model.eff_vin1v8_pct` |
-| model efficiency | 2:1, VIN 2.6 V, 3 mA | >= 55 % | 65.9 | 64.65 | 65.61 | not run, stretch | model | `model.eff_vin2v6_pct` |
+| model efficiency | 3:4, VIN 1.0 V, 3 mA | >= 55 % | 47 | 44.16 | 47.67 | missed (stretch) | model | `model.eff_vin1v0_pct` |
+| model efficiency | 4:3, VIN 1.8 V, 3 mA | >= 55 % | 59.41 | 57.45 | 59.7 | met (stretch) | model | `model.eff_vin1v8_pct` |
+| model efficiency | 2:1, VIN 2.6 V, 3 mA | >= 55 % | 65.9 | 64.65 | 65.61 | met (stretch) | model | `model.eff_vin2v6_pct` |
 | model efficiency from this corner's block runs (cell, pump, comparator, idle blocks), 2:1, VIN 2.6 V, 3 mA | - | >= 60 % | 65.9 | 64.65 | 65.61 | met | schematic | `model_blocks.model_eff_2to1_pct` |
 
 ## The drawn rational cell
@@ -257,9 +273,10 @@ last 0.5 us of the run.
 
 ## Estimates
 
-The logic's draw on VDD is not simulated. The top carries a behavioural source of 25 uA while EN is
-high and 50 nA while it is low, an estimate for about 55 flip-flops and 200 gates at 50 MHz, until the
-stock flow's power report replaces it. The bridges between the logic and the circuit stand in for the
-gates of the FIREP to TOG path with 10 ps in and 50 ps out, also until the flow's timing report. The
-efficiency and no-load rows carry both estimates. ngspice devices are silent in transient, so the
+The logic's draw on VDD is not simulated. While EN is high the top carries a behavioural source of
+25 uA in its place, an estimate for about 55 flip-flops and 200 gates at 50 MHz, until the stock
+flow's power report replaces it. While EN is low the same source draws 50 nA, a placeholder and not
+an estimate: the logic's draw with EN low is not simulated, with CLK running or stopped. The bridges
+between the logic and the circuit stand in for the gates of the FIREP to TOG path with 10 ps in and
+50 ps out, also until the flow's timing report. The efficiency and no-load rows carry both estimates. ngspice devices are silent in transient, so the
 comparator's noise enters the model as an estimate from .noise.

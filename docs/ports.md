@@ -227,8 +227,12 @@ shared by position.
 `scsupply` is the macro: the stage, six clkgens, the regulation comparator (VOUT against VREF), the
 in-band comparator (VOUT against VREF_LO), vref_div, vin_guard, vdrv_pump, pdown and the logic. Its
 pins are `VIN VOUT VDD VSS CLK VREF EN RATIO1 RATIO0 PGOOD`. The comparators are strobed only while
-EN is high. The logic runs in ngspice through d_cosim with Icarus, behind bridges at VDD level of
-10 ps in and 50 ps out, and its draw on VDD is a behavioural estimate of 25 uA while EN is high.
+EN is high. VREF reaches the regulation comparator's input with no decoupling, so the strobes kick
+it and the host must drive it from a low-impedance source. The logic runs in ngspice through
+d_cosim with Icarus, behind bridges at VDD level of 10 ps in and 50 ps out, and its draw on VDD is a
+behavioural estimate of 25 uA while EN is high. With EN low the logic is held in reset but CLK
+still reaches its flip-flops; that draw is not simulated, and the top carries a 50 nA placeholder
+for it.
 
 ## Logic
 
