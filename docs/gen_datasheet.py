@@ -27,7 +27,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 RATIO = {0: "2:1", 1: "4:3", 2: "3:4"}
 SPANS = {"2:1": (2.5, 3.3), "4:3": (1.7, 2.5), "3:4": (1.0, 1.7)}
 # the sign-off's note on each stretch row, which it prints and does not gate on
-STRETCH_NOTE = re.compile(r"stretch row (\w+), (met|missed|not measured): ")
+STRETCH_NOTE = re.compile(r"stretch row (\w+), (met|missed|not measured)(?: on the [\w -]+)?: ")
 STRETCH_STATE = {"met": "met", "missed": "missed", "not measured": "not run"}
 README_BEGIN = "<!-- results: written by docs/gen_datasheet.py from a sign-off run; do not edit by hand -->"
 README_END = "<!-- end of results -->"

@@ -86,8 +86,8 @@ def test_report_items(tmp_path):
 def test_report_stretch_notes(tmp_path):
     checks = spec_check(("ripple_2to1", "pass"))
     checks["spec"]["notes"] = [
-        "stretch row model_efficiency_1v0, missed: 44.16 (at least 55) at ss_cold; 3 values from 44.16 to 47.67, 3 outside",
-        "stretch row model_efficiency_2v6, met: 64.65 (at least 55) at ss_cold; 3 values from 64.65 to 65.9",
+        "stretch row model_efficiency_1v0, missed on the schematic: 44.16 % (at least 55) at ss_cold; 3 values from 44.16 to 47.67, 3 outside",
+        "stretch row model_efficiency_2v6, met: 64.65 % (at least 55) at ss_cold; 3 values from 64.65 to 65.9",
         "stretch row efficiency_3to4_2ma, not measured: 1 of 1 runs gave no value",
         "a note on something else"]
     _, items = gen.read_report(write_report(tmp_path, checks))

@@ -70,7 +70,7 @@ sign-off prints for it. Every row of the project, with its source, is in the dat
 
 <!-- results: written by docs/gen_datasheet.py from a sign-off run; do not edit by hand -->
 
-Figures from .ci/run on a clean clone of commit ba9c69b with an empty HOME, 8 cores, 3,139 s, which ended `SIGNOFF OPEN`.
+Figures from .ci/run on a clean clone of commit 8a14ad5 with an empty HOME, 8 cores, 3,759 s, which ended `SIGNOFF OPEN`.
 
 | figure | condition | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|---|
@@ -116,13 +116,13 @@ Figures from .ci/run on a clean clone of commit ba9c69b with an empty HOME, 8 co
 figure set of each point and fails when a point gives none. `make test` runs pytest and then the
 whole sign-off on each configuration in `signoff/`, which is what CI runs.
 
-`make main` on a clean clone of commit ba9c69b with an empty HOME, with nothing else running,
-took 1,246 s and printed the three figure sets: 2:1, VIN 2.6 V: VOUT 1.0946 V, ripple 80.3 mV,
+`make main` on a clean clone of commit 8a14ad5 with an empty HOME, with nothing else running,
+took 1,247 s and printed the three figure sets: 2:1, VIN 2.6 V: VOUT 1.0946 V, ripple 80.3 mV,
 efficiency 68.1 %; 4:3, VIN 1.8 V: 1.0928 V, 63.4 mV, 62.3 %; 3:4, VIN 1.2 V: 1.0896 V, 68.1 mV,
-51.9 %. The commits since changed only documents, the datasheet's generator and its tests, a
-comment in `cells/scsupply.spice` and `signoff/pending`.
+51.9 %. The next commit changed only documents, the datasheet's generator and its tests, and
+`signoff/pending`.
 
-`.ci/run` on a clean clone of commit ba9c69b with an empty HOME took 3,139 s on 8 cores with
+`.ci/run` on a clean clone of commit 8a14ad5 with an empty HOME took 3,759 s on 8 cores with
 nothing else running, and ended `SIGNOFF OPEN` with every failing item in `signoff/pending` (the
 results above). That is over the plan's 45 min (`signoff/pending`, ci_time). The guards from zero
 run outside CI by `make guards`, which was not run on this code, so the datasheet gives their rows

@@ -63,7 +63,7 @@ corner.
 
 ## Figures
 
-Every figure below comes from .ci/run on a clean clone of commit ba9c69b with an empty HOME, 8 cores, 3,139 s, which ended `SIGNOFF OPEN`. The source
+Every figure below comes from .ci/run on a clean clone of commit 8a14ad5 with an empty HOME, 8 cores, 3,759 s, which ended `SIGNOFF OPEN`. The source
 column says whether a figure comes from the model, from the schematic, or from the circuit
 with the rational cells extracted from their layout (extraction, the rest of the circuit
 schematic). The bench column names the bench and figure that the row judges. Where a row
