@@ -618,8 +618,9 @@ The logic's draw on VDD is not simulated. While EN is high the top carries a beh
 flow's power report replaces it. While EN is low the same source draws 50 nA, a placeholder and not
 an estimate: the logic's draw with EN low is not simulated, with CLK running or stopped. The bridges
 between the logic and the circuit stand in for the gates of the FIREP to TOG path with 10 ps in and
-50 ps out, also until the flow's timing report. The efficiency and no-load rows carry both estimates. ngspice devices are silent in transient, so the
-comparator's noise enters the model as an estimate from .noise.
+50 ps out, also until the flow's timing report. The efficiency and no-load rows carry both
+estimates. ngspice devices are silent in transient, so the comparator's noise enters the model as an
+estimate from .noise.
 """
 
 

@@ -119,8 +119,8 @@ whole sign-off on each configuration in `signoff/`, which is what CI runs.
 `make main` on a clean clone of commit 8a14ad5 with an empty HOME, with nothing else running,
 took 1,247 s and printed the three figure sets: 2:1, VIN 2.6 V: VOUT 1.0946 V, ripple 80.3 mV,
 efficiency 68.1 %; 4:3, VIN 1.8 V: 1.0928 V, 63.4 mV, 62.3 %; 3:4, VIN 1.2 V: 1.0896 V, 68.1 mV,
-51.9 %. The next commit changed only documents, the datasheet's generator and its tests, and
-`signoff/pending`.
+51.9 %. The commits since changed only documents, the datasheet's generator and its tests,
+`signoff/pending`, and a comment and a row's reason in `signoff/scsupply.toml`.
 
 `.ci/run` on a clean clone of commit 8a14ad5 with an empty HOME took 3,759 s on 8 cores with
 nothing else running, and ended `SIGNOFF OPEN` with every failing item in `signoff/pending` (the
